@@ -1,0 +1,42 @@
+# lialna
+PYTHON ?= python3
+BENCHES = sparam gain noise startup whole
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: deps sim check test signoff sizing blocks clean
+
+# install the Python packages that the post scripts and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# every bench at typical, no mismatch samples
+sim: deps
+	@for bench in $(BENCHES); do \
+		signoff sim signoff/lialna.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+# input-device sizing sweep, outside CI
+sizing:
+	cd benches/sizing && SPICE_USERINIT_DIR=. ngspice -b sizing.spice
+
+# block decks at the corners, outside CI
+blocks:
+	$(PYTHON) benches/corner_run.py benches/blocks/mixer_load.spice
+	$(PYTHON) benches/corner_run.py benches/blocks/tank.spice
+	@for temp in -40 27 125; do \
+		$(PYTHON) benches/corner_run.py benches/blocks/bias_vdd.spice --corner tt --temp $$temp || exit 1; \
+	done
+
+clean:
+	rm -rf build

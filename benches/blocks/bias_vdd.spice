@@ -1,0 +1,36 @@
+* Core bias against supply
+.include ../../ip/ind_q10.spice
+.include ../../ip/lna_core.spice
+
+.options noinit
+
+* supply, enable following it after 0.5 us with a 1 ns edge
+vsupply vdd 0 1.8
+benable en_drive 0 v = v(vdd) * min(max((time - 0.5u) / 1n, 0), 1)
+renable en_drive en 1k
+
+* core with its DC paths
+rsource lg 0 50
+xldeg deg 0 ind_q10 l=0.49n
+xlout vdd load ind_q10 l=4n
+vdrain load drain 0
+xcore lg deg drain en vdd 0 lna_core
+
+.control
+echo "vdd  i_m1_ma  gm_m1_ms  vbias  vcas  m1_drain  i_supply_ma"
+foreach supply 1.62 1.68 1.74 1.80 1.86 1.92 1.98
+  alter vsupply dc = $supply
+  save i(vdrain) i(vsupply) v(xcore.vbias) v(xcore.vcas) v(xcore.xstage.mid) @m.xcore.xstage.xm1.msky130_fd_pr__nfet_01v8[gm]
+  tran 2n 5u
+  let last = length(time) - 1
+  let i_m1 = 1e3 * i(vdrain)[last]
+  let gm_m1 = 1e3 * @m.xcore.xstage.xm1.msky130_fd_pr__nfet_01v8[gm][last]
+  let vbias = v(xcore.vbias)[last]
+  let vcas = v(xcore.vcas)[last]
+  let m1_drain = v(xcore.xstage.mid)[last]
+  let i_supply = -1e3 * i(vsupply)[last]
+  echo "$supply  $&i_m1  $&gm_m1  $&vbias  $&vcas  $&m1_drain  $&i_supply"
+  destroy all
+end
+.endc
+.end

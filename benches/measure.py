@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+"""RF measurements of the lialna benches."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+Z0 = 50.0
+F0 = 2.44e9
+BAND = (2.40e9, 2.48e9)
+
+# tone window at the end of the whole-macro run
+WINDOW_S = 20e-9
+
+# Supply current below which the bias counts as dead. A dead or creeping bias draws under
+# 0.5 mA, a working one at least 2.8 mA (ss_cold with mismatch), so the floor is set at about
+# half the least corner current (3.8 mA at ss_cold).
+STARTUP_FLOOR_A = 2.0e-3
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale.
+
+    A name that appears twice in a row is a complex vector (real, imaginary).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0]
+    try:
+        rows = np.array([[float(x) for x in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another length")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: nan or inf in the data")
+
+    table = {names[0]: rows[:, 0]}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            table[name] = rows[:, column] + 1j * rows[:, column + 1]
+            column += 2
+        else:
+            table[name] = rows[:, column]
+            column += 1
+    return table
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no vector {name}")
+    return table[name]
+
+
+def at_frequency(freq, values, f0, tolerance=1e3):
+    """Value at the swept point f0; the sweep must hold that point."""
+    index = int(np.argmin(np.abs(freq - f0)))
+    if abs(freq[index] - f0) > tolerance:
+        raise MeasureError(f"no point at {f0:g} Hz")
+    return values[index]
+
+
+def in_range(freq, values, low, high):
+    keep = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+    if not np.any(keep):
+        raise MeasureError(f"no point between {low:g} and {high:g} Hz")
+    return freq[keep], values[keep]
+
+
+def worst(freq, values, kind):
+    """Worst value and its frequency: kind 'max' or 'min'."""
+    if kind not in ("max", "min"):
+        raise ValueError(f"kind must be max or min, not {kind}")
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    index = int(np.argmax(values) if kind == "max" else np.argmin(values))
+    return values[index], freq[index]
+
+
+def gain_db(v_out, v_open):
+    """Gain from the port's available voltage (half its open-circuit voltage)."""
+    return 20 * math.log10(abs(v_out) / (abs(v_open) / 2))
+
+
+def nf_db(inoise_density, source_ohms=Z0):
+    """Noise figure for a source at 290 K.
+
+    inoise_density is the input-referred noise (V/sqrt(Hz)) at the port's source
+    with the port resistor itself noiseless.
+    """
+    density = np.asarray(inoise_density, dtype=float)
+    return 10 * np.log10(1 + density**2 / (4 * BOLTZMANN * T0 * source_ohms))
+
+
+def two_port(freq, port1_run, port2_run):
+    """Network from two .ac runs, each exciting one port behind Z0 with the other terminated.
+
+    Each run is (v1, v2, e): the two port voltages and the open-circuit voltage of the
+    source that drives it.
+    """
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    v1, v2, e = port1_run
+    s[:, 0, 0] = 2 * v1 / e - 1
+    s[:, 1, 0] = 2 * v2 / e
+    v1, v2, e = port2_run
+    s[:, 0, 1] = 2 * v1 / e
+    s[:, 1, 1] = 2 * v2 / e - 1
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=Z0)
+
+
+def mu_factor(network):
+    """Edwards-Sinsky stability factor mu of the input side."""
+    s11 = network.s[:, 0, 0]
+    s12 = network.s[:, 0, 1]
+    s21 = network.s[:, 1, 0]
+    s22 = network.s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def tone_amplitude(time, values, frequency, start, stop):
+    """Amplitude of one tone over [start, stop], by a least-squares fit on a uniform grid."""
+    if stop <= start or time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError("window outside the run")
+    cycles = math.floor((stop - start) * frequency + 1e-6)
+    if cycles < 4:
+        raise MeasureError("window shorter than four cycles")
+    stop = start + cycles / frequency
+    grid = np.linspace(start, stop, 64 * cycles, endpoint=False)
+    sampled = np.interp(grid, time, values)
+    phase = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid)])
+    (a, b, _), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    return math.hypot(a, b)
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of values over [start, stop]."""
+    if stop <= start or time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError("window outside the run")
+    grid = np.linspace(start, stop, 4001)
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def settle_time(time, current, start, final, share=0.05):
+    """Time after start until current stays within share of final."""
+    outside = (time >= start) & (np.abs(current - final) > share * abs(final))
+    if not np.any(outside):
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    if last + 1 >= len(time):
+        raise MeasureError("current never settles")
+    return float(time[last + 1] - start)
+
+
+# bench reductions, each printing "name = value" lines
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def check_bias(folder):
+    """Fail a small-signal run whose operating point left the bias at zero current."""
+    current = -float(column(read_table(folder / "op.txt"), "i(vsupply)")[0])
+    if current < STARTUP_FLOOR_A:
+        raise MeasureError(
+            f"operating-point supply current {current * 1e3:.3f} mA is below the "
+            f"{STARTUP_FLOOR_A * 1e3:.1f} mA floor: the bias sits in its zero state"
+        )
+    report("supply_ma", current * 1e3)
+
+
+def sparam(folder):
+    check_bias(folder)
+    run1 = read_table(folder / "sp_port1.txt")
+    run2 = read_table(folder / "sp_port2.txt")
+    band = read_table(folder / "sp_band.txt")
+
+    freq = column(run1, "frequency")
+    if not np.array_equal(freq, column(run2, "frequency")):
+        raise MeasureError("port runs have different sweeps")
+    network = two_port(
+        freq,
+        tuple(column(run1, name) for name in ("v(p1)", "v(p2)", "v(src1)")),
+        tuple(column(run2, name) for name in ("v(p1)", "v(p2)", "v(src2)")),
+    )
+    mu = mu_factor(network)
+
+    band_freq = column(band, "frequency")
+    s11 = 20 * np.log10(np.abs(2 * column(band, "v(p1)") / column(band, "v(src1)") - 1))
+    s11_worst, _ = worst(*in_range(band_freq, s11, *BAND), "max")
+    mu_min, _ = worst(*in_range(freq, mu, 0.1e9, 10e9), "min")
+    mu_rf, mu_rf_freq = worst(*in_range(freq, mu, 1e9, 10e9), "min")
+    s21 = 20 * np.log10(abs(at_frequency(freq, network.s[:, 1, 0], F0, tolerance=0.05 * F0)))
+
+    report("s11_db", s11_worst)
+    report("mu_min", mu_min)
+    report("mu_min_rf", mu_rf)
+    report("mu_min_rf_ghz", mu_rf_freq / 1e9)
+    report("s21_db", s21)
+
+
+def gain(folder):
+    check_bias(folder)
+    table = read_table(folder / "gain.txt")
+    freq = column(table, "frequency")
+    value = gain_db(
+        at_frequency(freq, column(table, "v(mix)"), F0),
+        at_frequency(freq, column(table, "v(src)"), F0),
+    )
+    report("gain_db", value)
+
+
+def noise(folder):
+    check_bias(folder)
+    table = read_table(folder / "noise.txt")
+    freq = column(table, "frequency")
+    figure = nf_db(column(table, "inoise_spectrum"))
+    worst_nf, worst_freq = worst(*in_range(freq, figure, *BAND), "max")
+    report("nf_db", worst_nf)
+    report("nf_worst_ghz", worst_freq / 1e9)
+
+
+def rise_time(time, values):
+    """First time values cross half of their final level."""
+    above = np.nonzero(values > 0.5 * values[-1])[0]
+    if values[-1] <= 0 or above.size == 0 or above[0] == 0:
+        raise MeasureError("no rising edge")
+    return float(time[above[0]])
+
+
+def startup(folder):
+    table = read_table(folder / "startup.txt")
+    time = column(table, "time")
+    current = -column(table, "i(vsupply)")
+    enable_at = rise_time(time, column(table, "v(en)"))
+
+    off = window_mean(time, current, 0.6 * enable_at, 0.9 * enable_at)
+    report("off_ua", off * 1e6)
+
+    final = window_mean(time, current, time[-1] - 1e-6, time[-1])
+    if final < STARTUP_FLOOR_A:
+        raise MeasureError(
+            f"final supply current {final * 1e3:.3f} mA is below the "
+            f"{STARTUP_FLOOR_A * 1e3:.1f} mA floor: the bias did not start"
+        )
+    report("on_ma", final * 1e3)
+    report("settle_us", settle_time(time, current, enable_at, final) * 1e6)
+
+
+def whole(folder):
+    table = read_table(folder / "whole.txt")
+    time = column(table, "time")
+    stop = float(time[-1])
+    start = stop - WINDOW_S
+
+    v_open = tone_amplitude(time, column(table, "v(src)"), F0, start, stop)
+    v_out = tone_amplitude(time, column(table, "v(mix)"), F0, start, stop)
+    report("gain_db", gain_db(v_out, v_open))
+
+    supply = window_mean(time, column(table, "v(vdd)"), start, stop)
+    current = window_mean(time, -column(table, "i(vsupply)"), start, stop)
+    report("power_mw", supply * current * 1e3)
+
+
+BENCHES = {"sparam": sparam, "gain": gain, "noise": noise, "startup": startup, "whole": whole}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("no run folder: set SIGNOFF_DIR or pass --dir")
+    try:
+        BENCHES[args.bench](Path(args.dir))
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

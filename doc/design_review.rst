@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the specification, the architecture and
+the locked limits, working concrete cases by hand from the kit's model files. A second review
+of the plan added two cases. Each finding is listed below with the fix and the test or run that
+covers it now. Figures quoted here are from the schematic (``signoff run signoff/lialna.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a heavy mixer load (1 pF IF MIM, 20 ohm switch) the switch and the MIMs, which the
+       Rload/Rbias ratio does not track, give 3.2 to 4.1 dB of gain spread.
+     - serious
+     - Voltage-mode mixer load with 10 um switches and 0.3 pF IF MIMs; M1 widened so that Cgs
+       builds most of the input capacitance; the mixer load was run alone at the four corners
+       before the tank was sized. It measured 0.40 to 1.13 kohm, lower than planned, and Cout
+       was kept at 0.8 pF to limit its effect.
+     - gain row and gain_spread_db goal at every corner (0.43 dB on the schematic); mixer load
+       and tank tables in the sizing notes
+   * - R2
+     - Listing only the leaves below the core would keep the extracted core out of every bench,
+       and kind models judges no DRC or LVS.
+     - serious
+     - lna_core is the listed cell and gets its layout key and its own analog configuration once
+       drawn.
+     - none yet: the core is not drawn, and its layout stands on the pending list
+   * - R3
+     - At L 0.15 um a drain-voltage difference acts as a gate offset. Unequal drains in the 1:K
+       pair can remove the working point at ss_cold and 1.62 V, and an M1 drain that follows vdd
+       moves M1's current by a fifth to a third over the supply range.
+     - serious
+     - Both sides of the pair are cascoded by the same device at vcas, and M1's replica is
+       cascoded like M1, so its drain follows M1's drain. The pair drains match within 40 mV;
+       M1's current moves 6 to 7% from 1.62 to 1.98 V.
+     - startup and gain rows at every corner; startup_mismatch_ss_cold (10 samples at ss_cold);
+       vdd sweep at -40, 27 and 125 C in the sizing notes
+   * - R4
+     - Leakage peaks at ff, 1.98 V and 125 C, which no corner held.
+     - serious
+     - The standby row runs at 125 C and 1.98 V at every corner; vcas and vbias are pulled to
+       vss with en low.
+     - standby row (14 nA worst)
+   * - R5
+     - mu at 0.1 GHz is about 1/abs(S22), so mu_min prints near 1.00 whatever happens above
+       1 GHz.
+     - minor
+     - The sparam bench also prints mu_min_rf over 1 to 10 GHz with its frequency.
+     - sparam bench at every corner
+   * - R6
+     - Cgs near 0.9 fF/um could not reach the planned Lg of 6 nH with the planned widths.
+     - minor
+     - M1 at 288 um, Cex near 100 fF, Lg 8.3 nH and Ldeg 0.49 nH, from the sizing runs.
+     - nf and s11 rows; input-device table in the sizing notes
+   * - R7
+     - A bench dividing by the source's open-circuit voltage reads 6.02 dB low.
+     - minor
+     - Every gain is referred to the port's available voltage.
+     - test of the gain measurement: port into 50 ohm reads 0.00 dB, into an open +6.02 dB
+   * - S1
+     - A mismatch sample whose bias never starts has a flat supply current, so settle_us is near
+       zero and the start-up rows pass.
+     - serious
+     - The startup measurement fails any run whose final supply current is below 2.0 mA before
+       it prints settle_us; the small-signal benches fail an operating point below the same
+       floor.
+     - tests of the measurement code with a dead and a working start-up record
+   * - S2
+     - A model whose output is linear omits the cascode's and the mixer switch's third-order
+       terms, so the iip3 row can pass while the transistors miss it.
+     - serious
+     - The model, when built, takes an output third-order coefficient fitted from a large-signal
+       run of stage, tank and switch pair at each corner, and one two-tone transistor run is
+       recorded against it.
+     - none yet: the model is not built, and the case stands on the pending list

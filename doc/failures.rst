@@ -1,0 +1,45 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix.
+
+Cascode level above the supply
+------------------------------
+
+M1's drain was planned to sit at vbias, with vcas at vbias plus VGS of an M2 replica. With body
+effect the cascode needs 0.90 to 0.97 V of VGS at 52 uA a finger, so vcas would have reached
+1.71 V at tt and 1.85 V at ss on a 1.62 V supply. The replica is now cascoded like M1 by an M2
+replica at vcas, and vcas is VGS of a diode-connected M2 replica plus the reference current
+through Rlevel. M1's drain sits at 0.35 to 0.56 V and follows its replica's.
+
+Low-Vt mirror leakage
+---------------------
+
+A pfet_01v8_lvt mirror leaked 283 nA a device with en low at ff, 125 C and 1.98 V, which gave
+0.58 uA of standby current. The mirror uses pfet_01v8 at L 2 um, which has enough headroom once
+M1's drain no longer sits at vbias. Standby is now 14 nA at that case.
+
+Slow start-up at ss_cold
+------------------------
+
+The first start-up released the kick when vbias reached the sense device's threshold. At ss_cold
+the loop was then left at about a quarter of its current with vcas below vbias, so the cascodes
+starved the 1:K pair and the loop gain sat near one. The supply current crept for 4 us and
+settle_us read 5.27 us. The sense device is now one M1 finger against a 41 kohm bleed, so the
+kick holds until the loop carries a good part of its final current. settle_us is 1.22 us at
+ss_cold.
+
+Bleed switch leakage
+--------------------
+
+The bleed that feeds the start-up's kick node is switched off with en low. A minimum-length
+switch leaked 217 nA at ff, 125 C and 1.98 V, against 13 nA for the rest of the macro. The
+switch is now L 1 um, and standby is back to 13 nA at that case.
+
+Post-script warning read as a figure
+------------------------------------
+
+An early S-parameter reduction took the logarithm of a whole network, including an S12 of zero
+in a stand-in circuit. Python's warning, printed by the post script, contained the text
+``out = 20 * np.log10(z)``, and the run reported a figure named ``out``. The reduction now takes
+the logarithm only of the values that it prints.

@@ -1,0 +1,21 @@
+* lialna top level
+.include ind_q10.spice
+.include lna_core.spice
+.include lna_tank.spice
+.include lna_core_wires.spice
+
+.subckt lialna rf_in rf_out en vdd vss
+
+* input coil, with the bondwire resonates the input capacitance at 2.44 GHz
+xlg rf_in lg ind_q10 l=8.3n
+
+* degeneration, sets the real part of the input impedance near 50 ohm
+xldeg deg vss ind_q10 l=0.49n
+
+* tank coil, 4 nH keeps its loss a minority of the drain conductance
+xlout vdd drain ind_q10 l=4n
+
+xcore lg deg drain en vdd vss lna_core
+xtank drain rf_out vdd vss lna_tank
+xwires lg deg drain vdd vss lna_core_wires
+.ends lialna

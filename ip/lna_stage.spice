@@ -1,0 +1,36 @@
+* LNA input stage
+.subckt lna_stage lg deg drain vbias vcas vdd vss
+
+* input device
+* 96 x 3 um at L 0.15 um runs 5.0 mA at 17.4 uA/um, and its Cgg of about 350 fF builds most of the input capacitance
+xm1 mid gate deg vss sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=96 ad=41.76 as=42.63 pd=315.84 ps=322.42
+
+* cascode
+* same fingers as the input device, so that both share one drain diffusion in layout
+xm2 drain vcas mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=96 ad=41.76 as=42.63 pd=315.84 ps=322.42
+
+* input coupling
+* five 1.8 pF units give 9.1 pF, about 7 ohm in series with the match at 2.44 GHz
+xcdc1 lg gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc2 lg gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc3 lg gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc4 lg gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc5 lg gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* gate-source padding
+* 100 fF centres the match with Lg at 8.3 nH and is about a fifth of the input capacitance, so MIM corners barely detune it
+xcex gate deg sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* gate bias feed
+* 15 kohm costs about 0.08 dB of noise figure and charges Cdc with a time constant near 0.15 us
+xrfeed vbias gate vss sky130_fd_pr__res_high_po w=1.41 l=64
+
+* bias bypass
+* three 1.8 pF units on each line, about 12 ohm at 2.44 GHz against the bias output impedance
+xcbias1 vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbias2 vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbias3 vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccas1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccas2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccas3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends lna_stage

@@ -1,0 +1,218 @@
+"""Measurement code of the benches."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+
+def run_case(deck, folder):
+    """Run a deck of tests/cases in folder and return the folder."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    result = subprocess.run(
+        ["ngspice", "-b", str(CASES / deck)], cwd=folder, capture_output=True, text=True, timeout=120
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# gain reference
+
+def test_port_into_matched_load_reads_zero_db_and_open_six(tmp_path):
+    table = measure.read_table(run_case("port_gain.spice", tmp_path) / "port_gain.txt")
+    source = measure.at_frequency(table["frequency"], table["v(src)"], measure.F0)
+    matched = measure.at_frequency(table["frequency"], table["v(matched)"], measure.F0)
+    opened = measure.at_frequency(table["frequency"], table["v(open)"], measure.F0)
+    assert measure.gain_db(matched, source) == pytest.approx(0.0, abs=0.005)
+    assert measure.gain_db(opened, source) == pytest.approx(6.02, abs=0.005)
+
+
+def test_gain_ignores_phase_and_scales_with_source():
+    assert measure.gain_db(-0.5j, 1.0) == pytest.approx(0.0, abs=1e-9)
+    assert measure.gain_db(3.0, 0.6) == pytest.approx(20 * math.log10(10), abs=1e-9)
+
+
+# noise figure referred to 290 K
+
+def test_bare_resistors_give_their_noise_figure_at_any_temperature(tmp_path):
+    folder = run_case("resistor_noise.spice", tmp_path)
+    series = measure.read_table(folder / "series_290k.txt")["inoise_spectrum"]
+    shunt = measure.read_table(folder / "shunt_290k.txt")["inoise_spectrum"]
+    hot = measure.read_table(folder / "series_398k.txt")["inoise_spectrum"]
+    # a matched resistor at 290 K doubles the noise: F = 2
+    assert measure.nf_db(series) == pytest.approx(10 * math.log10(2), abs=0.005)
+    assert measure.nf_db(shunt) == pytest.approx(10 * math.log10(2), abs=0.005)
+    # at 125 C it adds 398.15/290 of the source's noise, and the source stays at 290 K
+    assert measure.nf_db(hot) == pytest.approx(10 * math.log10(1 + 398.15 / 290), abs=0.005)
+
+
+def test_noiseless_input_gives_zero_db():
+    assert measure.nf_db([0.0])[0] == 0.0
+
+
+# two-port reduction
+
+def test_known_two_ports_give_their_s11_and_mu(tmp_path):
+    folder = run_case("two_port.spice", tmp_path)
+    run1 = measure.read_table(folder / "series_port1.txt")
+    run2 = measure.read_table(folder / "series_port2.txt")
+    freq = run1["frequency"]
+
+    series = measure.two_port(
+        freq, (run1["v(p1)"], run1["v(p2)"], run1["v(src1)"]), (run2["v(p1)"], run2["v(p2)"], run2["v(src2)"])
+    )
+    assert np.allclose(series.s[:, 0, 0], 1 / 3)
+    assert np.allclose(series.s[:, 1, 0], 2 / 3)
+    assert np.allclose(series.s[:, 1, 1], 1 / 3)
+    assert np.allclose(measure.mu_factor(series), 1.0)
+
+    tee = measure.two_port(
+        freq, (run1["v(p3)"], run1["v(p4)"], run1["v(src3)"]), (run2["v(p3)"], run2["v(p4)"], run2["v(src4)"])
+    )
+    assert np.allclose(np.abs(tee.s[:, 0, 0]), 0, atol=1e-5)
+    assert np.allclose(tee.s[:, 1, 0], 0.5, atol=1e-5)
+    assert np.allclose(measure.mu_factor(tee), 4.0, atol=1e-3)
+
+
+def test_mu_of_an_active_two_port_by_hand():
+    freq = np.array([1e9])
+    # S11 0.5, S12 0.2, S21 2, S22 0.3: delta -0.25, mu = 0.75 / (0.425 + 0.4)
+    s = np.array([[[0.5, 0.2], [2.0, 0.3]]], dtype=complex)
+    e = np.ones(1)
+    network = measure.two_port(
+        freq, ((s[:, 0, 0] + 1) / 2, s[:, 1, 0] / 2, e), (s[:, 0, 1] / 2, (s[:, 1, 1] + 1) / 2, e)
+    )
+    assert measure.mu_factor(network)[0] == pytest.approx(0.75 / 0.825, rel=1e-9)
+
+
+# worst value, in both orders
+
+@pytest.mark.parametrize("values", [[1.0, 3.0, 2.0], [2.0, 3.0, 1.0], [3.0, 2.0, 1.0], [1.0, 2.0, 3.0]])
+def test_worst_picks_the_extreme_and_its_frequency(values):
+    freq = np.array([1.0, 2.0, 3.0])
+    assert measure.worst(freq, values, "max") == (3.0, freq[values.index(3.0)])
+    assert measure.worst(freq, values, "min") == (1.0, freq[values.index(1.0)])
+
+
+def test_worst_rejects_empty_and_unknown_kind():
+    with pytest.raises(measure.MeasureError):
+        measure.worst(np.array([]), [], "max")
+    with pytest.raises(ValueError):
+        measure.worst(np.array([1.0]), [1.0], "mean")
+
+
+def test_band_and_point_selection():
+    freq = np.array([2.30e9, 2.40e9, 2.44e9, 2.48e9, 2.60e9])
+    values = np.array([9.0, 1.0, 2.0, 3.0, 9.0])
+    assert measure.worst(*measure.in_range(freq, values, *measure.BAND), "max") == (3.0, 2.48e9)
+    assert measure.at_frequency(freq, values, 2.44e9) == 2.0
+    with pytest.raises(measure.MeasureError):
+        measure.at_frequency(freq, values, 2.45e9)
+    with pytest.raises(measure.MeasureError):
+        measure.in_range(freq, values, 3e9, 4e9)
+
+
+# transient helpers
+
+def test_tone_amplitude_of_a_known_sine():
+    time = np.linspace(0, 40e-9, 20001)
+    wave = 0.3 + 1.5e-3 * np.sin(2 * math.pi * measure.F0 * time + 0.7)
+    assert measure.tone_amplitude(time, wave, measure.F0, 20e-9, 40e-9) == pytest.approx(1.5e-3, rel=1e-3)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 10e-6, 100001)
+    tau = 0.5e-6
+    current = np.where(time < 1e-6, 0.0, 5e-3 * (1 - np.exp(-(time - 1e-6) / tau)))
+    # within 5% after tau * ln(20)
+    assert measure.settle_time(time, current, 1e-6, 5e-3) == pytest.approx(tau * math.log(20), rel=1e-3)
+
+
+def test_window_mean_weights_by_time():
+    time = np.array([0.0, 1.0, 1.001, 4.0])
+    values = np.array([0.0, 0.0, 1.0, 1.0])
+    assert measure.window_mean(time, values, 0.0, 4.0) == pytest.approx(0.75, abs=2e-3)
+
+
+# missing and garbled input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        " frequency v(a)\n",
+        " frequency v(a)\n 1e9 abc\n",
+        " frequency v(a) v(a)\n 1e9 0.5\n",
+        " frequency v(a)\n 1e9 nan\n",
+    ],
+)
+def test_garbled_file_fails(tmp_path, text):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(write(tmp_path / "garbled.txt", text))
+
+
+def test_missing_vector_fails(tmp_path):
+    table = measure.read_table(write(tmp_path / "gain.txt", " frequency v(src) v(src)\n 2.44e9 1 0\n"))
+    with pytest.raises(measure.MeasureError):
+        measure.column(table, "v(mix)")
+
+
+def test_bench_without_its_files_exits_nonzero(tmp_path, capsys):
+    for bench in sorted(measure.BENCHES):
+        assert measure.main([bench, "--dir", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+# dead bias
+
+def startup_record(folder, final_current):
+    time = np.linspace(0, 15e-6, 1501)
+    enable = np.where(time < 5e-6, 0.0, 1.8)
+    current = np.where(time < 5e-6, 1e-9, final_current * (1 - np.exp(-(time - 5e-6) / 0.2e-6)))
+    rows = "\n".join(f" {t:.9e} {e:.9e} {-i:.9e}" for t, e, i in zip(time, enable, current))
+    write(folder / "startup.txt", " time v(en) i(vsupply)\n" + rows + "\n")
+
+
+def test_startup_that_never_starts_fails_before_settle_time(tmp_path, capsys):
+    # a bias left in its zero state draws its leakage to the end, which looks settled
+    startup_record(tmp_path, 2e-6)
+    assert measure.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert "settle_us" not in capsys.readouterr().out
+
+
+def test_startup_that_starts_prints_settle_time(tmp_path, capsys):
+    startup_record(tmp_path, 5.4e-3)
+    assert measure.main(["startup", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "off_ua = 0.001\n" in out
+    # within 5% after 0.2 us * ln(20), on a 10 ns grid
+    settle = float(out.split("settle_us = ")[1])
+    assert settle == pytest.approx(0.2 * math.log(20), abs=0.011)
+
+
+def test_small_signal_bench_on_a_dead_operating_point_fails(tmp_path, capsys):
+    write(tmp_path / "op.txt", " i(vsupply)\n -1e-07\n")
+    write(tmp_path / "gain.txt", " frequency v(src) v(src) v(mix) v(mix)\n 2.44e9 1 0 3 0\n")
+    assert measure.main(["gain", "--dir", str(tmp_path)]) == 1
+    assert "gain_db" not in capsys.readouterr().out
