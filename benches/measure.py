@@ -177,14 +177,19 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def require_alive(current, entry):
+    """Fail a supply current below the floor, which means the bias sits in its zero state."""
+    if current < STARTUP_FLOOR_A:
+        raise MeasureError(
+            f"supply current {current * 1e3:.3f} mA after {entry} is below the "
+            f"{STARTUP_FLOOR_A * 1e3:.1f} mA floor: the bias did not start"
+        )
+
+
 def check_bias(folder):
     """Fail a small-signal run whose operating point left the bias at zero current."""
     current = -float(column(read_table(folder / "op.txt"), "i(vsupply)")[0])
-    if current < STARTUP_FLOOR_A:
-        raise MeasureError(
-            f"operating-point supply current {current * 1e3:.3f} mA is below the "
-            f"{STARTUP_FLOOR_A * 1e3:.1f} mA floor: the bias sits in its zero state"
-        )
+    require_alive(current, "the operating point")
     report("supply_ma", current * 1e3)
 
 
@@ -247,6 +252,21 @@ def rise_time(time, values):
     return float(time[above[0]])
 
 
+def pulse_edges(time, values):
+    """Falling and the next rising edge of a high-low-high pulse, at half the final level."""
+    high = values > 0.5 * values[-1]
+    if values[-1] <= 0:
+        raise MeasureError("no pulse: the signal ends low")
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    if falls.size == 0:
+        raise MeasureError("no falling edge")
+    fall = int(falls[0]) + 1
+    rises = np.nonzero(~high[fall:-1] & high[fall + 1 :])[0]
+    if rises.size == 0:
+        raise MeasureError("no rising edge after the fall")
+    return float(time[fall]), float(time[fall + int(rises[0]) + 1])
+
+
 def startup(folder):
     table = read_table(folder / "startup.txt")
     time = column(table, "time")
@@ -257,13 +277,26 @@ def startup(folder):
     report("off_ua", off * 1e6)
 
     final = window_mean(time, current, time[-1] - 1e-6, time[-1])
-    if final < STARTUP_FLOOR_A:
-        raise MeasureError(
-            f"final supply current {final * 1e3:.3f} mA is below the "
-            f"{STARTUP_FLOOR_A * 1e3:.1f} mA floor: the bias did not start"
-        )
+    require_alive(final, "enable")
     report("on_ma", final * 1e3)
     report("settle_us", settle_time(time, current, enable_at, final) * 1e6)
+
+
+def startup_modes(folder):
+    table = read_table(folder / "startup_modes.txt")
+    time = column(table, "time")
+    current = -column(table, "i(vsupply)")
+    low_at, high_at = pulse_edges(time, column(table, "v(en)"))
+
+    # the microsecond that ends 0.1 us before en falls
+    ramped = window_mean(time, current, low_at - 1.1e-6, low_at - 0.1e-6)
+    require_alive(ramped, "the supply ramp with en tied to it")
+    report("ramp_ma", ramped * 1e3)
+
+    final = window_mean(time, current, time[-1] - 1e-6, time[-1])
+    require_alive(final, "the enable pulse")
+    report("pulse_ma", final * 1e3)
+    report("pulse_settle_us", settle_time(time, current, high_at, final) * 1e6)
 
 
 def whole(folder):
@@ -281,7 +314,14 @@ def whole(folder):
     report("power_mw", supply * current * 1e3)
 
 
-BENCHES = {"sparam": sparam, "gain": gain, "noise": noise, "startup": startup, "whole": whole}
+BENCHES = {
+    "sparam": sparam,
+    "gain": gain,
+    "noise": noise,
+    "startup": startup,
+    "startup_modes": startup_modes,
+    "whole": whole,
+}
 
 
 def main(argv=None):

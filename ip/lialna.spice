@@ -7,10 +7,11 @@
 .subckt lialna rf_in rf_out en vdd vss
 
 * input coil, with the bondwire resonates the input capacitance at 2.44 GHz
-xlg rf_in lg ind_q10 l=8.3n
+* 7.5 nH is tuned against the estimated Cdc bottom plates and gate strap at lg.
+xlg rf_in lg ind_q10 l=7.5n
 
 * degeneration, sets the real part of the input impedance near 50 ohm
-xldeg deg vss ind_q10 l=0.49n
+xldeg deg vss ind_q10 l=0.56n
 
 * tank coil, 4 nH keeps its loss a minority of the drain conductance
 xlout vdd drain ind_q10 l=4n

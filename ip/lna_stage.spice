@@ -10,16 +10,19 @@ xm1 mid gate deg vss sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=96 ad=41.76 as=42.6
 xm2 drain vcas mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=96 ad=41.76 as=42.63 pd=315.84 ps=322.42
 
 * input coupling
-* five 1.8 pF units give 9.1 pF, about 7 ohm in series with the match at 2.44 GHz
-xcdc1 lg gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdc2 lg gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdc3 lg gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdc4 lg gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdc5 lg gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Five 1.8 pF units give 9.1 pF, about 7 ohm in series with the match at 2.44 GHz. The top plate
+* faces the gate, so that the bottom plates' 80 fF to substrate sits on lg, which the core's wire
+* loads carry.
+xcdc1 gate lg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc2 gate lg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc3 gate lg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc4 gate lg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc5 gate lg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate-source padding
-* 100 fF centres the match with Lg at 8.3 nH and is about a fifth of the input capacitance, so MIM corners barely detune it
-xcex gate deg sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 18 fF trims the match with Lg at 7.5 nH once the Cdc bottom plates load lg. It is a twentieth of
+* the input capacitance, so its MIM corners barely detune the match.
+xcex gate deg sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * gate bias feed
 * 15 kohm costs about 0.08 dB of noise figure and charges Cdc with a time constant near 0.15 us

@@ -216,3 +216,45 @@ def test_small_signal_bench_on_a_dead_operating_point_fails(tmp_path, capsys):
     write(tmp_path / "gain.txt", " frequency v(src) v(src) v(mix) v(mix)\n 2.44e9 1 0 3 0\n")
     assert measure.main(["gain", "--dir", str(tmp_path)]) == 1
     assert "gain_db" not in capsys.readouterr().out
+
+
+# start-up with en tied to the supply, then an enable pulse
+
+def startup_modes_record(folder, ramp_current, pulse_current):
+    """Supply ramp to 100 us with en following it, en low from 115 to 117 us, run to 127 us."""
+    time = np.linspace(0, 127e-6, 12701)
+    supply = np.minimum(time / 100e-6, 1.0) * 1.8
+    low = (time >= 115e-6) & (time < 117e-6)
+    enable = np.where(low, 0.0, supply)
+    current = np.where(time < 115e-6, ramp_current * supply / 1.8, 0.0)
+    restart = pulse_current * (1 - np.exp(-(time - 117e-6) / 0.3e-6))
+    current = np.where(time >= 117e-6, restart, current)
+    rows = "\n".join(f" {t:.9e} {e:.9e} {-i:.9e}" for t, e, i in zip(time, enable, current))
+    write(folder / "startup_modes.txt", " time v(en) i(vsupply)\n" + rows + "\n")
+
+
+def test_startup_modes_prints_both_entries(tmp_path, capsys):
+    startup_modes_record(tmp_path, 5.1e-3, 4.9e-3)
+    assert measure.main(["startup_modes", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "ramp_ma = 5.1\n" in out
+    assert "pulse_ma = 4.9\n" in out
+    # settles from the second rising edge at 117 us, not from the ramp
+    settle = float(out.split("pulse_settle_us = ")[1])
+    assert settle == pytest.approx(0.3 * math.log(20), abs=0.011)
+
+
+@pytest.mark.parametrize("ramp, pulse", [(0.3e-3, 5.0e-3), (5.0e-3, 0.3e-3)])
+def test_startup_modes_fails_a_dead_entry(tmp_path, capsys, ramp, pulse):
+    # either entry alone left at zero current must fail the run
+    startup_modes_record(tmp_path, ramp, pulse)
+    assert measure.main(["startup_modes", "--dir", str(tmp_path)]) == 1
+    assert "pulse_settle_us" not in capsys.readouterr().out
+
+
+def test_startup_modes_without_a_pulse_fails(tmp_path, capsys):
+    time = np.linspace(0, 127e-6, 1271)
+    rows = "\n".join(f" {t:.9e} 1.8 -5e-3" for t in time)
+    write(tmp_path / "startup_modes.txt", " time v(en) i(vsupply)\n" + rows + "\n")
+    assert measure.main(["startup_modes", "--dir", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
