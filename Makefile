@@ -30,12 +30,18 @@ check: test signoff
 sizing:
 	cd benches/sizing && SPICE_USERINIT_DIR=. ngspice -b sizing.spice
 
-# block decks at the corners, outside CI
+# block decks at the four corners, and the bias against supply at three temperatures, outside CI
+BLOCKS = benches/blocks/blocks.toml
+BLOCK_CORNERS = tt ss_hot ss_cold ff_cold
+
 blocks:
-	$(PYTHON) benches/corner_run.py benches/blocks/mixer_load.spice
-	$(PYTHON) benches/corner_run.py benches/blocks/tank.spice
+	@for bench in mixer_load tank; do \
+		for corner in $(BLOCK_CORNERS); do \
+			signoff sim $(BLOCKS) $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
+	done
 	@for temp in -40 27 125; do \
-		$(PYTHON) benches/corner_run.py benches/blocks/bias_vdd.spice --corner tt --temp $$temp || exit 1; \
+		signoff sim $(BLOCKS) bias_vdd --corner tt --samples 0 --schematic --at temp=$$temp || exit 1; \
 	done
 
 clean:

@@ -17,9 +17,11 @@ vdrain load drain 0
 xcore lg deg drain en vdd 0 lna_core
 
 .control
-echo "vdd  i_m1_ma  gm_m1_ms  vbias  vcas  m1_drain  i_supply_ma"
-foreach supply 1.62 1.68 1.74 1.80 1.86 1.92 1.98
-  alter vsupply dc = $supply
+
+* enable at low, nominal and high supply, and read the end of each run
+foreach millivolts 1620 1800 1980
+  let supply = $millivolts / 1000
+  alter vsupply dc = $&supply
   save i(vdrain) i(vsupply) v(xcore.vbias) v(xcore.vcas) v(xcore.xstage.mid) @m.xcore.xstage.xm1.msky130_fd_pr__nfet_01v8[gm]
   tran 2n 5u
   let last = length(time) - 1
@@ -29,7 +31,12 @@ foreach supply 1.62 1.68 1.74 1.80 1.86 1.92 1.98
   let vcas = v(xcore.vcas)[last]
   let m1_drain = v(xcore.xstage.mid)[last]
   let i_supply = -1e3 * i(vsupply)[last]
-  echo "$supply  $&i_m1  $&gm_m1  $&vbias  $&vcas  $&m1_drain  $&i_supply"
+  echo "i_m1_ma_$millivolts = $&i_m1"
+  echo "gm_m1_ms_$millivolts = $&gm_m1"
+  echo "vbias_$millivolts = $&vbias"
+  echo "vcas_$millivolts = $&vcas"
+  echo "m1_drain_$millivolts = $&m1_drain"
+  echo "i_supply_ma_$millivolts = $&i_supply"
   destroy all
 end
 .endc

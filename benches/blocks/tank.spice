@@ -41,6 +41,10 @@ meas ac zt_240 find zt at=2.40e9
 meas ac zt_248 find zt at=2.48e9
 meas ac zdrain_244 find zdrain at=2.44e9
 meas ac zt_peak max zt
+
+* take the peak where the slope of Z_T changes sign
+let slope = real(deriv(zt))
+meas ac peak_hz when slope=0 fall=1
 let zt_ratio = zt_244/op1.r_unit
 print zt_ratio
 .endc
