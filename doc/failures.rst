@@ -43,3 +43,12 @@ An early S-parameter reduction took the logarithm of a whole network, including 
 in a stand-in circuit. Python's warning, printed by the post script, contained the text
 ``out = 20 * np.log10(z)``, and the run reported a figure named ``out``. The reduction now takes
 the logarithm only of the values that it prints.
+
+Tone gain read low without forced steps
+---------------------------------------
+
+The whole bench forces time points over the tone window with a pulse source. With a pulse whose
+edges were spread over its whole period, ngspice placed no close breakpoint pairs, the step was
+left to the truncation-error control, and the tone gain read 15.84 dB against 16.59 dB from the
+gain bench at tt. Breakpoint pairs every 40 ps read 16.58 dB in a quarter of the time of the
+earlier 5 ps pairs, which the extracted core needs (19 s against 5 s on the schematic).
