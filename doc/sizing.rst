@@ -149,3 +149,93 @@ Temperature  M1 current at 1.62   M1 current at 1.98   gm at 1.62    gm at 1.98
 27 C         4.61                 4.89                 54.4          56.6
 125 C        5.53                 5.81                 53.2          55.0
 ===========  ===================  ===================  ============  ============
+
+Crossings
+---------
+
+The locked corners pair slow transistors with high passives and fast transistors with low
+passives. The crossings pull the other way, and every block's shortest testbench is run there
+once before the corners are closed. Slow and cold is the locked ss_cold, and the other three
+crossings are corners of ``benches/blocks/blocks.toml``. These runs are not part of CI.
+
+================  =======  ==========  ===========  ===========
+Corner            Process  Supply (V)  Temperature  Res and cap
+================  =======  ==========  ===========  ===========
+ss_cold           ss       1.62        -40 C        high
+ff_hot_low        ff       1.62        125 C        low
+ss_passives_low   ss       1.8         27 C         low
+ff_passives_high  ff       1.8         27 C         high
+================  =======  ==========  ===========  ===========
+
+The two passives corners are run a second time at -40 C and 1.62 V, because cold and low supply
+leave the bias its least headroom and start-up margin. The figures below were printed by these
+commands, one bench at one corner at a time, on the schematic with Lg at 7.5 nH, Ldeg at
+0.56 nH and Cex at 18 fF::
+
+    for corner in ss_cold ff_hot_low ss_passives_low ff_passives_high; do
+        signoff sim benches/blocks/blocks.toml bias_vdd --corner $corner --samples 0 --schematic
+        for bench in tank mixer_load gain startup; do
+            signoff sim benches/blocks/blocks.toml $bench --corner $corner --samples 0
+        done
+    done
+    for corner in ss_passives_low ff_passives_high; do
+        signoff sim benches/blocks/blocks.toml bias_vdd --corner $corner --samples 0 --schematic --at temp=-40
+        for bench in gain startup; do
+            signoff sim benches/blocks/blocks.toml $bench --corner $corner --samples 0 --at temp=-40 --at vdd=1.62
+        done
+    done
+
+Note that every call empties ``build/signoff/blocks.sim.BENCH`` first, so copy a run folder
+before the next call if you need its log.
+
+The bias deck gives each figure at 1.62 V and at 1.98 V (the ``_1620`` and ``_1980`` names).
+
+=================  ===========  ===========  ===========  =============  =============  =============
+Corner             Temperature  M1 current   gm of M1     vbias (V)      vcas (V)       M1 drain (V)
+                                (mA)         (mS)
+=================  ===========  ===========  ===========  =============  =============  =============
+ss_cold            -40 C        3.58, 3.80   50.4, 52.5   0.872, 0.875   1.234, 1.260   0.353, 0.383
+ff_hot_low         125 C        6.54, 6.97   61.0, 63.6   0.798, 0.802   1.353, 1.400   0.535, 0.588
+ss_passives_low    27 C         5.96, 6.44   60.9, 63.9   0.880, 0.885   1.362, 1.412   0.453, 0.503
+ss_passives_low    -40 C        5.06, 5.51   62.8, 66.2   0.898, 0.903   1.292, 1.334   0.381, 0.424
+ff_passives_high   27 C         3.74, 3.99   48.6, 50.9   0.784, 0.786   1.177, 1.204   0.398, 0.432
+ff_passives_high   -40 C        3.13, 3.39   48.1, 50.9   0.805, 0.807   1.118, 1.147   0.330, 0.363
+=================  ===========  ===========  ===========  =============  =============  =============
+
+The tank and the mixer load were run at the corner's own supply and temperature.
+
+=================  ===========  =====  ======  ==========  ==========  ==========  =========
+Corner             Z_T at 2.44  Peak   R_unit  Z_T/R_unit  Mixer R     Mixer C     Ron (ohm)
+                   GHz (ohm)    (GHz)  (ohm)               par. (ohm)  par. (pF)
+=================  ===========  =====  ======  ==========  ==========  ==========  =========
+ss_cold            60.4         2.307  331.5   0.182       511         0.325       62.6
+ff_hot_low         53.8         2.604  269.6   0.200       574         0.239       106.1
+ss_passives_low    51.0         2.569  256.0   0.199       721         0.269       69.6
+ff_passives_high   62.3         2.321  340.6   0.183       553         0.330       55.5
+=================  ===========  =====  ======  ==========  ==========  ==========  =========
+
+The macro's gain and start-up benches give the rows below. Standby is judged at 125 C and 1.98 V,
+the condition of its row in the specification, which ``signoff sim`` adds to each plain startup
+run. The -40 C runs replace that condition with their own, so they print the leakage at -40 C
+(2.6e-5 and 4.2e-5 uA), and their standby at 125 C and 1.98 V is the one in the 27 C row.
+
+=================  ==============  =========  ==============  ============  ===============
+Corner             Supply and      Gain (dB)  Supply current  Start-up      Standby at 125
+                   temperature                (mA)            (us)          C, 1.98 V (uA)
+=================  ==============  =========  ==============  ============  ===============
+ss_cold            1.62 V, -40 C   16.31      3.80            1.21          0.0062
+ff_hot_low         1.62 V, 125 C   16.43      6.94            0.77          0.0134
+ss_passives_low    1.8 V, 27 C     16.24      6.68            0.72          0.0062
+ss_passives_low    1.62 V, -40 C   15.98      5.36            0.76
+ff_passives_high   1.8 V, 27 C     16.53      4.13            1.16          0.0134
+ff_passives_high   1.62 V, -40 C   16.12      3.34            1.22
+=================  ==============  =========  ==============  ============  ===============
+
+Every block works at every crossing. The gain is at least 12 dB, start-up takes at most 5 us,
+standby stays under 1 uA, and the bias starts in every run, with at least 3.34 mA against the
+2 mA floor of the post script. M1's current is lowest (3.13 mA at 1.62 V) at ff_passives_high
+and -40 C, below ss_cold's 3.58 mA, because high resistors set a low current. gm of M1
+follows 1/Rbias (48 mS with high resistors, 66 mS with low ones), and Rload moves with Rbias, so
+the gain stays within 15.98 to 16.53 dB. The lowest M1 drain, 0.330 V, is at ff_passives_high
+and -40 C, where the current is lowest. In the tank, the MIM corners move the peak from 2.31 to
+2.60 GHz, while Z_T/R_unit stays within 0.182 to 0.200, inside the span of the locked corners.
