@@ -2,9 +2,9 @@
 .subckt lna_bias vbias vcas en vdd vss
 
 * PMOS mirror
-xpref vbias pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=320 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ wide, saturated with 0.25 V across it at ss_hot
+xpref vbias pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=320 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ long L for matching, vbias leaves it 0.7 V or more at 1.62 V
 xpk pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=320 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ long L, branch drains differ by 0.5 V
-xpcas vcas pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=320 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ same as the other two branches
+xpcas vcas pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=320 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ wide, saturated with 0.25 V across it at ss_hot
 
 * Reference side, two M1 fingers under an M2 finger pair
 * The replica is cascoded like M1, so its drain follows M1's drain at every supply. M1's drain
