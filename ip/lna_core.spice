@@ -3,7 +3,7 @@
 .include lna_bias.spice
 
 .subckt lna_core lg deg drain en vdd vss
-xstage lg deg drain vbias vcas vdd vss lna_stage
+xstage lg deg drain vbias vcas vss lna_stage
 xbias vbias vcas en vdd vss lna_bias
 
 * supply bypass, 20 pF in four 50 x 50 um MIMs, keeps the bias off the tank's supply ripple

@@ -1,5 +1,5 @@
 * LNA input stage
-.subckt lna_stage lg deg drain vbias vcas vdd vss
+.subckt lna_stage lg deg drain vbias vcas vss
 
 * input device
 * 96 x 3 um at L 0.15 um runs 5.0 mA at 17.4 uA/um, and its Cgg of about 350 fF builds most of the input capacitance
