@@ -1,9 +1,11 @@
 # lialna
 PYTHON ?= python3
-BENCHES = sparam gain noise startup whole
+# the kit's tools' Python, which has the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+BENCHES = sparam gain noise startup startup_modes whole
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim check test signoff sizing blocks clean
+.PHONY: deps sim check test layout signoff sizing blocks clean
 
 # install the Python packages that the post scripts and tests import
 deps:
@@ -18,7 +20,11 @@ sim: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+# draw the core from its script
+layout:
+	$(KLAYOUT_PYTHON) layout/lna_core.py build/gds/lna_core.gds
+
+signoff: deps layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
