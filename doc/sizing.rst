@@ -60,6 +60,31 @@ At 288 um, Cgg supplies about 350 fF of that, and a Cex MIM of about 100 fF make
 rest. A narrower device would need more Cex, which moves by 11.5% at the cap corners, and a
 wider one would drop the density and fT for the same current.
 
+Input match with the bottom plates
+----------------------------------
+
+The kit's cap_mim_m3_1 model has no bottom-plate capacitance, but extraction adds about 16 fF of
+metal3 to substrate for each 30 um unit. Before the core was drawn, Cdc was turned so that its
+bottom plates sit on lg, and the estimated wire load on lg was raised from 30 fF to 130 fF (five
+bottom plates, the gate strap and the lead to the coil). The match was then retuned against it
+with Lg, Ldeg and Cex. The figures below are at tt from ``signoff sim signoff/lialna.toml BENCH
+--corner tt --samples 0`` on the schematic with estimated wire loads.
+
+====================================  ==========  =========  ========  ===========  =========
+Circuit                               S11 (dB)    S21 (dB)   NF (dB)   Gain (dB)    Worst S11
+====================================  ==========  =========  ========  ===========  =========
+Lg 8.3 nH, Ldeg 0.49 nH, Cex 100 fF,  -19.8       10.39      2.05      16.50        -16.1
+30 fF on lg
+The same with 130 fF on lg            -9.3        9.45       2.39      15.57
+Lg 7.5 nH, Ldeg 0.56 nH, Cex 18 fF,   -17.0       10.50      1.97      16.59        -15.9
+130 fF on lg
+====================================  ==========  =========  ========  ===========  =========
+
+The worst S11 is over ss_cold, ss_hot and ff_cold. The retune traded Cex for the bottom plates.
+A larger Ldeg raised the real part of the input impedance, which the shunt capacitance on lg had
+pulled down. A grid of Cex (3, 5 and 7 um squares), Lg (7.1 to 8.3 nH) and Ldeg (0.49 to
+0.63 nH) showed that Ldeg of 0.63 nH gives a better match (-18.6 dB) but costs 0.7 dB of S21.
+
 Mixer load
 ----------
 
