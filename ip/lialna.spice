@@ -2,13 +2,12 @@
 .include ind_q10.spice
 .include lna_core.spice
 .include lna_tank.spice
-.include lna_core_wires.spice
 
 .subckt lialna rf_in rf_out en vdd vss
 
 * input coil, with the bondwire resonates the input capacitance at 2.44 GHz
-* 7.5 nH is tuned against the estimated Cdc bottom plates and gate strap at lg.
-xlg rf_in lg ind_q10 l=7.5n
+* 7.1 nH is tuned against the extracted core, whose Cdc bottom plates load lg.
+xlg rf_in lg ind_q10 l=7.1n
 
 * degeneration, sets the real part of the input impedance near 50 ohm
 xldeg deg vss ind_q10 l=0.56n
@@ -18,5 +17,4 @@ xlout vdd drain ind_q10 l=4n
 
 xcore lg deg drain en vdd vss lna_core
 xtank drain rf_out vdd vss lna_tank
-xwires lg deg drain vdd vss lna_core_wires
 .ends lialna

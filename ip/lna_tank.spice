@@ -7,9 +7,10 @@ xrload1 drain vdd vss sky130_fd_pr__res_high_po w=5.73 l=4
 xrload2 drain vdd vss sky130_fd_pr__res_high_po w=5.73 l=4
 xrload3 drain vdd vss sky130_fd_pr__res_high_po w=5.73 l=4
 
-* tank capacitor, 0.70 pF for a 2.44 GHz peak with the 4 nH Lout
-* The value already counts 150 fF of cascode drain and 40 fF of wiring. Trim it when those change.
-xctank drain vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* tank capacitor, 0.58 pF for a 2.44 GHz peak with the 4 nH Lout
+* The value already counts the cascode's drain and the extracted core's 100 fF on drain. Trim it
+* when those change.
+xctank drain vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * coupling capacitor, 0.80 pF
 * Keep it small, because it scales down the mixer's corner-dependent conductance at the drain.
