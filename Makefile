@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = sparam gain noise startup startup_modes whole
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim check test layout signoff sizing blocks clean
+.PHONY: deps sim check test layout picture signoff sizing blocks clean
 
 # install the Python packages that the post scripts and tests import
 deps:
@@ -23,6 +23,10 @@ test: deps
 # draw the core from its script
 layout:
 	$(KLAYOUT_PYTHON) layout/lna_core.py build/gds/lna_core.gds
+
+# render the layout picture of the README, outside CI
+picture: layout
+	$(KLAYOUT_PYTHON) doc/layout_png.py
 
 signoff: deps layout
 	@for config in $(CONFIGS); do \

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading the specification, the architecture and
 the locked limits, working concrete cases by hand from the kit's model files. A second review
-of the plan added two cases. Each finding is listed below with the fix and the test or run that
-covers it now. Figures quoted here are from the schematic (``signoff run signoff/lialna.toml``).
+of the plan added two cases, and a review of the as-built circuit before layout added T1 to T5.
+Each finding is listed below with the fix and the test or run that covers it now. Figures quoted
+here are from ``signoff run signoff/lialna.toml`` on the extracted core, and from
+``signoff run signoff/lna_core.toml`` for the drawn core alone.
 
 .. list-table::
    :header-rows: 1
@@ -23,15 +25,17 @@ covers it now. Figures quoted here are from the schematic (``signoff run signoff
        builds most of the input capacitance; the mixer load was run alone at the four corners
        before the tank was sized. It measured 0.40 to 1.13 kohm, lower than planned, and Cout
        was kept at 0.8 pF to limit its effect.
-     - gain row and gain_spread_db goal at every corner (0.43 dB on the schematic); mixer load
-       and tank tables in the sizing notes
+     - gain row and gain_spread_db goal at every corner (0.35 dB); mixer load and tank tables in
+       the sizing notes
    * - R2
      - Listing only the leaves below the core would keep the extracted core out of every bench,
        and kind models judges no DRC or LVS.
      - serious
-     - lna_core is the listed cell and gets its layout key and its own analog configuration once
-       drawn.
-     - none yet: the core is not drawn, and its layout stands on the pending list
+     - lna_core is the listed cell, with its layout key, and signoff/lna_core.toml (kind analog)
+       judges its DRC, LVS and extraction.
+     - every row of signoff/lialna.toml on the extracted core, whose run names only lna_tank and
+       ind_q10 as simulated from their netlists; drc, lvs, pex and gain_core of
+       signoff/lna_core.toml
    * - R3
      - At L 0.15 um a drain-voltage difference acts as a gate offset. Unequal drains in the 1:K
        pair can remove the working point at ss_cold and 1.62 V, and an M1 drain that follows vdd
@@ -47,7 +51,7 @@ covers it now. Figures quoted here are from the schematic (``signoff run signoff
      - serious
      - The standby row runs at 125 C and 1.98 V at every corner; vcas and vbias are pulled to
        vss with en low.
-     - standby row (14 nA worst)
+     - standby row (6.6 nA worst)
    * - R5
      - mu at 0.1 GHz is about 1/abs(S22), so mu_min prints near 1.00 whatever happens above
        1 GHz.
@@ -80,3 +84,41 @@ covers it now. Figures quoted here are from the schematic (``signoff run signoff
        run of stage, tank and switch pair at each corner, and one two-tone transistor run is
        recorded against it.
      - none yet: the model is not built, and the case stands on the pending list
+   * - T1
+     - With M2's source on M1's drain diffusion, each island between an M1 and an M2 gate is its
+       own net after extraction, and netgen merges MOS fingers only in parallel, so LVS fails.
+     - serious
+     - Every such island is contacted and strapped into the one net mid, and the replica stacks'
+       islands into ref_drain, k_drain and cas_source. mid carries about 140 fF after extraction.
+     - lvs of signoff/lna_core.toml (57 devices and 6 ports match)
+   * - T2
+     - The MIM bottom plates, which the kit's model lacks, put about 80 fF on the input and move
+       the match from -20 to about -10 dB at the worst corner.
+     - serious
+     - Cdc is turned so that its bottom plates load lg, their estimate went into the wire loads
+       before layout, and the match was retuned (Lg, Ldeg, Cex), then retuned once more on the
+       extraction (Lg 7.1 nH, Ctank 0.58 pF). The resistor length needed no change: a body drawn
+       at the schematic's l extracts at exactly l, checked with ``signoff extract`` on each unit.
+     - s11, gain and nf rows on the extracted core; the before-and-after tables in the sizing
+       notes
+   * - T3
+     - A model built from the stage's own parameters cannot hold 0.5 dB against the extracted
+       core, whose inner nets are unreachable, and a model without a gate node misses the Miller
+       current of Cgd.
+     - serious
+     - The model will characterise lna_core as a whole at its ports and carry a gate node.
+     - none yet: the model is not built, and the case stands on the pending list
+   * - T4
+     - Two of the three start-up entries (en tied to vdd during a slow supply ramp, en pulsed low
+       and high) were neither run nor listed.
+     - serious
+     - The startup_modes bench ramps the supply over 100 us with en tied to it, then pulses en
+       low for 2 us, and fails a run whose current after either entry is below the 2 mA floor.
+     - rows startup_ramp, startup_pulse and startup_pulse_settle at every corner (3.60 mA and
+       1.30 us worst)
+   * - T5
+     - The whole bench's forced 5 ps steps would take several minutes a corner on the extracted
+       core.
+     - minor
+     - Breakpoint pairs every 40 ps, which keep the tone gain within 0.01 dB of the 5 ps run.
+     - whole bench at every corner; ``signoff run signoff/lialna.toml`` takes 75 s on 8 cores

@@ -52,3 +52,23 @@ edges were spread over its whole period, ngspice placed no close breakpoint pair
 left to the truncation-error control, and the tone gain read 15.84 dB against 16.59 dB from the
 gain bench at tt. Breakpoint pairs every 40 ps read 16.58 dB in a quarter of the time of the
 earlier 5 ps pairs, which the extracted core needs (19 s against 5 s on the schematic).
+
+Gain lost to the drawn core
+---------------------------
+
+The first extraction of the drawn core read 15.91 dB of gain and -15.5 dB of S11 at tt, against
+16.59 dB and -17.0 dB on the schematic with estimated wire loads. The gate picked up about
+70 fF to ground (the Cdc top plates' metal4 and the gate and vcas contact bars of the finger
+rows), which no estimate held, and the drain about 100 fF against the 40 fF estimate. Lg was
+retuned to 7.1 nH and Ctank to 0.58 pF, which gave 16.07 dB and -16.7 dB.
+
+Layout rules that the unit shapes do not cover
+----------------------------------------------
+
+The first draw of the bias failed DRC in both decks: nwell taps more than 15 um from the far
+fingers of the 56 um mirror rows (Magic's LU.3), nsdm and psdm slivers between finger rows
+0.6 um apart (nsdm.1, psdm.1), and RPM gaps between stacked resistor rows (rpm.2). The stage
+failed psdm.1 where its side tap met the end taps. Tap strips now run between the mirror rows
+under one nwell, the implants and RPM are filled across the gaps, and the side tap stops short
+of the end taps. A separate met3 shape must also clear a MIM bottom plate by 1.4 um (capm.2b),
+which every riser beside a MIM now does.

@@ -264,3 +264,42 @@ follows 1/Rbias (48 mS with high resistors, 66 mS with low ones), and Rload move
 the gain stays within 15.98 to 16.53 dB. The lowest M1 drain, 0.330 V, is at ff_passives_high
 and -40 C, where the current is lowest. In the tank, the MIM corners move the peak from 2.31 to
 2.60 GHz, while Z_T/R_unit stays within 0.182 to 0.200, inside the span of the locked corners.
+
+Schematic and extracted core
+----------------------------
+
+Once the core was drawn, every bench simulates its extraction (Magic, capacitance only), and
+the wire-load estimates left the top level. Against the extraction, Lg was retuned from 7.5 to
+7.1 nH and Ctank from 0.68 to 0.58 pF (17 um square), since the drawn drain carries about
+100 fF and the gate about 70 fF to ground that the estimate did not hold. Before that retune
+the extracted core gave 15.91 dB of gain, -15.5 dB of S11 and 2.01 dB of NF at tt.
+
+The schematic column is ``signoff run signoff/lialna.toml`` at the commit before the core was
+drawn (schematic with estimated wire loads, Lg 7.5 nH, Ctank 0.68 pF). The extracted column is
+the same command on the drawn core with the retuned Lg and Ctank. The worst figure is over tt,
+ss_hot, ss_cold and ff_cold, and the corner is named beside it.
+
+====================================  ==============  ===================  ==============  ===================
+Row                                   Schematic, tt   Schematic, worst     Extracted, tt   Extracted, worst
+====================================  ==============  ===================  ==============  ===================
+Gain (dB)                             16.59           16.31 (ss_cold)      16.07           15.75 (ss_cold)
+Gain with mismatch, 10 samples (dB)                   15.62                                14.97
+Gain spread (dB)                                      0.31                                 0.35
+NF (dB)                               1.97            2.65 (ss_hot)        1.95            2.68 (ss_hot)
+S11 (dB)                              -17.0           -15.9 (ss_hot)       -16.7           -15.1 (ss_cold)
+mu, 0.1 to 10 GHz                     1.0002          1.0001 (ff_cold)     1.0002          1.0001 (ff_cold)
+Power (mW)                            9.14                                 9.14
+Standby at 125 C, 1.98 V (uA)         0.0087          0.0134 (ff_cold)     0.0033          0.0066 (ff_cold)
+Tone gain, whole macro (dB)           16.58           16.29 (ss_cold)      16.06           15.73 (ss_cold)
+Start-up (us)                         0.92            1.23 (ss_hot)        0.98            1.30 (ss_hot)
+Start-up with mismatch at ss_cold                     1.30                                 1.46
+Current after a slow ramp (mA)        5.08            3.80 (ss_cold)       5.08            3.60 (ss_cold)
+Settling after an enable pulse (us)   0.93            1.24 (ss_hot)        0.99            1.30 (ss_hot)
+====================================  ==============  ===================  ==============  ===================
+
+The extracted core runs 5% less current at ss_cold and 5% more at ff_cold than the schematic,
+and the same at tt. Extraction gives each finger as its own device, where the schematic gives
+one device of many fingers. With the start-up file that the sign-off command writes, a single
+nfet_01v8 of two 3 um fingers carries 4% more current than two one-finger devices at the same
+bias (a hand-run deck at ss and -40 C), and the 1:K pair of the beta multiplier, with 2 and 8
+fingers, moves with it at the corners. The extracted figures are the ones that count.

@@ -9,40 +9,56 @@ across the tank sets most of the load, so the voltage gain follows Rload/Rbias o
 temperature.
 
 ```
- 50 ohm port -- bondwire 1 nH --+-- rf_in -- Lg 8.3 nH -- Cdc --+-- M1 gate            vdd
+ 50 ohm port -- bondwire 1 nH --+-- rf_in -- Lg 7.1 nH -- Cdc --+-- M1 gate            vdd
                 (package)       |                               |   Cex                |
                               Cpad 200 fF                     Rfeed --+-- M1 source    Lout 4 nH || Rload || Ctank
                                                                 |     |                |
-                                                    vbias, vcas  |    Ldeg 0.49 nH     +-- M2 drain (gate at vcas)
+                                                    vbias, vcas  |    Ldeg 0.56 nH     +-- M2 drain (gate at vcas)
                                                     lna_bias ----+     |                |
                                                     (en)              vss              Cout -- rf_out -- mixer
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lialna.toml` on the schematic (transistors,
-kit devices and estimated wire loads; the core is not drawn yet). The worst case is over the
-corners tt, ss_hot, ss_cold and ff_cold, and the mismatch rows use 10 fixed-seed samples.
+Every figure below comes from `signoff run signoff/lialna.toml`, in which the benches simulate
+the drawn core as Magic extracts it (capacitance only), with the tank and the lumped coils as
+netlists. The sign-off command labels these rows "met on the schematic", because lna_tank and
+ind_q10 are listed cells with no layout. Its note "simulated from the SPICE netlist" names those
+two and not lna_core. The worst case is over the corners tt, ss_hot, ss_cold and ff_cold, and
+the mismatch rows use 10 fixed-seed samples.
 
 | Row | Limit | Typical (tt) | Worst | Bench | Source |
 |---|---|---|---|---|---|
-| Gain at 2.44 GHz into the mixer load | at least 12 dB | 16.50 dB | 16.07 dB (ss_cold) | gain | schematic |
-| Gain spread over the corners | at most 3 dB | | 0.43 dB | gain | schematic |
-| Gain with mismatch | at least 12 dB | | 15.53 dB (tt, sample 10) | gain | schematic |
-| Noise figure, 2.40 to 2.48 GHz | at most 5.0 dB (stretch 3.5 dB) | 2.05 dB | 2.78 dB (ss_hot) | noise | schematic |
-| S11, 2.40 to 2.48 GHz | at most -7 dB (stretch -10 dB) | -19.8 dB | -16.1 dB (ss_cold) | sparam | schematic |
-| Stability factor mu, 0.1 to 10 GHz | above 1 | 1.0002 | 1.0001 (ff_cold) | sparam | schematic |
-| mu from 1 to 10 GHz (project figure) | | 1.042 at 1 GHz | 1.032 at 1 GHz (ff_cold) | sparam | schematic |
+| Gain at 2.44 GHz into the mixer load | at least 12 dB | 16.07 dB | 15.75 dB (ss_cold) | gain | extracted core |
+| Gain spread over the corners | at most 3 dB | | 0.35 dB | gain | extracted core |
+| Gain with mismatch | at least 12 dB | | 14.97 dB (tt, sample 3) | gain | extracted core |
+| Noise figure, 2.40 to 2.48 GHz | at most 5.0 dB (stretch 3.5 dB) | 1.95 dB | 2.68 dB (ss_hot) | noise | extracted core |
+| S11, 2.40 to 2.48 GHz | at most -7 dB (stretch -10 dB) | -16.7 dB | -15.1 dB (ss_cold) | sparam | extracted core |
+| Stability factor mu, 0.1 to 10 GHz | above 1 | 1.0002 | 1.0001 (ff_cold) | sparam | extracted core |
+| mu from 1 to 10 GHz (project figure) | | 1.041 at 1 GHz | 1.031 at 1 GHz (ff_cold) | sparam | extracted core |
 | IIP3 | at least -12 dBm | not measured | | model | model not built |
 | Model gain against transistors | within 0.5 dB | not measured | | model | model not built |
-| Power, enabled | at most 12 mW | 9.20 mW | | whole | schematic |
-| Standby at 125 C and 1.98 V | at most 1 uA | 0.0087 uA | 0.0134 uA (ff_cold) | startup | schematic |
-| Tone gain after enable, -40 dBm | at least 12 dB | 16.49 dB | 16.07 dB (ss_cold) | whole | schematic |
-| Start-up, enable to 5% of final current | at most 5 us | 0.93 us | 1.24 us (ss_hot) | startup | schematic |
-| Start-up with mismatch, tt and ss_cold | at most 5 us | 0.99 us | 1.31 us (ss_cold) | startup | schematic |
+| Power, enabled | at most 12 mW | 9.14 mW | | whole | extracted core |
+| Standby at 125 C and 1.98 V | at most 1 uA | 0.0033 uA | 0.0066 uA (ff_cold) | startup | extracted core |
+| Tone gain after enable, -40 dBm | at least 12 dB | 16.06 dB | 15.73 dB (ss_cold) | whole | extracted core |
+| Start-up, enable to 5% of final current | at most 5 us | 0.98 us | 1.30 us (ss_hot) | startup | extracted core |
+| Start-up with mismatch, tt and ss_cold | at most 5 us | 1.05 us | 1.46 us (ss_cold) | startup | extracted core |
+| Current after a 100 us ramp with en tied to vdd (project row) | at least 2 mA | 5.08 mA | 3.60 mA (ss_cold) | startup_modes | extracted core |
+| Current after en pulsed low for 2 us (project row) | at least 2 mA | 5.08 mA | 3.60 mA (ss_cold) | startup_modes | extracted core |
+| Settling after the enable pulse (project row) | at most 5 us | 0.99 us | 1.30 us (ss_hot) | startup_modes | extracted core |
 
-The run ends in SIGNOFF OPEN, not PASS: the model and the core's layout are not built yet, and
+The mu from 1 to 10 GHz comes from `signoff sim signoff/lialna.toml sparam --corner CORNER`.
+The core alone, `signoff run signoff/lna_core.toml`, passes DRC in the kit's KLayout deck and in
+Magic, LVS with netgen, extraction, a gain row of 16.07 dB at tt on the drawn core, and its
+planted layout fault. The core measures 38,436 um2 (lna_core.area_um2).
+
+The run of signoff/lialna.toml ends in SIGNOFF OPEN, not PASS: the model is not built yet, and
 signoff/pending lists every row, part and planted fault that is still open, with its reason.
+The schematic figures before layout, side by side with these, are in the sizing notes.
+
+![lna_core layout](doc/lna_core_layout.png)
+
+The picture is generated from the GDS by `make picture` (doc/layout_png.py).
 
 ## Ports
 
@@ -58,37 +74,62 @@ signoff/pending lists every row, part and planted fault that is still open, with
 
 | Block | File | Contents |
 |---|---|---|
-| lialna | ip/lialna.spice | top level: core, inductors, tank, wire loads |
-| lna_core | ip/lna_core.spice | stage, bias and supply bypass (the cell to be drawn) |
+| lialna | ip/lialna.spice | top level: core, inductors, tank |
+| lna_core | ip/lna_core.spice | stage, bias and supply bypass (the drawn cell) |
 | lna_stage | ip/lna_stage.spice | M1 and M2 (96 fingers of 3 um, L 0.15 um), Cdc, Cex, Rfeed, bias bypasses |
 | lna_bias | ip/lna_bias.spice | beta multiplier, start-up, enable switches, cascoded replica, vcas |
 | lna_tank | ip/lna_tank.spice | Rload, Ctank, Cout |
 | ind_q10 | ip/ind_q10.spice | lumped inductor with series loss for Q of 10 at 2.44 GHz |
-| lna_core_wires | ip/lna_core_wires.spice | estimated wire loads of the core |
 
 The testbenches are plain ngspice decks in benches/, with the port, package and mixer load
 fixtures in benches/common/. The post script benches/measure.py reduces each run (S-parameters
 through scikit-rf, noise figure referred to a 290 K source, gain referred to the port's available
 voltage). The sizing notes in doc/sizing.rst record the input-device sweep, the mixer load, the
-tank and the bias against supply. doc/design_review.rst holds the review table and
-doc/failures.rst the design failures met so far.
+tank, the bias against supply, the crossings and the extracted core against the schematic.
+doc/design_review.rst holds the review table and doc/failures.rst the design failures met so
+far.
+
+## Layout
+
+The core is drawn by klayout.db scripts in layout/: lna_core.py places the input stage
+(stage.py), the bias (bias.py) and four 50 um supply-bypass MIMs, runs the bias lines and
+supplies, and labels the ports. Every device is drawn from the kit's layers with the unit shapes
+in units.py. `make layout` writes build/gds/lna_core.gds, and `make check` draws it before the
+sign-off runs. No GDS or extraction output is kept in the repository.
+
+| Port | Metal | Edge |
+|---|---|---|
+| lg | met2 | left, to Lg |
+| deg | met2 | bottom, to Ldeg |
+| drain | met2 | top, to Lout and the tank |
+| en | met2 | right |
+| vdd | met4 | top of the supply bypass |
+| vss | met2 | bus below the blocks, the one substrate tap net |
+
+Each island between an M1 and an M2 finger is contacted and strapped into the one net mid, and
+the replica stacks likewise, since netgen merges MOS fingers only in parallel. Cdc's top plates
+face the gate, so that their bottom plates load lg. A res_high_po body drawn at the schematic's
+l extracts at exactly l.
 
 ## Usage
 
 The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3.11 with pip,
-and `signoff`, the sign-off command installed on the design machine. Only a run whose last line
-is SIGNOFF PASS is signed off.
+KLayout with its Python module (the kit tools' Python in `PYTHON_EXE`), Magic and netgen, and
+`signoff`, the sign-off command installed on the design machine. Only a run whose last line is
+SIGNOFF PASS is signed off.
 
 To simulate the macro at typical and print its figures:
 
     make sim
 
-To run every test and `signoff run` on each configuration in signoff/ (this is the CI command):
+To draw the core, run every test and `signoff run` on each configuration in signoff/ (this is
+the CI command):
 
     make check
 
 Both install the Python packages in requirements.txt first. `make sizing` reruns the
-input-device sweep and `make blocks` the block decks at the corners; neither is part of CI.
+input-device sweep, `make blocks` the block decks at the corners and `make picture` the layout
+picture; none of them is part of CI. The crossings are run by the commands in the sizing notes.
 
 ## Scope
 
