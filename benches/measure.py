@@ -152,6 +152,22 @@ def tone_amplitude(time, values, frequency, start, stop):
     return math.hypot(a, b)
 
 
+def tone_phasor(time, values, frequency, start, stop):
+    """Complex amplitude X of one tone over [start, stop], values near Re(X exp(j w t))."""
+    if stop <= start or time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError("window outside the run")
+    cycles = math.floor((stop - start) * frequency + 1e-6)
+    if cycles < 4:
+        raise MeasureError("window shorter than four cycles")
+    stop = start + cycles / frequency
+    grid = np.linspace(start, stop, 64 * cycles, endpoint=False)
+    sampled = np.interp(grid, time, values)
+    phase = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid)])
+    (a, b, _), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    return complex(a, -b)
+
+
 def window_mean(time, values, start, stop):
     """Time-weighted mean of values over [start, stop]."""
     if stop <= start or time[0] > start or time[-1] < stop * (1 - 1e-9):
@@ -214,7 +230,7 @@ def sparam(folder):
     s11_worst, _ = worst(*in_range(band_freq, s11, *BAND), "max")
     mu_min, _ = worst(*in_range(freq, mu, 0.1e9, 10e9), "min")
     mu_rf, mu_rf_freq = worst(*in_range(freq, mu, 1e9, 10e9), "min")
-    s21 = 20 * np.log10(abs(at_frequency(freq, network.s[:, 1, 0], F0, tolerance=0.05 * F0)))
+    s21 = 20 * np.log10(abs(2 * at_frequency(band_freq, column(band, "v(p2)") / column(band, "v(src1)"), F0)))
 
     report("s11_db", s11_worst)
     report("mu_min", mu_min)

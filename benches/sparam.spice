@@ -24,7 +24,7 @@ wrdata op.txt i(vsupply)
 
 * drive port 1
 ac lin 17 2.40e9 2.48e9
-wrdata sp_band.txt v(src1) v(p1)
+wrdata sp_band.txt v(src1) v(p1) v(p2)
 ac dec 100 0.1e9 10e9
 wrdata sp_port1.txt v(src1) v(p1) v(p2)
 

@@ -258,3 +258,24 @@ def test_startup_modes_without_a_pulse_fails(tmp_path, capsys):
     write(tmp_path / "startup_modes.txt", " time v(en) i(vsupply)\n" + rows + "\n")
     assert measure.main(["startup_modes", "--dir", str(tmp_path)]) == 1
     assert " = " not in capsys.readouterr().out
+
+
+# S21 at the carrier
+
+def test_s21_comes_from_the_band_sweep_at_the_carrier(tmp_path, capsys):
+    # the wide sweep has no point at 2.44 GHz and a different S21, so reading it would show
+    write(tmp_path / "op.txt", " i(vsupply)\n -5e-03\n")
+    wide = np.logspace(8, 10, 201)
+    rows = "\n".join(f" {f:.9e} 1 0 0.5 0 0.25 0" for f in wide)
+    write(tmp_path / "sp_port1.txt", " frequency v(src1) v(src1) v(p1) v(p1) v(p2) v(p2)\n" + rows + "\n")
+    rows = "\n".join(f" {f:.9e} 1 0 0.1 0 0.5 0" for f in wide)
+    write(tmp_path / "sp_port2.txt", " frequency v(src2) v(src2) v(p1) v(p1) v(p2) v(p2)\n" + rows + "\n")
+    band = np.linspace(2.40e9, 2.48e9, 17)
+    rows = "\n".join(f" {f:.9e} 1 0 0.6 0 {1.5 if abs(f - 2.44e9) < 1 else 1.0} 0" for f in band)
+    write(tmp_path / "sp_band.txt", " frequency v(src1) v(src1) v(p1) v(p1) v(p2) v(p2)\n" + rows + "\n")
+
+    assert measure.main(["sparam", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    # S21 = 2 v(p2)/e = 3 at 2.44 GHz; S11 = 2 * 0.6 - 1 = 0.2
+    assert float(out.split("s21_db = ")[1].split()[0]) == pytest.approx(20 * math.log10(3), abs=1e-3)
+    assert float(out.split("s11_db = ")[1].split()[0]) == pytest.approx(20 * math.log10(0.2), abs=1e-3)
