@@ -5,20 +5,25 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = sparam gain noise startup startup_modes whole
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim check test layout picture signoff sizing blocks clean
+.PHONY: deps sim check test model layout picture plots signoff sizing blocks clean
 
 # install the Python packages that the post scripts and tests import
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # every bench at typical, no mismatch samples
-sim: deps
+sim: deps model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/lialna.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 test: deps
 	$(PYTHON) -m pytest -q tests
+
+# compile the Verilog-A model, which every simulation of signoff/lialna.toml loads
+model:
+	mkdir -p build/model
+	openvaf model/lialna.va -o build/model/lialna.osdi
 
 # draw the core from its script
 layout:
@@ -28,7 +33,11 @@ layout:
 picture: layout
 	$(KLAYOUT_PYTHON) doc/layout_png.py
 
-signoff: deps layout
+# datasheet plots from signoff sim runs on the extracted core, outside CI
+plots: deps layout model
+	$(PYTHON) doc/plots.py
+
+signoff: deps layout model
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -1,0 +1,765 @@
+#!/usr/bin/env python3
+"""Model bench of lialna."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMON = ROOT / "benches" / "common"
+TOP = ROOT / "ip" / "lialna.spice"
+
+F0 = measure.F0
+TONES = (2.40e9, 2.44e9)
+LOWER_IM3 = 2 * TONES[0] - TONES[1]
+UPPER_IM3 = 2 * TONES[1] - TONES[0]
+SUM = TONES[0] + TONES[1]
+
+# Every product of the two tones lies on the 40 MHz grid, so a 25 ns window holds whole cycles
+# of each. The bins at 2.20 and 2.68 GHz hold only products of eleventh order and above, so they
+# show the numerical floor.
+WINDOW_S = 25e-9
+SETTLE_S = 10e-9
+STEP_S = 2e-12
+FLOOR_BINS = (2.20e9, 2.68e9)
+
+# fit band of the core's admittances
+FIT_FREQS = (2.36e9, 2.40e9, 2.44e9, 2.48e9, 2.52e9)
+
+# drive levels
+CORE_LG_V = 0.02
+DRAIN_TONE_A = 1.5e-3
+MODEL_LEVELS_DBM = (-35.0, -30.0, -25.0)
+TRANSISTOR_LEVELS_DBM = (-30.0, -25.0)
+
+# acceptance of a two-tone record
+FLOOR_MARGIN_DB = 20.0
+IM3_SLOPE = (3.0, 0.3)
+FUND_SLOPE = (1.0, 0.1)
+
+# largest relative misfit of the core's admittances
+FIT_TOLERANCE = 0.1
+
+UNIT_NOISE_V2 = 1e-18
+
+COIL_Q = 10.0
+COIL_F = 2.44e9
+
+# the core's elements, in the order of the fit, with their start values
+CORE_START = {
+    "clg": 50e-15,
+    "cgs": 300e-15,
+    "cgd": 10e-15,
+    "c_gate_mid": 150e-15,
+    "c_gate": 50e-15,
+    "gm": 60e-3,
+    "c_trans": 100e-15,
+    "gds": 5e-3,
+    "c_mid": 500e-15,
+    "gm_cascode": 100e-3,
+    "g_cascode": 1e-4,
+    "c_cascode": 50e-15,
+    "c_source": 100e-15,
+    "c_drain": 150e-15,
+    "g_drain": 1e-4,
+}
+
+# elements that may take either sign; the rest are fitted on a log scale
+SIGNED = ("c_trans",)
+
+NODES = ("lg", "gate", "mid", "source", "drain")
+PORTS = ("lg", "source", "drain")
+INNER = ("gate", "mid")
+
+
+# values and files
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def top_level():
+    """The top level without its includes, and its three coils."""
+    if not TOP.is_file():
+        raise MeasureError(f"{TOP}: missing")
+    lines = [line for line in TOP.read_text().splitlines() if not line.lower().startswith(".include")]
+    coils = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() in ("xlg", "xldeg", "xlout"):
+            values = dict(field.split("=", 1) for field in fields if "=" in field)
+            if "l" not in values:
+                raise MeasureError(f"{TOP}: {fields[0]} has no l=")
+            coils[fields[0].lower()[1:] + "_h"] = spice_number(values["l"])
+    if len(coils) != 3:
+        raise MeasureError(f"{TOP}: expected xlg, xldeg and xlout, found {sorted(coils)}")
+    return "\n".join(lines), coils
+
+
+def coupling_lines(netlist):
+    """Netlist lines between lg and the gate net, renamed onto the nodes lg and gate.
+
+    Cdc is read from the netlist because 9.5 pF in series with the gate barely shows at lg, and
+    the port runs cannot tell it from the gate's other capacitance.
+    """
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MeasureError(f"{netlist}: missing")
+    rows = [line.split() for line in netlist.read_text().splitlines()]
+    gates = {
+        fields[2] if fields[1] == "lg" else fields[1]
+        for fields in rows
+        if len(fields) > 3 and fields[0][:1] in "xX" and "cap_mim" in fields[3] and "lg" in fields[1:3]
+    }
+    if len(gates) != 1:
+        raise MeasureError(f"{netlist}: expected the MIMs on lg to share one other net, found {sorted(gates)}")
+    gate = gates.pop()
+
+    found = []
+    for fields in rows:
+        if len(fields) > 3 and fields[0][:1] in "xXcC" and {fields[1], fields[2]} == {"lg", gate}:
+            nodes = ["lg" if node == "lg" else "gate" for node in fields[1:3]]
+            found.append(" ".join([f"{fields[0]}_cdc"] + nodes + fields[3:]))
+    return found
+
+
+# simulation
+
+def simulate(folder, name, body, control):
+    """Write and run one deck in folder; the caller reads what it wrote."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    text = "\n".join(
+        [
+            f"lialna model bench, {name}",
+            f".include {header}",
+            f".include {netlist}",
+            body,
+            ".control",
+            "set num_threads=1",
+            "set wr_vecnames",
+            "set wr_singlescale",
+            control,
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    started = child_cpu()
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=900
+        )
+    except FileNotFoundError:
+        raise MeasureError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}: ngspice timed out") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|.*fatal)", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise MeasureError(f"{name}: ngspice failed ({detail.strip()}), see {name}.log")
+    return child_cpu() - started
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def supply_lines(vdd):
+    return "\n".join(
+        [
+            f"vsupply vdd 0 {vdd}",
+            f"venable en_drive 0 {vdd}",
+            "renable en_drive en 1k",
+            f"vlo_on lo_on 0 {vdd}",
+            "vlo_off lo_off 0 0",
+        ]
+    )
+
+
+def fixtures():
+    return "\n".join(f".include {COMMON / name}" for name in ("port.spice", "package.spice", "mixer_load.spice"))
+
+
+def two_tone_source(open_amplitude):
+    return "\n".join(
+        [
+            f"vtone1 src1 0 dc 0 sin(0 {open_amplitude:.6g} {TONES[0]:.6g})",
+            f"vtone2 src src1 dc 0 sin(0 {open_amplitude:.6g} {TONES[1]:.6g})",
+        ]
+    )
+
+
+def tran_control(vectors, output):
+    stop = SETTLE_S + WINDOW_S
+    return f"tran {STEP_S:.3g} {stop:.4g} 0 {STEP_S:.3g}\nwrdata {output} {vectors}"
+
+
+def open_amplitude(pin_dbm):
+    """Open-circuit peak voltage of a 50 ohm source with pin_dbm available."""
+    return 2 * math.sqrt(2 * measure.Z0 * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def level_dbm(amplitude):
+    """A peak voltage as the power it would give in 50 ohm, so that pout - pin is the gain."""
+    return 10 * math.log10(amplitude**2 / (2 * measure.Z0) / 1e-3)
+
+
+# linear network of the core
+
+def nodal_matrix(values, frequency):
+    """Nodal admittance of the core's model, nodes in NODES, ground eliminated."""
+    omega = 2 * math.pi * frequency
+    index = {node: number for number, node in enumerate(NODES)}
+    matrix = np.zeros((len(NODES), len(NODES)), dtype=complex)
+
+    def branch(a, b, admittance):
+        matrix[index[a], index[a]] += admittance
+        if b is not None:
+            matrix[index[b], index[b]] += admittance
+            matrix[index[a], index[b]] -= admittance
+            matrix[index[b], index[a]] -= admittance
+
+    def source(leaves, enters, plus, minus, gain):
+        # current gain * V(plus, minus) out of node leaves and into node enters
+        for node, sign in ((leaves, 1), (enters, -1)):
+            if node is None:
+                continue
+            matrix[index[node], index[plus]] += sign * gain
+            if minus is not None:
+                matrix[index[node], index[minus]] -= sign * gain
+
+    branch("lg", "gate", 1j * omega * values["cdc"])
+    branch("lg", None, 1j * omega * values["clg"])
+    branch("gate", "source", 1j * omega * values["cgs"])
+    branch("gate", "drain", 1j * omega * values["cgd"])
+    branch("gate", "mid", 1j * omega * values["c_gate_mid"])
+    branch("gate", None, 1j * omega * values["c_gate"])
+    source("mid", "source", "gate", "source", values["gm"] + 1j * omega * values["c_trans"])
+    branch("mid", "source", values["gds"])
+    branch("mid", None, 1j * omega * values["c_mid"])
+    branch("source", None, 1j * omega * values["c_source"])
+    source("drain", "mid", "mid", None, -values["gm_cascode"])
+    branch("drain", "mid", values["g_cascode"] + 1j * omega * values["c_cascode"])
+    branch("drain", None, values["g_drain"] + 1j * omega * values["c_drain"])
+    return matrix
+
+
+def split(matrix):
+    ports = [NODES.index(node) for node in PORTS]
+    inner = [NODES.index(node) for node in INNER]
+    return (
+        matrix[np.ix_(ports, ports)],
+        matrix[np.ix_(ports, inner)],
+        matrix[np.ix_(inner, ports)],
+        matrix[np.ix_(inner, inner)],
+    )
+
+
+def port_admittances(values, frequency):
+    """Admittances at lg, source (deg) and drain, with the gate and cascode nodes eliminated."""
+    outer, across, back, inner = split(nodal_matrix(values, frequency))
+    return outer - across @ np.linalg.solve(inner, back)
+
+
+def gate_transfer(values, frequency):
+    """V(gate) for 1 V at lg, with deg and drain at AC ground."""
+    _, _, back, inner = split(nodal_matrix(values, frequency))
+    drive = np.array([1.0, 0.0, 0.0])
+    return np.linalg.solve(inner, -back @ drive)[INNER.index("gate")]
+
+
+def device_to_drain(values, frequency):
+    """Drain port current for 1 A of device current from mid to source, ports at AC ground."""
+    _, across, _, inner = split(nodal_matrix(values, frequency))
+    injected = np.zeros(len(INNER), dtype=complex)
+    injected[INNER.index("mid")] = -1.0
+    inner_voltages = np.linalg.solve(inner, injected)
+    return (across @ inner_voltages)[PORTS.index("drain")]
+
+
+def fit_core(admittances, freqs, cdc):
+    """Fit the core's elements to measured port admittances (array [freq, 3, 3])."""
+    names = list(CORE_START)
+    start = np.array([CORE_START[name] for name in names])
+    weight = np.abs(admittances) + 1e-3
+    signed = np.array([name in SIGNED for name in names])
+
+    # Weight each entry by its size plus 1 mS, so that the small lg-to-drain entries do not
+    # steer the fit.
+
+    def values_of(exponents):
+        values = dict(zip(names, start * np.where(signed, exponents, np.exp(exponents))))
+        values["cdc"] = cdc
+        return values
+
+    def residual(exponents):
+        values = values_of(exponents)
+        model = np.array([port_admittances(values, frequency) for frequency in freqs])
+        error = (model - admittances) / weight
+        return np.concatenate([error.real.ravel(), error.imag.ravel()])
+
+    solution = least_squares(residual, np.zeros(len(names)), xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=20000)
+    values = values_of(solution.x)
+    misfit = float(np.max(np.hypot(*np.split(residual(solution.x), 2))))
+    return values, misfit
+
+
+# two-tone records
+
+def two_tone_levels(time, values, start, stop):
+    """Fundamental at 2.44 GHz, both IM3 products and the floor, as peak amplitudes."""
+    amplitude = {
+        "fundamental": measure.tone_amplitude(time, values, TONES[1], start, stop),
+        "lower": measure.tone_amplitude(time, values, LOWER_IM3, start, stop),
+        "upper": measure.tone_amplitude(time, values, UPPER_IM3, start, stop),
+        "floor": max(measure.tone_amplitude(time, values, bin_, start, stop) for bin_ in FLOOR_BINS),
+    }
+    return amplitude
+
+
+def check_record(record):
+    """Refuse a two-tone record near the floor or that does not scale 1:1 and 3:1.
+
+    record is a list of (pin_dbm, amplitudes) with amplitudes as two_tone_levels gives them.
+    """
+    if len(record) < 2:
+        raise MeasureError("a two-tone record needs at least two input levels")
+    record = sorted(record, key=lambda entry: entry[0])
+    for pin, amplitude in record:
+        for side in ("lower", "upper"):
+            margin = 20 * math.log10(amplitude[side] / max(amplitude["floor"], 1e-30))
+            if margin < FLOOR_MARGIN_DB:
+                raise MeasureError(
+                    f"the {side} IM3 product at {pin:g} dBm is {margin:.1f} dB above the numerical floor, "
+                    f"under {FLOOR_MARGIN_DB:g} dB"
+                )
+    for (pin_a, low), (pin_b, high) in zip(record, record[1:]):
+        step = pin_b - pin_a
+        if step <= 0:
+            raise MeasureError("two records at one input level")
+        checks = [("fundamental", FUND_SLOPE)] + [(side, IM3_SLOPE) for side in ("lower", "upper")]
+        for name, (slope, tolerance) in checks:
+            measured = 20 * math.log10(high[name] / low[name]) / step
+            if abs(measured - slope) > tolerance:
+                raise MeasureError(
+                    f"the {name} tone moves {measured:.2f} dB/dB from {pin_a:g} to {pin_b:g} dBm, "
+                    f"not {slope:g} within {tolerance:g}"
+                )
+    return record
+
+
+def iip3_dbm(record):
+    """IIP3 from a checked record, with the larger IM3 product at each level."""
+    rows = []
+    for pin, amplitude in check_record(record):
+        pout = level_dbm(amplitude["fundamental"])
+        pim3 = level_dbm(max(amplitude["lower"], amplitude["upper"]))
+        rows.append((pin, pout, pim3))
+    intercept = float(np.mean([pin + (pout - pim3) / 2 for pin, pout, pim3 in rows]))
+    return intercept, rows
+
+
+def third_order(product, first, second, transfer):
+    """Real coefficient of a cubic term from one IM3 phasor.
+
+    product is the IM3 response at 2 f(first) - f(second), transfer that response per unit
+    of the cubic term's current at that frequency.
+    """
+    return (product / (transfer * 0.75 * first**2 * np.conj(second))).real
+
+
+# runs
+
+class Bench:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not math.isfinite(self.vdd):
+            raise MeasureError("SIGNOFF_VDD is not set")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not self.netlist or not os.environ.get("SIGNOFF_HEADER"):
+            raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        self.top, self.coils = top_level()
+        self.cpu = 0.0
+        self.values = dict(self.coils, q=COIL_Q, f_q=COIL_F)
+
+    def run(self, name, body, control):
+        self.cpu += simulate(self.folder, name, body, control)
+
+    def table(self, name):
+        return measure.read_table(self.folder / name)
+
+    # measure Cdc from its netlist lines
+    def coupling(self):
+        lines = coupling_lines(self.netlist)
+        body = "\n".join(["vlg lg 0 dc 0 ac 1", "vgate gate 0 dc 0"] + lines)
+        self.run("coupling", body, f"ac lin 1 {F0:g} {F0:g}\nwrdata coupling.txt i(vgate)")
+        current = measure.column(self.table("coupling.txt"), "i(vgate)")[0]
+        self.values["cdc"] = abs(current.imag) / (2 * math.pi * F0)
+
+    # fit the core alone at lg, deg and drain, on its own bias
+    def core_ports(self):
+        body = "\n".join(
+            [
+                supply_lines(self.vdd),
+                "vlg lg 0 dc 0 ac 1",
+                "vdeg deg 0 dc 0 ac 0",
+                f"vdrain drain 0 dc {self.vdd} ac 0",
+                "xcore lg deg drain en vdd 0 lna_core",
+            ]
+        )
+        sweep = f"ac lin {len(FIT_FREQS)} {FIT_FREQS[0]:g} {FIT_FREQS[-1]:g}"
+        control = [
+            "op",
+            "wrdata core_op.txt i(vdrain)",
+            sweep,
+            "wrdata core_lg.txt i(vlg) i(vdeg) i(vdrain)",
+            "alter vlg acmag=0",
+            "alter vdeg acmag=1",
+            sweep,
+            "wrdata core_deg.txt i(vlg) i(vdeg) i(vdrain)",
+            "alter vdeg acmag=0",
+            "alter vdrain acmag=1",
+            sweep,
+            "wrdata core_drain.txt i(vlg) i(vdeg) i(vdrain)",
+        ]
+        self.run("core_ports", body, "\n".join(control))
+
+        current = -measure.column(self.table("core_op.txt"), "i(vdrain)")[0]
+        measure.require_alive(current, "the core's operating point")
+        measure.report("core_ma", current * 1e3)
+
+        admittances = None
+        for column, port in enumerate(("lg", "deg", "drain")):
+            table = self.table(f"core_{port}.txt")
+            freqs = measure.column(table, "frequency")
+            if admittances is None:
+                admittances = np.zeros((len(freqs), 3, 3), dtype=complex)
+            for row, probe in enumerate(("vlg", "vdeg", "vdrain")):
+                admittances[:, row, column] = -measure.column(table, f"i({probe})")
+        values, misfit = fit_core(admittances, freqs, self.values["cdc"])
+        if misfit > FIT_TOLERANCE:
+            raise MeasureError(f"the core's admittances miss the model by {misfit:.1%}")
+        self.values.update(values)
+        measure.report("fit_misfit_pct", misfit * 100)
+
+    # fit g2 and g3 from two tones at lg, with deg and drain at AC ground
+    def core_two_tone(self):
+        body = "\n".join(
+            [
+                supply_lines(self.vdd),
+                f"vlg1 lg1 0 dc 0 sin(0 {CORE_LG_V:g} {TONES[0]:g})",
+                f"vlg2 lg lg1 dc 0 sin(0 {CORE_LG_V:g} {TONES[1]:g})",
+                "vdeg deg 0 dc 0",
+                f"vdrain drain 0 dc {self.vdd}",
+                "xcore lg deg drain en vdd 0 lna_core",
+            ]
+        )
+        self.run("core_two_tone", body, tran_control("v(lg) i(vdrain)", "core_two_tone.txt"))
+        table = self.table("core_two_tone.txt")
+        time = measure.column(table, "time")
+        start, stop = SETTLE_S, SETTLE_S + WINDOW_S
+
+        def phasor(name, frequency):
+            return measure.tone_phasor(time, measure.column(table, name), frequency, start, stop)
+
+        gate = [phasor("v(lg)", tone) * gate_transfer(self.values, tone) for tone in TONES]
+        drain = {frequency: -phasor("i(vdrain)", frequency) for frequency in (SUM, LOWER_IM3, UPPER_IM3)}
+        values = self.values
+        values["g2"] = (drain[SUM] / (device_to_drain(values, SUM) * gate[0] * gate[1])).real
+        lower = third_order(drain[LOWER_IM3], gate[0], gate[1], device_to_drain(values, LOWER_IM3))
+        upper = third_order(drain[UPPER_IM3], gate[1], gate[0], device_to_drain(values, UPPER_IM3))
+        values["g3"] = (lower + upper) / 2
+
+    # fit the tank and mixer load, then the output term from two tones into the drain
+    def tank(self):
+        body = "\n".join(
+            [
+                supply_lines(self.vdd),
+                f"vtank drain 0 dc {self.vdd} ac 1",
+                "xtank drain out vdd 0 lna_tank",
+                "xmixer out lo_on lo_off 0 mixer_load",
+                "vmixer alone 0 dc 0 ac 1",
+                "xalone alone lo_on lo_off 0 mixer_load",
+                fixtures(),
+            ]
+        )
+        self.run("tank", body, f"op\nac lin 1 {F0:g} {F0:g}\nwrdata tank.txt i(vtank) v(out) i(vmixer)")
+        table = self.table("tank.txt")
+        omega = 2 * math.pi * F0
+        total = -measure.column(table, "i(vtank)")[0]
+        transfer = measure.column(table, "v(out)")[0]
+        mixer = -measure.column(table, "i(vmixer)")[0]
+        coupling = transfer * mixer / (1 - transfer)
+        shunt = total - transfer * mixer
+        self.values.update(
+            r_load=1 / shunt.real,
+            c_tank=shunt.imag / omega,
+            c_out=coupling.imag / omega,
+            r_mixer=1 / mixer.real,
+            c_mixer=mixer.imag / omega,
+        )
+
+        body = "\n".join(
+            [
+                supply_lines(self.vdd),
+                "vlg lg 0 dc 0",
+                f"xldeg deg 0 ind_q10 l={self.coils['ldeg_h']:.6g}",
+                f"xlout vdd drain ind_q10 l={self.coils['lout_h']:.6g}",
+                "xcore lg deg drain en vdd 0 lna_core",
+                "xtank drain out vdd 0 lna_tank",
+                "xmixer out lo_on lo_off 0 mixer_load",
+                f"itone1 0 drain dc 0 ac 1 sin(0 {DRAIN_TONE_A:g} {TONES[0]:g})",
+                f"itone2 0 drain dc 0 sin(0 {DRAIN_TONE_A:g} {TONES[1]:g})",
+                fixtures(),
+            ]
+        )
+        control = "\n".join(
+            [
+                "op",
+                f"ac lin 4 {LOWER_IM3:g} {UPPER_IM3:g}",
+                "wrdata output_ac.txt v(out)",
+                tran_control("v(drain) v(out)", "output_two_tone.txt"),
+            ]
+        )
+        self.run("output", body, control)
+        response = self.table("output_ac.txt")
+        freqs = measure.column(response, "frequency")
+        impedance = {
+            product: measure.at_frequency(freqs, measure.column(response, "v(out)"), product)
+            for product in (LOWER_IM3, UPPER_IM3)
+        }
+        table = self.table("output_two_tone.txt")
+        time = measure.column(table, "time")
+        start, stop = SETTLE_S, SETTLE_S + WINDOW_S
+        drain = [measure.tone_phasor(time, measure.column(table, "v(drain)"), tone, start, stop) for tone in TONES]
+        out = {
+            product: measure.tone_phasor(time, measure.column(table, "v(out)"), product, start, stop)
+            for product in (LOWER_IM3, UPPER_IM3)
+        }
+        # the cubic term draws its current out of the drain
+        lower = -third_order(out[LOWER_IM3], drain[0], drain[1], impedance[LOWER_IM3])
+        upper = -third_order(out[UPPER_IM3], drain[1], drain[0], impedance[UPPER_IM3])
+        self.values["gd3"] = (lower + upper) / 2
+
+    # run the whole macro for gain and noise
+    def macro_small_signal(self):
+        body = "\n".join(
+            [
+                self.top,
+                fixtures(),
+                ".options sparse",
+                supply_lines(self.vdd),
+                "vsrc src 0 dc 0 ac 1",
+                "xport src p1 port",
+                "xpackage p1 pad 0 package",
+                "xdut pad mix en vdd 0 lialna",
+                "xmixer mix lo_on lo_off 0 mixer_load",
+            ]
+        )
+        control = "\n".join(
+            [
+                "op",
+                "wrdata macro_op.txt i(vsupply)",
+                f"ac lin 1 {F0:g} {F0:g}",
+                "wrdata macro_gain.txt v(src) v(mix)",
+                f"noise v(mix) vsrc lin 1 {F0:g} {F0:g}",
+                "setplot noise1",
+                "wrdata macro_noise.txt inoise_spectrum",
+            ]
+        )
+        self.run("macro", body, control)
+        current = -measure.column(self.table("macro_op.txt"), "i(vsupply)")[0]
+        measure.require_alive(current, "the macro's operating point")
+        gain = self.table("macro_gain.txt")
+        self.gain_transistor = measure.gain_db(
+            measure.column(gain, "v(mix)")[0], measure.column(gain, "v(src)")[0]
+        )
+        density = measure.column(self.table("macro_noise.txt"), "inoise_spectrum")[0]
+        self.noise_density = float(density)
+        self.nf_transistor = float(measure.nf_db([density])[0])
+
+    # run the whole macro under two tones
+    def macro_two_tone(self, levels):
+        record = []
+        for pin in levels:
+            body = "\n".join(
+                [
+                    self.top,
+                    fixtures(),
+                    supply_lines(self.vdd),
+                    two_tone_source(open_amplitude(pin)),
+                    "xport src p1 port",
+                    "xpackage p1 pad 0 package",
+                    "xdut pad mix en vdd 0 lialna",
+                    "xmixer mix lo_on lo_off 0 mixer_load",
+                ]
+            )
+            name = f"macro_two_tone_{level_name(pin)}"
+            self.run(name, body, tran_control("v(mix) i(vsupply)", f"{name}.txt"))
+            table = self.table(f"{name}.txt")
+            current = -measure.window_mean(
+                measure.column(table, "time"), measure.column(table, "i(vsupply)"), SETTLE_S, SETTLE_S + WINDOW_S
+            )
+            measure.require_alive(current, "the two-tone run's start")
+            record.append((pin, self.two_tone_record(f"{name}.txt")))
+        return record
+
+    def two_tone_record(self, name):
+        table = self.table(name)
+        time = measure.column(table, "time")
+        return two_tone_levels(time, measure.column(table, "v(mix)"), SETTLE_S, SETTLE_S + WINDOW_S)
+
+    # instance line of the model
+    def model_line(self, values):
+        text = " ".join(f"{name}={value:.8g}" for name, value in sorted(values.items()))
+        return f".model lialna_va lialna\nnmodel pad mix 0 lialna_va {text}"
+
+    def model_small_signal(self, values, name):
+        body = "\n".join(
+            [
+                fixtures(),
+                ".options sparse",
+                "vsrc src 0 dc 0 ac 1",
+                "xport src p1 port",
+                "xpackage p1 pad 0 package",
+                self.model_line(values),
+            ]
+        )
+        control = "\n".join(
+            [
+                f"ac lin 1 {F0:g} {F0:g}",
+                f"wrdata {name}_gain.txt v(src) v(mix)",
+                f"noise v(mix) vsrc lin 1 {F0:g} {F0:g}",
+                "setplot noise1",
+                f"wrdata {name}_noise.txt inoise_spectrum",
+            ]
+        )
+        self.run(name, body, control)
+        gain = self.table(f"{name}_gain.txt")
+        gain_db = measure.gain_db(measure.column(gain, "v(mix)")[0], measure.column(gain, "v(src)")[0])
+        density = float(measure.column(self.table(f"{name}_noise.txt"), "inoise_spectrum")[0])
+        return gain_db, density
+
+    def model_two_tone(self, values, levels):
+        record = []
+        for pin in levels:
+            body = "\n".join(
+                [
+                    fixtures(),
+                    two_tone_source(open_amplitude(pin)),
+                    "xport src p1 port",
+                    "xpackage p1 pad 0 package",
+                    self.model_line(values),
+                ]
+            )
+            name = f"model_two_tone_{level_name(pin)}"
+            self.run(name, body, tran_control("v(mix)", f"{name}.txt"))
+            record.append((pin, self.two_tone_record(f"{name}.txt")))
+        return record
+
+
+def level_name(pin):
+    return f"m{abs(pin):g}dbm" if pin < 0 else f"{pin:g}dbm"
+
+
+def write_two_tone(path, rows):
+    lines = ["source,pin_dbm,pout_dbm,pim3_dbm"]
+    lines += [f"{source},{pin:.2f},{pout:.3f},{pim3:.3f}" for source, pin, pout, pim3 in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run(folder):
+    bench = Bench(folder)
+
+    # fit the model at this corner
+    print("model: coupling capacitor", flush=True)
+    bench.coupling()
+    print("model: core admittances", flush=True)
+    bench.core_ports()
+    print("model: core under two tones", flush=True)
+    bench.core_two_tone()
+    print("model: tank, mixer load and output term", flush=True)
+    bench.tank()
+    print("model: macro gain and noise", flush=True)
+    bench.macro_small_signal()
+
+    # size the noise source to the transistors' input-referred density
+    # The bondwire's loss is noisy in both runs, so the source is sized from two model runs.
+    values = dict(bench.values, noise_v2=0.0)
+    _, quiet = bench.model_small_signal(values, "model_quiet")
+    values["noise_v2"] = UNIT_NOISE_V2
+    _, unit = bench.model_small_signal(values, "model_unit_noise")
+    if unit**2 <= quiet**2 or bench.noise_density < quiet:
+        raise MeasureError("the model's noise source cannot match the transistors' noise")
+    values["noise_v2"] = UNIT_NOISE_V2 * (bench.noise_density**2 - quiet**2) / (unit**2 - quiet**2)
+
+    for name, value in sorted(values.items()):
+        measure.report(name, value)
+
+    # compare the model with the transistors
+    print("model: model gain and noise", flush=True)
+    gain_model, density = bench.model_small_signal(values, "model")
+    measure.report("gain_model_db", gain_model)
+    measure.report("gain_transistor_db", bench.gain_transistor)
+    measure.report("gain_error_db", abs(gain_model - bench.gain_transistor))
+    measure.report("nf_model_db", float(measure.nf_db([density])[0]))
+    measure.report("nf_transistor_db", bench.nf_transistor)
+
+    print("model: model two-tone", flush=True)
+    intercept, rows = iip3_dbm(bench.model_two_tone(values, MODEL_LEVELS_DBM))
+    table = [("model",) + row for row in rows]
+    measure.report("iip3_dbm", intercept)
+
+    print("model: transistor two-tone", flush=True)
+    intercept_transistor, rows = iip3_dbm(bench.macro_two_tone(TRANSISTOR_LEVELS_DBM))
+    table += [("transistor",) + row for row in rows]
+    measure.report("iip3_transistor_dbm", intercept_transistor)
+    measure.report("iip3_error_db", abs(intercept - intercept_transistor))
+
+    write_two_tone(bench.folder / "two_tone.csv", table)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    measure.report("cpu_s", bench.cpu + own.ru_utime + own.ru_stime)
+
+
+def main(argv=None):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("model: no run folder, set SIGNOFF_DIR", file=sys.stderr)
+        return 1
+    try:
+        run(Path(folder))
+    except (MeasureError, OSError, ValueError, ArithmeticError, np.linalg.LinAlgError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+* a header whose model card is garbled
+.model broken_model nosuchtype level=99

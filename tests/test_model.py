@@ -1,0 +1,267 @@
+"""Model bench reduction."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import model  # noqa: E402
+
+
+def need_ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+
+
+def two_tones(amplitude):
+    """Time and the two tones of equal peak amplitude, over the bench's run."""
+    time = np.arange(0, model.SETTLE_S + model.WINDOW_S + 0.5e-12, 1e-12)
+    tones = sum(amplitude * np.cos(2 * math.pi * tone * time) for tone in model.TONES)
+    return time, tones
+
+
+def polynomial_record(a1, a3, levels):
+    record = []
+    for pin in levels:
+        amplitude = model.open_amplitude(pin) / 2
+        time, tones = two_tones(amplitude)
+        output = a1 * tones + a3(amplitude) * tones**3
+        record.append((pin, model.two_tone_levels(time, output, model.SETTLE_S, model.SETTLE_S + model.WINDOW_S)))
+    return record
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "broken.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "coupling_netlist.spice"))
+    return model.Bench(tmp_path)
+
+
+def amplitudes(fundamental, lower, upper, floor=1e-12):
+    return {"fundamental": fundamental, "lower": lower, "upper": upper, "floor": floor}
+
+
+# IIP3 of a known polynomial
+
+@pytest.mark.parametrize("a3", [-40.0, 40.0, -5.0])
+def test_polynomial_gives_its_iip3(a3):
+    a1 = 6.3
+    # each tone's input amplitude at the intercept: (3/4) |a3| A^2 = a1
+    expected = model.level_dbm(math.sqrt(4 / 3 * a1 / abs(a3)))
+    intercept, rows = model.iip3_dbm(polynomial_record(a1, lambda amplitude: a3, model.MODEL_LEVELS_DBM))
+    assert intercept == pytest.approx(expected, abs=0.1)
+    for pin, pout, _ in rows:
+        assert pout - pin == pytest.approx(20 * math.log10(a1), abs=0.05)
+
+
+def test_level_and_open_amplitude_agree_with_the_gain_reference():
+    # -40 dBm available is 6.325 mV peak open-circuit, and pout - pin is the voltage gain
+    assert model.open_amplitude(-40.0) == pytest.approx(6.325e-3, rel=1e-3)
+    assert model.level_dbm(model.open_amplitude(-40.0) / 2) == pytest.approx(-40.0, abs=1e-9)
+
+
+# records that must be refused
+
+def test_im3_that_moves_two_to_one_is_refused():
+    # a3 falling as 1/A makes IM3 move 2 dB for each dB of input
+    record = polynomial_record(6.3, lambda amplitude: -40.0 * 0.01 / amplitude, model.MODEL_LEVELS_DBM)
+    with pytest.raises(measure.MeasureError, match="lower tone moves"):
+        model.iip3_dbm(record)
+
+
+def test_compressed_fundamental_is_refused():
+    record = [
+        (-30.0, amplitudes(0.1, 1e-5, 1e-5)),
+        (-25.0, amplitudes(0.1 * 10 ** (3.0 / 20), 1e-5 * 10 ** (15 / 20), 1e-5 * 10 ** (15 / 20))),
+    ]
+    with pytest.raises(measure.MeasureError, match="fundamental tone moves"):
+        model.check_record(record)
+
+
+@pytest.mark.parametrize("side", ["lower", "upper"])
+def test_im3_near_the_floor_is_refused(side):
+    low = amplitudes(0.1, 1e-5, 1e-5, floor=1e-8)
+    high = amplitudes(0.1 * 10 ** 0.25, 1e-5 * 10 ** 0.75, 1e-5 * 10 ** 0.75, floor=1e-8)
+    low[side] = 5e-8
+    with pytest.raises(measure.MeasureError, match=f"{side} IM3 product"):
+        model.check_record([(-30.0, low), (-25.0, high)])
+
+
+def test_single_level_is_refused():
+    with pytest.raises(measure.MeasureError):
+        model.check_record([(-30.0, amplitudes(0.1, 1e-5, 1e-5))])
+
+
+# the larger IM3 product, in both orders
+
+@pytest.mark.parametrize("larger", ["lower", "upper"])
+def test_iip3_takes_the_larger_im3_product(larger):
+    smaller = "upper" if larger == "lower" else "lower"
+    record = []
+    for pin in (-30.0, -25.0):
+        scale = 10 ** ((pin + 30) / 20)
+        entry = amplitudes(0.1 * scale, 0, 0)
+        entry[larger] = 2e-5 * scale**3
+        entry[smaller] = 1e-5 * scale**3
+        record.append((pin, entry))
+    intercept, rows = model.iip3_dbm(record)
+    assert rows[0][2] == pytest.approx(model.level_dbm(2e-5))
+    assert intercept == pytest.approx(-30 + (model.level_dbm(0.1) - model.level_dbm(2e-5)) / 2)
+
+
+def test_floor_takes_the_larger_bin():
+    time, tones = two_tones(0.01)
+    for first, second in ((1e-6, 3e-6), (3e-6, 1e-6)):
+        wave = tones + first * np.cos(2 * math.pi * model.FLOOR_BINS[0] * time)
+        wave += second * np.cos(2 * math.pi * model.FLOOR_BINS[1] * time)
+        levels = model.two_tone_levels(time, wave, model.SETTLE_S, model.SETTLE_S + model.WINDOW_S)
+        assert levels["floor"] == pytest.approx(3e-6, rel=1e-3)
+
+
+# third-order coefficients
+
+def test_third_order_inverts_its_own_product():
+    first, second, transfer = 0.1 * np.exp(0.5j), 0.08 * np.exp(-0.3j), 40 * np.exp(1.1j)
+    product = transfer * 0.75 * -0.2 * first**2 * np.conj(second)
+    assert model.third_order(product, first, second, transfer) == pytest.approx(-0.2)
+
+
+def test_cubic_shunt_conductance_is_recovered(tmp_path):
+    need_ngspice()
+    result = subprocess.run(
+        ["ngspice", "-b", str(CASES / "cubic_load.spice")], cwd=tmp_path, capture_output=True, text=True, timeout=120
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    response = measure.read_table(tmp_path / "cubic_ac.txt")
+    table = measure.read_table(tmp_path / "cubic_tran.txt")
+    time, node = table["time"], table["v(n)"]
+    start, stop = model.SETTLE_S, model.SETTLE_S + model.WINDOW_S
+    first, second = (measure.tone_phasor(time, node, tone, start, stop) for tone in model.TONES)
+    for product, one, two in ((model.LOWER_IM3, first, second), (model.UPPER_IM3, second, first)):
+        impedance = measure.at_frequency(response["frequency"], response["v(n)"], product)
+        phasor = measure.tone_phasor(time, node, product, start, stop)
+        # the bench's sign: a shunt term draws its current out of the node
+        assert -model.third_order(phasor, one, two, impedance) == pytest.approx(0.05, rel=0.03)
+
+
+def test_tone_phasor_keeps_the_phase():
+    time = np.linspace(0, 40e-9, 40001)
+    wave = 1.5e-3 * np.cos(2 * math.pi * measure.F0 * time + 0.7)
+    phasor = measure.tone_phasor(time, wave, measure.F0, 20e-9, 40e-9)
+    assert abs(phasor) == pytest.approx(1.5e-3, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(0.7, abs=1e-3)
+
+
+# the core's linear network
+
+def test_fit_returns_the_elements_of_a_model_core():
+    known = {name: value * (1.3 if index % 2 else 0.8) for index, (name, value) in enumerate(model.CORE_START.items())}
+    known["c_trans"] = -60e-15
+    known["cdc"] = 9.5e-12
+    measured = np.array([model.port_admittances(known, frequency) for frequency in model.FIT_FREQS])
+    values, misfit = model.fit_core(measured, model.FIT_FREQS, known["cdc"])
+    assert misfit < 1e-4
+    fitted = np.array([model.port_admittances(values, frequency) for frequency in model.FIT_FREQS])
+    assert np.allclose(fitted, measured, rtol=1e-3, atol=1e-7)
+
+
+def test_gate_transfer_of_a_bare_divider():
+    values = dict.fromkeys(list(model.CORE_START) + ["cdc"], 0.0)
+    values.update(cdc=3e-12, cgs=1e-12, gm_cascode=0.1)
+    assert model.gate_transfer(values, 2.44e9) == pytest.approx(0.75)
+
+
+# netlist and top level
+
+def test_coupling_lines_take_every_element_between_lg_and_the_gate():
+    lines = model.coupling_lines(CASES / "coupling_netlist.spice")
+    assert lines == [
+        "X1_cdc gate lg sky130_fd_pr__cap_mim_m3_1 l=30 w=30",
+        "X2_cdc lg gate sky130_fd_pr__cap_mim_m3_1 l=30 w=30",
+        "Cw1_cdc lg gate 4.05e-13",
+    ]
+
+
+def test_coupling_to_two_nets_fails():
+    with pytest.raises(measure.MeasureError, match="one other net"):
+        model.coupling_lines(CASES / "coupling_split.spice")
+
+
+def test_top_level_coils_are_read():
+    _, coils = model.top_level()
+    assert set(coils) == {"lg_h", "ldeg_h", "lout_h"}
+    assert all(0.1e-9 < value < 20e-9 for value in coils.values())
+
+
+@pytest.mark.parametrize("text, value", [("7.1n", 7.1e-9), ("0.56n", 0.56e-9), ("1meg", 1e6), ("200f", 200e-15), ("4", 4.0)])
+def test_spice_numbers(text, value):
+    assert model.spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_number_fails():
+    with pytest.raises(measure.MeasureError):
+        model.spice_number("seven")
+
+
+# missing and failed runs
+
+def test_run_without_a_folder_exits_nonzero(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model.main([]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_run_without_header_exits_nonzero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert model.main([]) == 1
+    assert "iip3_dbm" not in capsys.readouterr().out
+
+
+def test_failed_simulation_fails(tmp_path, monkeypatch):
+    need_ngspice()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "broken.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "coupling_split.spice"))
+    with pytest.raises(measure.MeasureError, match="ngspice failed"):
+        model.simulate(tmp_path, "broken", "m1 a a 0 0 broken_model\nv1 a 0 1", "op")
+
+
+@pytest.mark.parametrize(
+    "text",
+    ["", " time v(mix)\n", " time v(mix)\n 0 abc\n", " time v(mix)\n 0 0\n 1e-9 nan\n", " time v(out)\n 0 0\n 40e-9 0\n"],
+)
+def test_garbled_two_tone_output_fails(bench, text):
+    (bench.folder / "record.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        bench.two_tone_record("record.txt")
+
+
+def test_short_two_tone_run_fails(bench):
+    time = np.arange(0, 20e-9, 2e-12)
+    rows = "\n".join(f" {t:.6e} {math.sin(2 * math.pi * 2.44e9 * t):.6e}" for t in time)
+    (bench.folder / "record.txt").write_text(" time v(mix)\n" + rows + "\n")
+    with pytest.raises(measure.MeasureError, match="window"):
+        bench.two_tone_record("record.txt")
+
+
+def test_missing_record_fails(bench):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        bench.two_tone_record("absent.txt")
+
+
+def test_two_tone_csv(tmp_path):
+    model.write_two_tone(tmp_path / "two_tone.csv", [("model", -30.0, -14.0, -72.5), ("transistor", -30.0, -14.1, -71.0)])
+    lines = (tmp_path / "two_tone.csv").read_text().splitlines()
+    assert lines == ["source,pin_dbm,pout_dbm,pim3_dbm", "model,-30.00,-14.000,-72.500", "transistor,-30.00,-14.100,-71.000"]
