@@ -1,0 +1,559 @@
+lialna datasheet
+================
+
+lialna is a low-noise amplifier hard macro for 2.40 to 2.48 GHz on SKY130 at 1.8 V, for the
+receiver of an industrial wireless-sensor radio. It is an inductively degenerated cascode that
+drives a passive mixer through a tuned LC load. A constant-gm beta multiplier with its own
+start-up biases the input device, and an enable pin powers the macro down.
+
+The gain is set by a resistor ratio. The bias makes gm of the input device follow 1/Rbias, and a
+shunt of the same poly resistor unit sets most of the tank load, so the voltage gain follows
+Rload/Rbias over process and temperature. Over the four sign-off corners the gain moves by
+0.35 dB.
+
+The drawn part is the core, lna_core, which contains the input and cascode devices, the bias and
+the supply bypass. The three coils are lumped models and the output tank is a netlist of kit
+devices. Neither is drawn, so you place them at chip level as described in Integration below.
+
+Block diagram
+-------------
+
+::
+
+   50 ohm port
+        |
+   bondwire 1 nH                     +------------------+
+        |                            | lna_core         |
+      rf_in --- Lg 7.1 nH ---- lg ---+ M1, M2           +-- drain --+-- Lout 4 nH -- vdd
+        |                            | Cdc, Cex, Rfeed  |           |
+    Cpad 200 fF             en ------+ lna_bias         |           +-- Rload, Ctank (lna_tank)
+        |                            | supply bypass    |           |
+       vss                           +--------+---------+           +-- Cout (lna_tank) -- rf_out
+                                              | deg                                        |
+                                         Ldeg 0.56 nH                                  mixer load
+                                              |
+                                             vss
+
+M1 is the input device and M2 its cascode. Cdc couples lg to the gate of M1, Rfeed feeds the
+gate from the bias, and Cex pads the gate-source capacitance. Lg, Ldeg, Lout and the tank (Rload,
+Ctank and Cout) lie outside lna_core. The bondwire, the pad capacitance and the mixer load belong
+to the testbench.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - rf_in
+     - input
+     - RF input at the pad, through Lg to the core. The gate is DC-blocked on chip by Cdc.
+   * - rf_out
+     - output
+     - RF output to the mixer, DC-blocked by Cout.
+   * - en
+     - input
+     - Enable, active high at vdd. When en is low every bias node is pulled to a rail.
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V.
+   * - vss
+     - ground
+     - Ground, returned through the exposed pad.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Signal frequency
+     - 2.40
+     - 2.44
+     - 2.48
+     - GHz
+   * - Source impedance
+     -
+     - 50
+     -
+     - ohm
+
+Every testbench drives rf_in from a 50 ohm port through a 1 nH bondwire of Q 10 and a 200 fF pad
+capacitance. The gain, noise, start-up and whole-macro testbenches load rf_out with a passive
+mixer, and the S-parameter testbench with a second 50 ohm port. The mixer load is a pair of
+nfet_01v8 switches (W 10 um in 2 fingers, L 0.15 um) with their drains joined at rf_out. The on
+switch has its gate at vdd and the off switch at vss, each through 50 ohm. Each switch source
+carries 0.3 pF of cap_mim_m3_1 and 20 kohm of res_high_po to vss. At 2.44 GHz this load measures
+0.40 to 1.13 kohm in parallel with about 0.3 pF over the corners (Device sizing, section Mixer
+load). Every gain figure is the voltage at the mixer input divided by the available voltage of
+the port, which is half its open-circuit voltage. The noise figure is referred to a 290 K source.
+
+The macro is characterised at four corners.
+
+=========  =======  ==========  ===========  ===========
+Corner     Process  Supply (V)  Temperature  Res and cap
+=========  =======  ==========  ===========  ===========
+tt         tt       1.8         27 C         typical
+ss_hot     ss       1.62        125 C        high
+ss_cold    ss       1.62        -40 C        high
+ff_cold    ff       1.98        -40 C        low
+=========  =======  ==========  ===========  ===========
+
+Electrical characteristics
+--------------------------
+
+The figures come from the runs below. In each of them the benches simulate lna_core as Magic
+extracts it from the drawn layout (capacitance only), with the coils and the tank from their
+netlists. The sign-off command prints "met on the schematic" against every row of
+signoff/lialna.toml, because lna_tank and ind_q10 are listed cells with no layout. Its note
+"simulated from the SPICE netlist" names those two cells and not lna_core, so every figure below
+is from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Run
+     - Command
+     - What it simulates
+   * - Sign-off
+     - ``signoff run signoff/lialna.toml`` (signoff 1.6c), in a CI run on a clean clone. It ends in
+       SIGNOFF OPEN, because the model rows are on the pending list.
+     - extracted lna_core, with lna_tank and ind_q10 from their netlists
+   * - Plots
+     - ``signoff sim signoff/lialna.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --samples 0``
+       for the sparam, gain, noise and startup benches, as run by ``make plots``
+     - the same
+   * - Core
+     - ``signoff run signoff/lna_core.toml`` (signoff 1.6c), in the same CI run. It ends in
+       SIGNOFF PASS.
+     - drawn lna_core alone: DRC, LVS, extraction and a gain row
+
+The limits are the specification's, except the rows marked as project rows, whose limits are the
+project's own. A stretch limit is printed by the sign-off run and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 9 9 9 9 11 10
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Run
+     - Source
+   * - Voltage gain at 2.44 GHz (dB)
+     - at least 12
+     - 16.07
+     - 16.10
+     - 15.75
+     - 15.90
+     - Sign-off
+     - extracted core
+   * - Noise figure, worst in 2.40 to 2.48 GHz (dB)
+     - at most 5.0, stretch 3.5 at tt
+     - 1.95
+     - 2.68
+     - 1.68
+     - 1.45
+     - Sign-off
+     - extracted core
+   * - S11, worst in 2.40 to 2.48 GHz (dB)
+     - at most -7, stretch -10 at tt
+     - -16.7
+     - -15.2
+     - -15.1
+     - -18.2
+     - Sign-off
+     - extracted core
+   * - S21 at the sweep point nearest 2.44 GHz (2.455 GHz), 50 ohm load (dB)
+     -
+     - 10.20
+     - 9.88
+     - 9.79
+     - 10.16
+     - Plots
+     - extracted core
+   * - Least mu, 0.1 to 10 GHz
+     - above 1
+     - 1.0002
+     - 1.0002
+     - 1.0002
+     - 1.0001
+     - Sign-off
+     - extracted core
+   * - Least mu, 1 to 10 GHz (at 1 GHz)
+     -
+     - 1.041
+     - 1.052
+     - 1.053
+     - 1.031
+     - Plots
+     - extracted core
+   * - Tone gain of the whole macro after enable, -40 dBm (dB)
+     - at least 12
+     - 16.06
+     - 16.08
+     - 15.73
+     - 15.89
+     - Sign-off
+     - extracted core
+   * - Supply current, enabled (mA)
+     -
+     - 5.08
+     - 5.00
+     - 3.60
+     - 5.50
+     - Plots
+     - extracted core
+   * - Supply power, enabled (mW)
+     - at most 12 at tt
+     - 9.14
+     -
+     -
+     -
+     - Sign-off
+     - extracted core
+   * - Standby current with en low, at 125 C and 1.98 V (uA)
+     - at most 1
+     - 0.0033
+     - 0.0025
+     - 0.0025
+     - 0.0066
+     - Sign-off
+     - extracted core
+   * - Start-up, en high to supply current within 5% of final (us)
+     - at most 5
+     - 0.98
+     - 1.30
+     - 1.29
+     - 0.72
+     - Sign-off
+     - extracted core
+   * - Current after a 100 us supply ramp with en tied to vdd (mA), project row
+     - at least 2
+     - 5.08
+     - 5.00
+     - 3.60
+     - 5.50
+     - Sign-off
+     - extracted core
+   * - Current after en is pulsed low for 2 us (mA), project row
+     - at least 2
+     - 5.08
+     - 5.00
+     - 3.60
+     - 5.50
+     - Sign-off
+     - extracted core
+   * - Start-up after the enable pulse (us), project row
+     - at most 5
+     - 0.99
+     - 1.30
+     - 1.30
+     - 0.73
+     - Sign-off
+     - extracted core
+   * - IIP3, tones at 2.40 and 2.44 GHz (dBm)
+     - at least -12
+     - not measured
+     -
+     -
+     -
+     - Sign-off
+     - model, not built
+   * - Model gain against the transistors at 2.44 GHz (dB)
+     - at most 0.5 at tt
+     - not measured
+     -
+     -
+     -
+     - Sign-off
+     - model, not built
+
+The standby row replaces each corner's supply and temperature with 1.98 V and 125 C, where
+leakage is highest, so ss_hot and ss_cold give the same figure. The supply current is the
+operating point of the sparam bench.
+
+The gain spread over the four corners is 0.35 dB against the specification's limit of at most
+3 dB (the goal gain_spread_db of the sign-off run).
+
+The mismatch rows of the sign-off run use 10 fixed-seed samples on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 12 20 18
+
+   * - Row
+     - Limit
+     - Corner
+     - Worst
+     - Range
+   * - Voltage gain at 2.44 GHz (dB)
+     - at least 12
+     - tt
+     - 14.97 (sample 3)
+     - 14.97 to 16.34
+   * - Start-up (us)
+     - at most 5
+     - tt
+     - 1.05 (sample 8)
+     - 0.96 to 1.05
+   * - Start-up (us), project row
+     - at most 5
+     - ss_cold
+     - 1.46 (sample 8)
+     - 1.24 to 1.46
+
+IIP3 and the model's agreement are not measured yet, because the model bench is not built. Both
+rows stand on the pending list (signoff/pending), which the sign-off run prints.
+
+Curves
+------
+
+The pictures below are generated by ``make plots`` (doc/plots.py), and each PNG file names its
+generator and the run in a text chunk. The script makes the plots run of the table above on the
+extracted core, with every corner of a bench in one call, and reduces the files that each run
+leaves with the benches' own measurement code (benches/measure.py). The figures that these runs
+print are the same as those of the sign-off run.
+
+.. figure:: plot_sparam.png
+
+   S11 and S21 from 0.1 to 10 GHz at tt, from the sparam bench. The band is shaded.
+
+.. figure:: plot_gain.png
+
+   Voltage gain into the mixer load over the band at the four corners, from the gain bench.
+
+.. figure:: plot_noise.png
+
+   Noise figure over the band at the four corners, from the noise bench.
+
+.. figure:: plot_startup.png
+
+   Supply current after en rises at the four corners, from the startup bench. The dots mark
+   where the current stays within 5% of its final value.
+
+``make plots`` also draws the output and IM3 power against input power from the model, with the
+two-tone transistor points on it, from the model bench's two-tone record. That plot is not
+generated yet, because the model bench is not built, and ``make plots`` fails for that plot alone.
+
+Integration
+-----------
+
+You must place the coils and the tank beside the core at chip level. Their values below are the
+ones that every figure in this datasheet was simulated with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Part
+     - Value
+     - Between
+   * - Lg
+     - 7.1 nH, Q 10 at 2.44 GHz
+     - rf_in and core pin lg
+   * - Ldeg
+     - 0.56 nH, Q 10 at 2.44 GHz
+     - core pin deg and vss
+   * - Lout
+     - 4 nH, Q 10 at 2.44 GHz
+     - vdd and core pin drain
+   * - Rload
+     - three res_high_po units of 5.73 by 4 um in parallel (100 ohm at tt)
+     - drain and vdd
+   * - Ctank
+     - cap_mim_m3_1, 17 by 17 um (0.58 pF)
+     - drain and vss
+   * - Cout
+     - cap_mim_m3_1, 19.85 by 19.85 um (0.80 pF), bottom plate on drain
+     - drain and rf_out
+
+Rload must be built from the same res_high_po unit as Rbias inside the core, because the gain
+follows their ratio. Ctank is tuned against the drain capacitance of the extracted core, so a
+change of the drain wiring or of Lout must be followed by a new value of Ctank. Lg is tuned
+against the bondwire, the pad and the Cdc bottom plates on lg, so a different package or pad
+needs a new Lg.
+
+With en low the macro draws only leakage. When en rises, the start-up circuit pulls the bias
+loop out of its zero-current state, and the supply current settles within 1.30 us at the worst
+corner. You can also tie en to vdd, in which case the macro starts as the supply ramps (shown
+for a ramp of 100 us).
+
+Layout
+------
+
+.. image:: lna_core_layout.png
+
+The picture is generated from the GDS by ``make picture`` (doc/layout_png.py). The core measures
+38,436 um2 (lna_core.area_um2 of the core run). It is drawn by the klayout.db scripts in layout/
+and passes DRC in the kit's KLayout deck and in Magic, LVS with netgen, and extraction in the
+core run. The GDS is written by ``make layout`` and is not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Core pin
+     - Metal
+     - Edge
+   * - lg
+     - met2
+     - left, to Lg
+   * - deg
+     - met2
+     - bottom, to Ldeg
+   * - drain
+     - met2
+     - top, to Lout and the tank
+   * - en
+     - met2
+     - right
+   * - vdd
+     - met4
+     - top of the supply bypass
+   * - vss
+     - met2
+     - bus below the blocks, the one substrate tap net
+
+Model
+-----
+
+The model is not built yet, so no figure of it is given here. This section describes what it
+will contain and how you will use it (lialna architecture, section Model).
+
+The model will be model/lialna.va, a Verilog-A two-port for OpenVAF, compiled in the build step.
+You load the compiled model in ngspice, and in a signoff configuration through the osdi key of
+[spice]. It serves the records that are too long for the transistor testbenches, such as full
+linearity sweeps and long spectra. It will contain:
+
+- an input network, which is the series branch seen at the pad, with a gate node where Cgs, Cgd
+  and gm act over Ldeg,
+- a transconductance with second- and third-order terms driven by the gate-source voltage,
+- a tank impedance with the mixer load,
+- an output third-order term, fitted from a large-signal run of stage, tank and mixer switch pair,
+- an input-referred noise source.
+
+Its parameters will come from block simulations that the model bench runs at the same corner on
+the extracted core. The extracted core is flat, so it is characterised as a whole at its pins (lg,
+deg, drain, en, vdd, vss) on its own bias. The coils, the package and the tank enter the model
+with the same lumped values as in the transistor testbenches. The model's gain is compared at
+2.44 GHz with a separate transistor run of the whole macro at the same corner, so the comparison
+is not circular. IIP3 comes from a two-tone transient of the model at 2.40 and 2.44 GHz, and one
+two-tone transistor run at the same tones is printed beside it. The model avoids cross, timer,
+transition, idtmod and absdelay, which OpenVAF compiles wrongly.
+
+Changes from the published 130 nm design
+----------------------------------------
+
+The published 2.4 GHz design in 130 nm CMOS at 1.2 V, from the lecture "Low Noise Amplifier"
+(course "RF Integrated Circuits", Université Paris VI, section "Design Example I: A 2.4GHz LNA in
+130 nm CMOS"), is context for lialna only. Its figures are simulated with lossless coils and no
+package, so they do not compare one for one with the figures above. The table lists what changed
+at 1.8 V, and the reasons follow it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 36 42
+
+   * - Item
+     - Published 130 nm design
+     - lialna
+   * - Supply
+     - 1.2 V
+     - 1.8 V (1.62 to 1.98 V)
+   * - Input device M1
+     - 48.96 um, L 0.13 um, 3.31 mA
+     - 96 fingers of 3 um (288 um), L 0.15 um, 5.0 mA at tt
+   * - Lg
+     - 48.65 nH, lossless
+     - 7.1 nH, Q 10
+   * - Ldeg, Lout
+     - 0.3709 nH, 3 nH, lossless
+     - 0.56 nH, 4 nH, Q 10
+   * - Bias
+     - mirror device M3 (5.08 um, a tenth of M1's current) with Rref of 1.811 kohm
+     - constant-gm beta multiplier with start-up and enable, gain set by Rload/Rbias
+   * - Input package
+     - none
+     - 1 nH bondwire of Q 10 and 200 fF pad
+   * - Simulated results
+     - gain 19.04 dB, NF 0.73 dB, S11 -24.24 dB, S21 17.03 dB, IIP3 -0.44 dBm, 3.8 mW
+     - gain 16.07 dB into the mixer load, NF 1.95 dB, S11 -16.7 dB, S21 10.20 dB (2.455 GHz),
+       9.14 mW, all at tt
+
+Supply
+  SKY130's thin-oxide devices (nfet_01v8, pfet_01v8) are 1.8 V devices, and the specification
+  sets 1.62 to 1.98 V. The stack needs the headroom. With body effect the cascode needs 0.90 to
+  0.97 V of gate-source voltage at its working current, and M1's drain sits at 0.35 to 0.56 V
+  (Device sizing, section Bias). L 0.15 um is the kit's least length for nfet_01v8.
+
+Lg
+  At Q of 10, the published 48.65 nH would put about 75 ohm of loss in series with the gate at
+  2.44 GHz, more than the source resistance, and its noise would dominate the noise figure.
+  lialna raises the input capacitance instead, so Lg falls to 7.1 nH with about 11 ohm of loss.
+  This loss is still the largest noise term of the design (lialna architecture, section Operating
+  point and sizes).
+
+Input device
+  The wider M1 supplies about 350 fF of Cgg, which builds most of the capacitance that Lg, the
+  bondwire and Ldeg resonate. At 17.4 uA/um it gives 58 mS and an fT of 26 GHz, and its 3 um
+  fingers are contacted at both ends, which keeps the gate resistance near 1 ohm (Device sizing,
+  section Input device). The current rises to 5.0 mA, which keeps the power at 9.14 mW at tt.
+
+Bias
+  A mirror from a reference resistor holds the current but not gm, and the load resistance moves
+  with the poly corners. The beta multiplier makes gm of M1 follow 1/Rbias, and Rload is built
+  from the same poly unit, so the gain follows Rload/Rbias. The gain moves by 0.35 dB over the
+  corners. The loop has a zero-current state, so it carries its own start-up, and the enable pin
+  pulls every bias node to a rail for standby.
+
+Package
+  The published design has no pad or bondwire. lialna is simulated with a 1 nH bondwire of Q 10
+  and a 200 fF pad at rf_in in every testbench. They form an L-section ahead of the series input
+  branch and add to Lg, so the match was tuned with them in place.
+
+Limitations
+-----------
+
+- The coils are lumped models of Q 10 at 2.44 GHz outside the core. The kit has no inductor
+  model, so Lg, Ldeg and Lout are not drawn, and their coupling, substrate loss and
+  self-resonance are not simulated. The tank is simulated from its netlist and is not drawn
+  either.
+- The ground return is ideal (an exposed pad and several downbonds are assumed). Inductance in
+  the ground return adds to Ldeg and moves the match ("Low Noise Amplifier", section "The Issue
+  of Package Parasitics"). A differential version for package-inductance immunity is not built
+  yet.
+- The least mu over 0.1 to 10 GHz is set at 0.1 GHz, where S22 is close to 1, so the stability
+  row prints 1.0001 to 1.0002 whatever happens at RF. The least mu over 1 to 10 GHz (1.031 at
+  ff_cold) is the more useful figure.
+- There is no ESD device at the pad. The 200 fF pad is a plain capacitance in the testbenches,
+  and a protection device added at chip level brings capacitance and noise that the match and
+  the noise figure do not account for. Lg must then be tuned again.
+- The sign-off run labels every row "met on the schematic", because lna_tank and ind_q10 have no
+  layout. lna_core is simulated from its extraction in every row.
+- The kit's nfet_01v8 model has no gate resistance, so the noise figures are slightly optimistic.
+- IIP3 and the model's agreement are not measured, because the model is not built.
