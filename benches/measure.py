@@ -136,22 +136,6 @@ def mu_factor(network):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
-def tone_amplitude(time, values, frequency, start, stop):
-    """Amplitude of one tone over [start, stop], by a least-squares fit on a uniform grid."""
-    if stop <= start or time[0] > start or time[-1] < stop * (1 - 1e-9):
-        raise MeasureError("window outside the run")
-    cycles = math.floor((stop - start) * frequency + 1e-6)
-    if cycles < 4:
-        raise MeasureError("window shorter than four cycles")
-    stop = start + cycles / frequency
-    grid = np.linspace(start, stop, 64 * cycles, endpoint=False)
-    sampled = np.interp(grid, time, values)
-    phase = 2 * math.pi * frequency * grid
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid)])
-    (a, b, _), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
-    return math.hypot(a, b)
-
-
 def tone_phasor(time, values, frequency, start, stop):
     """Complex amplitude X of one tone over [start, stop], values near Re(X exp(j w t))."""
     if stop <= start or time[0] > start or time[-1] < stop * (1 - 1e-9):
@@ -166,6 +150,11 @@ def tone_phasor(time, values, frequency, start, stop):
     basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid)])
     (a, b, _), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
     return complex(a, -b)
+
+
+def tone_amplitude(time, values, frequency, start, stop):
+    """Amplitude of one tone over [start, stop], by a least-squares fit on a uniform grid."""
+    return abs(tone_phasor(time, values, frequency, start, stop))
 
 
 def window_mean(time, values, start, stop):
