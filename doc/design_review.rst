@@ -80,10 +80,12 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, and fro
      - A model whose output is linear omits the cascode's and the mixer switch's third-order
        terms, so the iip3 row can pass while the transistors miss it.
      - serious
-     - The model, when built, takes an output third-order coefficient fitted from a large-signal
-       run of stage, tank and switch pair at each corner, and one two-tone transistor run is
-       recorded against it.
-     - none yet: the model is not built, and the case stands on the pending list
+     - The model takes an output third-order coefficient fitted from a large-signal run of core,
+       tank and switch pair at each corner, and a transistor two-tone of the whole macro at the
+       same tones is run beside the model's at every corner. At these levels the output term is
+       small (it moves the model's IIP3 by 0.09 dB at tt), and the model reads at most 0.97 dB
+       above the transistors.
+     - iip3 row (-1.56 dBm worst) and the project row model_iip3 at every corner
    * - T1
      - With M2's source on M1's drain diffusion, each island between an M1 and an M2 gate is its
        own net after extraction, and netgen merges MOS fingers only in parallel, so LVS fails.
@@ -106,8 +108,12 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, and fro
        core, whose inner nets are unreachable, and a model without a gate node misses the Miller
        current of Cgd.
      - serious
-     - The model will characterise lna_core as a whole at its ports and carry a gate node.
-     - none yet: the model is not built, and the case stands on the pending list
+     - The model bench characterises the extracted lna_core as a whole at lg, deg and drain, on
+       its own bias, and the model has a gate node with Cgs, Cgd and a gate-to-mid capacitance,
+       a cascode node and a transcapacitance. Cdc, which the port runs cannot identify, is read
+       from the extracted netlist. The gain is compared with a separate transistor .ac of the
+       whole macro.
+     - model_gain row at tt (0.24 dB); the model bench's parameter printout at each corner
    * - T4
      - Two of the three start-up entries (en tied to vdd during a slow supply ramp, en pulsed low
        and high) were neither run nor listed.

@@ -72,3 +72,14 @@ failed psdm.1 where its side tap met the end taps. Tap strips now run between th
 under one nwell, the implants and RPM are filled across the gaps, and the side tap stops short
 of the end taps. A separate met3 shape must also clear a MIM bottom plate by 1.4 um (capm.2b),
 which every riser beside a MIM now does.
+
+Model fit without a cascode node
+--------------------------------
+
+The first model drove the drain straight from the input device's transconductance, with Cgs and
+Cgd as its only capacitances. Fitted to the extracted core's admittances at lg, deg and drain,
+it missed them by 18%. A cascode node with its own capacitance (mid carries about 140 fF after
+extraction, review T1) brought the miss to 4%, and a transcapacitance term to 0.5 to 0.65% at the
+four corners. Cdc could not be identified from the port runs at all (the fit drifted to 2 to
+3 pF against about 9.5 pF), so the model bench reads it from the capacitors of the extracted
+netlist between lg and the gate.

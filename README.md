@@ -35,9 +35,12 @@ the mismatch rows use 10 fixed-seed samples.
 | Noise figure, 2.40 to 2.48 GHz | at most 5.0 dB (stretch 3.5 dB) | 1.95 dB | 2.68 dB (ss_hot) | noise | extracted core |
 | S11, 2.40 to 2.48 GHz | at most -7 dB (stretch -10 dB) | -16.7 dB | -15.1 dB (ss_cold) | sparam | extracted core |
 | Stability factor mu, 0.1 to 10 GHz | above 1 | 1.0002 | 1.0001 (ff_cold) | sparam | extracted core |
+| S21 at 2.44 GHz, 50 ohm load (project figure) | | 10.25 dB | | sparam | extracted core |
 | mu from 1 to 10 GHz (project figure) | | 1.041 at 1 GHz | 1.031 at 1 GHz (ff_cold) | sparam | extracted core |
-| IIP3 | at least -12 dBm | not measured | | model | model not built |
-| Model gain against transistors | within 0.5 dB | not measured | | model | model not built |
+| IIP3, tones at 2.40 and 2.44 GHz | at least -12 dBm | -0.70 dBm | -1.56 dBm (ss_cold) | model | model fitted on the extracted core |
+| IIP3, transistor two-tone of the whole macro (project figure) | | -1.33 dBm | -1.85 dBm (ff_cold) | model | extracted core |
+| Model gain against transistors | within 0.5 dB | 0.24 dB | | model | model against extracted core |
+| Model IIP3 against a transistor two-tone (project row) | at most 1.5 dB | 0.63 dB | 0.97 dB (ff_cold) | model | model against extracted core |
 | Power, enabled | at most 12 mW | 9.14 mW | | whole | extracted core |
 | Standby at 125 C and 1.98 V | at most 1 uA | 0.0033 uA | 0.0066 uA (ff_cold) | startup | extracted core |
 | Tone gain after enable, -40 dBm | at least 12 dB | 16.06 dB | 15.73 dB (ss_cold) | whole | extracted core |
@@ -52,9 +55,12 @@ The core alone, `signoff run signoff/lna_core.toml`, passes DRC in the kit's KLa
 Magic, LVS with netgen, extraction, a gain row of 16.07 dB at tt on the drawn core, and its
 planted layout fault. The core measures 38,436 um2 (lna_core.area_um2).
 
-The run of signoff/lialna.toml ends in SIGNOFF OPEN, not PASS: the model is not built yet, and
-signoff/pending lists every row, part and planted fault that is still open, with its reason.
-The schematic figures before layout, side by side with these, are in the sizing notes.
+Both configurations carry planted faults, which their runs show caught: a decade slip in Ldeg
+fails S11, a model line that takes Ldeg's loss from Lg fails the model's gain agreement, and
+overlapped bias columns in the layout script fail LVS. The one open item on signoff/pending is
+the differential version, a part not built. The schematic figures before layout, side by side
+with these, are in the sizing notes, and the datasheet (doc/datasheet.rst) gives every figure at
+each corner with its curves.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
@@ -80,6 +86,13 @@ The picture is generated from the GDS by `make picture` (doc/layout_png.py).
 | lna_bias | ip/lna_bias.spice | beta multiplier, start-up, enable switches, cascoded replica, vcas |
 | lna_tank | ip/lna_tank.spice | Rload, Ctank, Cout |
 | ind_q10 | ip/ind_q10.spice | lumped inductor with series loss for Q of 10 at 2.44 GHz |
+
+The model, model/lialna.va, is a Verilog-A description for OpenVAF of the macro from rf_in to
+the mixer input, with the mixer load inside it. The model bench (benches/model.py) fits its
+parameters at each corner from runs of the extracted core at its ports, the tank and the switch
+pair, then compares its gain and two-tone IIP3 with transistor runs of the whole macro.
+`make model` compiles it into build/model/lialna.osdi, which every simulation of
+signoff/lialna.toml loads.
 
 The testbenches are plain ngspice decks in benches/, with the port, package and mixer load
 fixtures in benches/common/. The post script benches/measure.py reduces each run (S-parameters
@@ -114,7 +127,7 @@ l extracts at exactly l.
 ## Usage
 
 The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3.11 with pip,
-KLayout with its Python module (the kit tools' Python in `PYTHON_EXE`), Magic and netgen, and
+KLayout with its Python module (the kit tools' Python in `PYTHON_EXE`), Magic, netgen, OpenVAF and
 `signoff`, the sign-off command installed on the design machine. Only a run whose last line is
 SIGNOFF PASS is signed off.
 
@@ -128,8 +141,8 @@ the CI command):
     make check
 
 Both install the Python packages in requirements.txt first. `make sizing` reruns the
-input-device sweep, `make blocks` the block decks at the corners and `make picture` the layout
-picture; none of them is part of CI. The crossings are run by the commands in the sizing notes.
+input-device sweep, `make blocks` the block decks at the corners, `make plots` the datasheet's
+curves and `make picture` the layout picture; none of them is part of CI. The crossings are run by the commands in the sizing notes.
 
 ## Scope
 
