@@ -80,6 +80,6 @@ The first model drove the drain straight from the input device's transconductanc
 Cgd as its only capacitances. Fitted to the extracted core's admittances at lg, deg and drain,
 it missed them by 18%. A cascode node with its own capacitance (mid carries about 140 fF after
 extraction, review T1) brought the miss to 4%, and a transcapacitance term to 0.5 to 0.65% at the
-four corners. Cdc could not be identified from the port runs at all (the fit drifted to 2 to
-3 pF against about 9.5 pF), so the model bench reads it from the capacitors of the extracted
+four corners. Cdc could not be identified from the port runs at all (the fit drifted to 1.7 to
+2.7 pF against about 9.5 pF), so the model bench reads it from the capacitors of the extracted
 netlist between lg and the gate.
