@@ -188,12 +188,12 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      - -18.2
      - Sign-off
      - extracted core
-   * - S21 at the sweep point nearest 2.44 GHz (2.455 GHz), 50 ohm load (dB)
+   * - S21 at 2.44 GHz, 50 ohm load (dB)
      -
+     - 10.25
+     - 9.95
+     - 9.85
      - 10.20
-     - 9.88
-     - 9.79
-     - 10.16
      - Plots
      - extracted core
    * - Least mu, 0.1 to 10 GHz
@@ -278,20 +278,36 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      - extracted core
    * - IIP3, tones at 2.40 and 2.44 GHz (dBm)
      - at least -12
-     - not measured
-     -
-     -
-     -
+     - -0.70
+     - 0.59
+     - -1.56
+     - -0.87
      - Sign-off
-     - model, not built
+     - model fitted on the extracted core
+   * - IIP3 of a transistor two-tone at the same tones (dBm)
+     -
+     - -1.33
+     - -0.30
+     - -1.58
+     - -1.85
+     - Sign-off
+     - extracted core
+   * - Model IIP3 against the transistor two-tone (dB), project row
+     - at most 1.5
+     - 0.63
+     - 0.89
+     - 0.02
+     - 0.97
+     - Sign-off
+     - model and extracted core
    * - Model gain against the transistors at 2.44 GHz (dB)
      - at most 0.5 at tt
-     - not measured
+     - 0.24
      -
      -
      -
      - Sign-off
-     - model, not built
+     - model and extracted core
 
 The standby row replaces each corner's supply and temperature with 1.98 V and 125 C, where
 leakage is highest, so ss_hot and ss_cold give the same figure. The supply current is the
@@ -327,8 +343,10 @@ The mismatch rows of the sign-off run use 10 fixed-seed samples on the extracted
      - 1.46 (sample 8)
      - 1.24 to 1.46
 
-IIP3 and the model's agreement are not measured yet, because the model bench is not built. Both
-rows stand on the pending list (signoff/pending), which the sign-off run prints.
+The model's IIP3 is read at every corner from a two-tone transient of the model at -35, -30 and
+-25 dBm a tone, where each IM3 product moves 3 dB for each dB of input. The transistor two-tone
+of the whole macro runs beside it at -30 and -25 dBm a tone. Every sign-off figure of this table
+is from ``signoff run signoff/lialna.toml`` on the committed design.
 
 Curves
 ------
@@ -356,9 +374,11 @@ print are the same as those of the sign-off run.
    Supply current after en rises at the four corners, from the startup bench. The dots mark
    where the current stays within 5% of its final value.
 
-``make plots`` also draws the output and IM3 power against input power from the model, with the
-two-tone transistor points on it, from the model bench's two-tone record. That plot is not
-generated yet, because the model bench is not built, and ``make plots`` fails for that plot alone.
+.. figure:: plot_two_tone.png
+
+   Output and IM3 power against input power a tone at tt, from the model (lines) and from the
+   transistor two-tone of the whole macro (points), both from the model bench. The output power
+   is the mixer-input voltage given as dBm in 50 ohm.
 
 Integration
 -----------
@@ -442,29 +462,52 @@ core run. The GDS is written by ``make layout`` and is not kept in the repositor
 Model
 -----
 
-The model is not built yet, so no figure of it is given here. This section describes what it
-will contain and how you will use it (lialna architecture, section Model).
+model/lialna.va is a Verilog-A description of the macro for OpenVAF, from rf_in (after the
+package) to the mixer input, with the mixer load inside it. ``make model`` compiles it into
+build/model/lialna.osdi. You load it in ngspice with ``osdi build/model/lialna.osdi`` in the
+start-up file, or in a signoff configuration through the osdi key of [spice], and you
+instantiate it with its three pins (rf_in, rf_out, vss) and the parameters of one corner. It
+serves the records that are too long for the transistor testbenches, such as full linearity
+sweeps and long spectra. It carries no bias, so every node sits at 0 V DC.
 
-The model will be model/lialna.va, a Verilog-A two-port for OpenVAF, compiled in the build step.
-You load the compiled model in ngspice, and in a signoff configuration through the osdi key of
-[spice]. It serves the records that are too long for the transistor testbenches, such as full
-linearity sweeps and long spectra. It will contain:
+The model contains:
 
-- an input network, which is the series branch seen at the pad, with a gate node where Cgs, Cgd
-  and gm act over Ldeg,
-- a transconductance with second- and third-order terms driven by the gate-source voltage,
-- a tank impedance with the mixer load,
-- an output third-order term, fitted from a large-signal run of stage, tank and mixer switch pair,
-- an input-referred noise source.
+- Lg, Ldeg and Lout with series loss for Q 10 at 2.44 GHz, as in the top level,
+- Cdc from lg to a gate node, with Cgs, Cgd, a gate-to-cascode capacitance and the lg and gate
+  capacitances to ground,
+- a transconductance gm*v + g2*v^2 + g3*v^3 of the gate-source voltage, acting over Ldeg, with a
+  transcapacitance term,
+- the cascode as a node of its own, with its transconductance, conductance and capacitance,
+- the tank (Rload, Ctank, Cout) with the mixer load as a parallel R and C, and an output
+  third-order term,
+- an input-referred noise source, set so that the model's noise figure at 2.44 GHz equals the
+  transistors'.
 
-Its parameters will come from block simulations that the model bench runs at the same corner on
-the extracted core. The extracted core is flat, so it is characterised as a whole at its pins (lg,
-deg, drain, en, vdd, vss) on its own bias. The coils, the package and the tank enter the model
-with the same lumped values as in the transistor testbenches. The model's gain is compared at
-2.44 GHz with a separate transistor run of the whole macro at the same corner, so the comparison
-is not circular. IIP3 comes from a two-tone transient of the model at 2.40 and 2.44 GHz, and one
-two-tone transistor run at the same tones is printed beside it. The model avoids cross, timer,
-transition, idtmod and absdelay, which OpenVAF compiles wrongly.
+The model bench (``signoff sim signoff/lialna.toml model --corner CORNER``) fits these at each
+corner from runs of the extracted core at its pins lg, deg and drain on its own bias, of the
+tank with the mixer load, and of core, tank and switch pair at large signal. It prints every
+parameter it fitted. Cdc is read from the extracted netlist, since the pin runs cannot
+separate it. The model's gain is compared at 2.44 GHz with a separate transistor .ac of the
+whole macro, so the comparison is not circular. At tt the model gives 16.31 dB against 16.07 dB
+of the transistors, and it reads 0.19 to 0.26 dB high at every corner and 0.02 to 0.97 dB high
+in IIP3.
+
+The table gives the main parameters at tt, as the model bench printed them.
+
+==========  ==========  ========================================
+Parameter   tt          Meaning
+==========  ==========  ========================================
+cdc         9.50 pF     input coupling, from the netlist
+cgs         257 fF      gate to source
+c_gate_mid  75 fF       gate to cascode node
+gm          66.5 mS     transconductance
+g2          0.224 A/V2  second-order term
+g3          -0.191 A/V3 third-order term
+r_load      99.8 ohm    tank shunt
+c_tank      594 fF      tank capacitance
+r_mixer     625 ohm     mixer load, parallel R at 2.44 GHz
+c_mixer     298 fF      mixer load, parallel C at 2.44 GHz
+==========  ==========  ========================================
 
 Changes from the published 130 nm design
 ----------------------------------------
@@ -502,8 +545,8 @@ at 1.8 V, and the reasons follow it.
      - 1 nH bondwire of Q 10 and 200 fF pad
    * - Simulated results
      - gain 19.04 dB, NF 0.73 dB, S11 -24.24 dB, S21 17.03 dB, IIP3 -0.44 dBm, 3.8 mW
-     - gain 16.07 dB into the mixer load, NF 1.95 dB, S11 -16.7 dB, S21 10.20 dB (2.455 GHz),
-       9.14 mW, all at tt
+     - gain 16.07 dB into the mixer load, NF 1.95 dB, S11 -16.7 dB, S21 10.25 dB, IIP3
+       -0.70 dBm (model) and -1.33 dBm (transistors), 9.14 mW, all at tt
 
 Supply
   SKY130's thin-oxide devices (nfet_01v8, pfet_01v8) are 1.8 V devices, and the specification
@@ -556,4 +599,5 @@ Limitations
 - The sign-off run labels every row "met on the schematic", because lna_tank and ind_q10 have no
   layout. lna_core is simulated from its extraction in every row.
 - The kit's nfet_01v8 model has no gate resistance, so the noise figures are slightly optimistic.
-- IIP3 and the model's agreement are not measured, because the model is not built.
+- The model is fitted at 2.44 GHz and the two tones. It reads 0.2 to 0.3 dB of gain and up to
+  1 dB of IIP3 above the transistors, and it is not meant for frequencies far from the band.
