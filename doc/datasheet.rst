@@ -138,7 +138,7 @@ is from the extracted core.
      - What it simulates
    * - Sign-off
      - ``signoff run signoff/lialna.toml`` (signoff 1.6c), in a CI run on a clean clone. It ends in
-       SIGNOFF OPEN, because the model rows are on the pending list.
+       SIGNOFF PASS.
      - extracted lna_core, with lna_tank and ind_q10 from their netlists
    * - Plots
      - ``signoff sim signoff/lialna.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --samples 0``

@@ -7,13 +7,13 @@
 
 * input coil, with the bondwire resonates the input capacitance at 2.44 GHz
 * 7.1 nH is tuned against the extracted core, whose Cdc bottom plates load lg.
-xlg rf_in lg ind_q10 l=7.1n
+xlg rf_in lg ind_q10 l=7.1n $ largest noise term, kept under 9 nH
 
 * degeneration, sets the real part of the input impedance near 50 ohm
-xldeg deg vss ind_q10 l=0.56n
+xldeg deg vss ind_q10 l=0.56n $ gm*Ldeg/Ctot near 50 ohm
 
 * tank coil, 4 nH keeps its loss a minority of the drain conductance
-xlout vdd drain ind_q10 l=4n
+xlout vdd drain ind_q10 l=4n $ resonates Ctank and the drain at 2.44 GHz
 
 xcore lg deg drain en vdd vss lna_core
 xtank drain rf_out vdd vss lna_tank

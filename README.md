@@ -57,8 +57,9 @@ planted layout fault. The core measures 38,436 um2 (lna_core.area_um2).
 
 Both configurations carry planted faults, which their runs show caught: a decade slip in Ldeg
 fails S11, a model line that takes Ldeg's loss from Lg fails the model's gain agreement, and
-overlapped bias columns in the layout script fail LVS. The one open item on signoff/pending is
-the differential version, a part not built. The schematic figures before layout, side by side
+overlapped bias columns in the layout script fail LVS. Both runs end in SIGNOFF PASS. The one
+open item on signoff/pending is the differential version for package-inductance immunity, which
+the specification puts later and which is not built. The schematic figures before layout, side by side
 with these, are in the sizing notes, and the datasheet (doc/datasheet.rst) gives every figure at
 each corner with its curves.
 
