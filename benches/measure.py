@@ -272,19 +272,22 @@ def pulse_edges(time, values):
     return float(time[fall]), float(time[fall + int(rises[0]) + 1])
 
 
-def startup(folder):
-    table = read_table(folder / "startup.txt")
+def startup_figures(table):
+    """Enable time, standby current, final current and settling time of a start-up record."""
     time = column(table, "time")
     current = -column(table, "i(vsupply)")
     enable_at = rise_time(time, column(table, "v(en)"))
-
     off = window_mean(time, current, 0.6 * enable_at, 0.9 * enable_at)
-    report("off_ua", off * 1e6)
-
     final = window_mean(time, current, time[-1] - 1e-6, time[-1])
     require_alive(final, "enable")
+    return enable_at, off, final, settle_time(time, current, enable_at, final)
+
+
+def startup(folder):
+    _, off, final, settle = startup_figures(read_table(folder / "startup.txt"))
+    report("off_ua", off * 1e6)
     report("on_ma", final * 1e3)
-    report("settle_us", settle_time(time, current, enable_at, final) * 1e6)
+    report("settle_us", settle * 1e6)
 
 
 def startup_modes(folder):

@@ -69,6 +69,17 @@ def simulate(bench, corners):
     return runs, " ".join(command)
 
 
+def finish(figure, axes, name, source, labels, **legend):
+    """Label the axes, draw the grid and legend, and save."""
+    xlabel, ylabel, title = labels
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(**legend)
+    save(figure, name, source)
+
+
 def save(figure, name, source):
     path = DOC / name
     figure.tight_layout()
@@ -115,12 +126,9 @@ def sparam_plot():
     axes.semilogx(freq / 1e9, s11, color="tab:red", label="S11")
     axes.set_xlim(freq[0] / 1e9, freq[-1] / 1e9)
     axes.xaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
-    axes.set_xlabel("Frequency (GHz)")
-    axes.set_ylabel("dB")
-    axes.set_title("S-parameters at tt, extracted core, 2.40 to 2.48 GHz shaded")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend()
-    save(figure, "plot_sparam.png", source)
+    labels = ("Frequency (GHz)", "dB",
+              "S-parameters at tt, extracted core, 2.40 to 2.48 GHz shaded")
+    finish(figure, axes, "plot_sparam.png", source, labels)
 
 
 def noise_plot():
@@ -143,12 +151,9 @@ def noise_plot():
     # leave room above the curves for the legend
     low, high = np.min(figures), np.max(figures)
     axes.set_ylim(low - 0.3, high + 0.3 + 0.3 * (high - low))
-    axes.set_xlabel("Frequency (GHz)")
-    axes.set_ylabel("Noise figure (dB)")
-    axes.set_title("Noise figure into the mixer load, 290 K source, extracted core")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(loc="upper center", ncol=4)
-    save(figure, "plot_noise.png", source)
+    labels = ("Frequency (GHz)", "Noise figure (dB)",
+              "Noise figure into the mixer load, 290 K source, extracted core")
+    finish(figure, axes, "plot_noise.png", source, labels, loc="upper center", ncol=4)
 
 
 def gain_plot():
@@ -163,12 +168,9 @@ def gain_plot():
         sources = measure.column(table, "v(src)")
         gain = [measure.gain_db(out, open_circuit) for out, open_circuit in zip(outputs, sources)]
         axes.plot(freq / 1e9, gain, marker="o", markersize=3, color=COLOURS[corner], label=corner)
-    axes.set_xlabel("Frequency (GHz)")
-    axes.set_ylabel("Gain (dB)")
-    axes.set_title("Voltage gain into the mixer load, extracted core")
-    axes.grid(True, linewidth=0.3)
-    axes.legend()
-    save(figure, "plot_gain.png", source)
+    labels = ("Frequency (GHz)", "Gain (dB)",
+              "Voltage gain into the mixer load, extracted core")
+    finish(figure, axes, "plot_gain.png", source, labels)
 
 
 def startup_plot():
@@ -180,12 +182,7 @@ def startup_plot():
         table = measure.read_table(folder / "startup.txt")
         time = measure.column(table, "time")
         current = -measure.column(table, "i(vsupply)")
-        enable_at = measure.rise_time(time, measure.column(table, "v(en)"))
-
-        # find where the current stays within 5% of its final value
-        final = measure.window_mean(time, current, time[-1] - 1e-6, time[-1])
-        measure.require_alive(final, "enable")
-        settle = measure.settle_time(time, current, enable_at, final)
+        enable_at, _, _, settle = measure.startup_figures(table)
         longest = max(longest, settle)
 
         # draw from 1 us before en rises, with a dot at the settling point
@@ -195,12 +192,9 @@ def startup_plot():
         settled = np.interp(enable_at + settle, time, current)
         axes.plot(settle * 1e6, settled * 1e3, "o", color=COLOURS[corner])
     axes.set_xlim(-0.5, max(5.0, longest * 1e6 + 1.0))
-    axes.set_xlabel("Time after en rises (us)")
-    axes.set_ylabel("Supply current (mA)")
-    axes.set_title("Start-up after enable, extracted core")
-    axes.grid(True, linewidth=0.3)
-    axes.legend()
-    save(figure, "plot_startup.png", source)
+    labels = ("Time after en rises (us)", "Supply current (mA)",
+              "Start-up after enable, extracted core")
+    finish(figure, axes, "plot_startup.png", source, labels)
 
 
 def read_two_tone(path):
@@ -241,12 +235,9 @@ def two_tone_plot():
     axes.plot(transistor[:, 0], transistor[:, 1], "o", color="tab:blue",
               label="output, transistors")
     axes.plot(transistor[:, 0], transistor[:, 2], "s", color="tab:red", label="IM3, transistors")
-    axes.set_xlabel("Input power per tone (dBm)")
-    axes.set_ylabel("Output and IM3 power (dBm)")
-    axes.set_title("Two tones at 2.40 and 2.44 GHz, tt")
-    axes.grid(True, linewidth=0.3)
-    axes.legend()
-    save(figure, "plot_two_tone.png", source)
+    labels = ("Input power per tone (dBm)", "Output and IM3 power (dBm)",
+              "Two tones at 2.40 and 2.44 GHz, tt")
+    finish(figure, axes, "plot_two_tone.png", source, labels)
 
 
 PLOTS = {
