@@ -68,7 +68,7 @@ def draw_bypass(cell, x, y):
     return sheet, tops
 
 
-def main(output):
+def build():
     layout = u.new_layout()
     top = layout.create_cell("lna_core")
 
@@ -118,8 +118,11 @@ def main(output):
         u.pin(top, "met2", rect, net)
     u.pin(top, "met2", u.box(sheet.right, en_strap.bottom, en_strap.right, en_strap.top), "en")
     u.pin(top, "met4", vdd_strap, "vdd")
+    return layout
 
-    layout.write(str(output))
+
+def main(output):
+    build().write(str(output))
 
 
 if __name__ == "__main__":

@@ -11,6 +11,9 @@ LAYERS = {
 PIN, LABEL = 16, 5
 GRID = 0.005
 
+# every MOS finger drawn in this process, for the diffusion-length table
+FINGERS = []
+
 METALS = ["li1", "met1", "met2", "met3", "met4"]
 
 # cut above each metal: layer, size, space, metal enclosure across and along
@@ -185,6 +188,10 @@ def mos_row(cell, kind, nets, width, length, x=0.0, y=0.0, gate_ends="both"):
             heads.append((net, end, licons, cuts(cell, "mcon", li, 0.17, 0.19, 0, 0)))
             low, high = min(low, head.bottom), max(high, head.top)
         shapes.append(draw(cell, "poly", box(left, low, left + length, high)))
+        FINGERS.append({
+            "kind": kind, "gate": net, "nets": {strip_nets[index], strip_nets[index + 1]},
+            "w": width, "l": length, "sa": left - diffusion.left, "sb": diffusion.right - left - length,
+        })
 
     # join each gate net's heads
     gates = []
