@@ -228,6 +228,56 @@ def sparam(folder):
     report("s21_db", s21)
 
 
+def package_network(run1, run2):
+    """Network of the package bench from its two port runs.
+
+    Port 1 and its source sit on the board's ground, port 2 and its source on the chip's
+    (v(chip_s)), so each port is read across its own terminals.
+    """
+    freq = column(run1, "frequency")
+    if not np.array_equal(freq, column(run2, "frequency")):
+        raise MeasureError("port runs have different sweeps")
+    runs = []
+    for table, source, reference in ((run1, "v(src1)", 0), (run2, "v(src2)", column(run2, "v(chip_s)"))):
+        port2 = column(table, "v(p2)") - column(table, "v(chip_s)")
+        runs.append((column(table, "v(p1)"), port2, column(table, source) - reference))
+    return two_port(freq, *runs)
+
+
+def package_s11(table):
+    """Reflection at port 1 of the package bench, read against the board's ground."""
+    return 2 * column(table, "v(p1)") / column(table, "v(src1)") - 1
+
+
+def package(folder):
+    table = read_table(folder / "op.txt")
+    for name in ("i(vsupply)", "i(vsupply_gain)"):
+        require_alive(-float(column(table, name)[0]), f"the operating point of {name}")
+    report("supply_ma", -float(column(table, "i(vsupply)")[0]) * 1e3)
+
+    network = package_network(read_table(folder / "sp_port1.txt"), read_table(folder / "sp_port2.txt"))
+    freq = network.frequency.f
+    mu_min, mu_freq = worst(*in_range(freq, mu_factor(network), 0.1e9, 10e9), "min")
+    s11_peak, s11_peak_freq = worst(*in_range(freq, np.abs(network.s[:, 0, 0]), 0.1e9, 10e9), "max")
+
+    band = read_table(folder / "sp_band.txt")
+    s11 = 20 * np.log10(np.abs(package_s11(band)))
+    s11_worst, _ = worst(*in_range(column(band, "frequency"), s11, *BAND), "max")
+
+    # gain to the mixer input, read against the chip's ground
+    table = read_table(folder / "gain.txt")
+    freq = column(table, "frequency")
+    mixer = column(table, "v(mix)") - column(table, "v(chip_g)")
+    value = gain_db(at_frequency(freq, mixer, F0), at_frequency(freq, column(table, "v(src)"), F0))
+
+    report("s11_db", s11_worst)
+    report("s11_peak", s11_peak)
+    report("s11_peak_ghz", s11_peak_freq / 1e9)
+    report("mu_min", mu_min)
+    report("mu_min_ghz", mu_freq / 1e9)
+    report("gain_db", value)
+
+
 def gain(folder):
     check_bias(folder)
     table = read_table(folder / "gain.txt")
@@ -325,6 +375,7 @@ def whole(folder):
 BENCHES = {
     "sparam": sparam,
     "gain": gain,
+    "package": package,
     "noise": noise,
     "startup": startup,
     "startup_modes": startup_modes,

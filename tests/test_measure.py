@@ -279,3 +279,89 @@ def test_s21_comes_from_the_band_sweep_at_the_carrier(tmp_path, capsys):
     # S21 = 2 v(p2)/e = 3 at 2.44 GHz; S11 = 2 * 0.6 - 1 = 0.2
     assert float(out.split("s21_db = ")[1].split()[0]) == pytest.approx(20 * math.log10(3), abs=1e-3)
     assert float(out.split("s11_db = ")[1].split()[0]) == pytest.approx(20 * math.log10(0.2), abs=1e-3)
+
+
+# package bench
+
+PACKAGE_ZERO = CASES / "package_zero"
+
+
+def figures(capsys, bench, folder):
+    """Run a reduction on a folder and return what it printed, by name."""
+    assert measure.main([bench, "--dir", str(folder)]) == 0
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        printed[name] = float(value)
+    return printed
+
+
+def test_package_without_wire_inductance_gives_the_sparam_and_gain_figures(capsys):
+    # recorded at tt with lsupply = 0 and lground = 0, beside the sparam and gain benches
+    package = figures(capsys, "package", PACKAGE_ZERO / "package")
+    sparam = figures(capsys, "sparam", PACKAGE_ZERO / "sparam")
+    gain = figures(capsys, "gain", PACKAGE_ZERO / "gain")
+    assert package["s11_db"] == pytest.approx(sparam["s11_db"], abs=1e-3)
+    assert package["mu_min"] == pytest.approx(sparam["mu_min"], abs=1e-5)
+    assert package["gain_db"] == pytest.approx(gain["gain_db"], abs=1e-3)
+    assert package["supply_ma"] == pytest.approx(sparam["supply_ma"], rel=1e-4)
+
+
+def test_resistor_at_the_pad_reads_its_hand_s11_against_the_board(tmp_path):
+    table = measure.read_table(run_case("package_resistor.spice", tmp_path) / "sp_band.txt")
+    omega = 2 * math.pi * table["frequency"]
+
+    # bondwire of Q 10 at 2.44 GHz, pad capacitance beside 50 ohm, then 0.25 nH of ground
+    bondwire = 1j * omega * 1e-9 + 2 * math.pi * 2.44e9 * 1e-9 / 10
+    pad = 1 / (1 / 50 + 1j * omega * 200e-15)
+    ground = 1j * omega * 0.25e-9 + 0.0375
+    impedance = bondwire + pad + ground
+    expected = (impedance - 50) / (impedance + 50)
+    s11 = measure.package_s11(table)
+    assert np.allclose(s11, expected, atol=1e-4)
+
+    # read against the chip's ground, the ground wire's drop moves S11 by about 0.075
+    on_chip = 2 * (table["v(p1)"] - table["v(chip)"]) / table["v(src1)"] - 1
+    assert np.all(np.abs(on_chip - s11) > 0.07)
+
+
+def copy_case(source, target):
+    target.mkdir()
+    for path in source.iterdir():
+        (target / path.name).write_text(path.read_text())
+    return target
+
+
+@pytest.mark.parametrize("name", ["op.txt", "sp_band.txt", "sp_port1.txt", "sp_port2.txt", "gain.txt"])
+def test_package_without_one_file_fails(tmp_path, capsys, name):
+    folder = copy_case(PACKAGE_ZERO / "package", tmp_path / "run")
+    (folder / name).unlink()
+    assert measure.main(["package", "--dir", str(folder)]) == 1
+    assert "mu_min" not in capsys.readouterr().out
+
+
+def test_package_with_a_garbled_or_short_port_run_fails(tmp_path, capsys):
+    folder = copy_case(PACKAGE_ZERO / "package", tmp_path / "garbled")
+    lines = (folder / "sp_port2.txt").read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    (folder / "sp_port2.txt").write_text("\n".join(lines) + "\n")
+    assert measure.main(["package", "--dir", str(folder)]) == 1
+
+    # a port run that stops early has another sweep
+    folder = copy_case(PACKAGE_ZERO / "package", tmp_path / "short")
+    lines = (folder / "sp_port2.txt").read_text().splitlines()
+    (folder / "sp_port2.txt").write_text("\n".join(lines[:-10]) + "\n")
+    assert measure.main(["package", "--dir", str(folder)]) == 1
+    assert "mu_min" not in capsys.readouterr().out
+
+
+def test_package_without_the_chip_ground_fails(tmp_path, capsys):
+    # without v(chip_s), port 2 cannot be read across its own terminals
+    folder = copy_case(PACKAGE_ZERO / "package", tmp_path / "run")
+    for name in ("sp_port1.txt", "sp_port2.txt"):
+        lines = (folder / name).read_text().splitlines()
+        rows = [line.split() for line in lines]
+        keep = [index for index, field in enumerate(rows[0]) if field != "v(chip_s)"]
+        (folder / name).write_text("\n".join(" ".join(row[index] for index in keep) for row in rows) + "\n")
+    assert measure.main(["package", "--dir", str(folder)]) == 1
+    assert "mu_min" not in capsys.readouterr().out
