@@ -579,7 +579,7 @@ class Bench:
                 "vsrc src 0 dc 0 ac 1",
                 "xport src p1 port",
                 "xpackage p1 pad 0 package",
-                "xdut pad mix en vdd 0 lialna",
+                "xdut pad mix en vdd 0 0 lialna",
                 "xmixer mix lo_on lo_off 0 mixer_load",
             ]
         )
@@ -617,7 +617,7 @@ class Bench:
                     two_tone_source(open_amplitude(pin)),
                     "xport src p1 port",
                     "xpackage p1 pad 0 package",
-                    "xdut pad mix en vdd 0 lialna",
+                    "xdut pad mix en vdd 0 0 lialna",
                     "xmixer mix lo_on lo_off 0 mixer_load",
                 ]
             )

@@ -18,9 +18,10 @@ lialna in a package, with a bondwire on each supply and ground pin
 * The pad capacitance returns to the chip's ground, as on the die.
 .subckt packaged board out en vdd_board chip loss=0.15e9
 xpackage board pad chip package
-xdut pad out en vdd chip lialna
+xdut pad out en vdd chip deg_ground lialna
 xsupply vdd_board vdd bondwire l={lsupply} r={loss*lsupply}
 xground chip 0 bondwire l={lground} r={loss*lground}
+xground_deg deg_ground 0 bondwire l={lground} r={loss*lground}
 .ends packaged
 
 * S-parameter copy: port 1 on the board's ground, port 2 on the chip's

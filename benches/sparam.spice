@@ -12,7 +12,7 @@ renable en_drive en 1k
 vsrc1 src1 0 dc 0 ac 1
 xport1 src1 p1 port
 xpackage p1 pad 0 package
-xdut pad p2 en vdd 0 lialna
+xdut pad p2 en vdd 0 0 lialna
 xport2 src2 p2 port
 vsrc2 src2 0 dc 0 ac 0
 

@@ -15,7 +15,7 @@ vlo_off lo_off 0 0
 vsrc src 0 0
 xport src p1 port
 xpackage p1 pad 0 package
-xdut pad mix en vdd 0 lialna
+xdut pad mix en vdd 0 0 lialna
 xmixer mix lo_on lo_off 0 mixer_load
 
 .control

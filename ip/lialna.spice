@@ -3,14 +3,16 @@
 .include lna_core.spice
 .include lna_tank.spice
 
-.subckt lialna rf_in rf_out en vdd vss
+.subckt lialna rf_in rf_out en vdd vss vss_deg
 
 * input coil, with the bondwire resonates the input capacitance at 2.44 GHz
 * 7.1 nH is tuned against the extracted core, whose Cdc bottom plates load lg.
 xlg rf_in lg ind_q10 l=7.1n $ largest noise term, kept under 9 nH
 
 * degeneration, sets the real part of the input impedance near 50 ohm
-xldeg deg vss ind_q10 l=0.56n $ gm*Ldeg/Ctot near 50 ohm
+* Ldeg returns through a ground pin of its own. On the shared ground of the tank, the bypass and
+* the pad, the macro turned negative-resistance in a package.
+xldeg deg vss_deg ind_q10 l=0.56n $ gm*Ldeg/Ctot near 50 ohm
 
 * tank coil, 4 nH keeps its loss a minority of the drain conductance
 xlout vdd drain ind_q10 l=4n $ resonates Ctank and the drain at 2.44 GHz
