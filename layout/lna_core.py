@@ -13,14 +13,29 @@ CHANNEL = 8.0
 COLUMNS = {"vbias": 3.0, "vcas": 5.5}
 LINE = 1.0
 
-# supply bypass, 2 x 2 units right of the bias
+# supply bypass, 4 x 2 units right of the bias
+# The top left unit sits straight across the supply and takes the vdd strap. The other seven
+# are joined on the damped node behind the damping resistors.
 BYPASS = 50.0
 BYPASS_GAP = 2.0
 BYPASS_PITCH = BYPASS + BYPASS_GAP
-BYPASS_SPACE = 4.0
+BYPASS_COLUMNS = 4
+UNDAMPED = (0, 1)
 # Separate met3 must clear a bottom plate by 1.2 um from capm + 0.14 um.
 PLATE_CLEAR = 1.4
 RISER = 2.0
+
+# damping resistors, two columns of seven units between the bias and the bypass
+# They start above the en strap, which runs on met2 under the bypass. Magic reads each terminal
+# 0.08 um into the body, so a body shorter than 0.51 um fails its 0.35 um width rule.
+DAMP_UNIT = (5.73, 0.6)
+DAMP_ROWS = 7
+DAMP_COLUMNS = 2
+DAMP_PITCH = (7.0, 6.1)
+DAMP_SPACE = 2.0
+DAMP_BOTTOM = 48.0
+RAIL = 2.0
+RAIL_INSET = 0.5
 
 # supply buses below the blocks
 VSS_BUS = (-3.5, -1.0)
@@ -48,24 +63,48 @@ def bias_line(cell, start, end, column_x):
 
 
 def draw_bypass(cell, x, y):
-    """Four 50 um MIMs on one vss sheet of met3, their top plates joined in met4."""
+    """Eight 50 um MIMs on one vss sheet of met3; met4 joins every top plate but the undamped one."""
     tops = {}
-    for column in range(2):
+    for column in range(BYPASS_COLUMNS):
         for row in range(2):
             unit = u.mim(cell, BYPASS, BYPASS, x + u.CAPM_MARGIN + column * BYPASS_PITCH,
                          y + u.LEDGE + u.CAPM_MARGIN + row * BYPASS_PITCH, ledge="bottom")
             tops[(column, row)] = unit["top"]
-    sheet = u.draw(cell, "met3", u.box(x, y, x + 2 * u.CAPM_MARGIN + BYPASS_PITCH + BYPASS,
+    sheet = u.draw(cell, "met3", u.box(x, y, x + 2 * u.CAPM_MARGIN + (BYPASS_COLUMNS - 1) * BYPASS_PITCH + BYPASS,
                                        y + u.LEDGE + 2 * u.CAPM_MARGIN + BYPASS_PITCH + BYPASS))
 
-    # join the top plates across the gaps
-    for column in range(2):
+    # join the damped top plates across the gaps
+    for column in range(BYPASS_COLUMNS):
+        if UNDAMPED in ((column, 0), (column, 1)):
+            continue
         low, high = tops[(column, 0)], tops[(column, 1)]
         u.draw(cell, "met4", u.box(low.left + 15, low.top - 0.1, low.right - 15, high.bottom + 0.1))
     for row in range(2):
-        left, right = tops[(0, row)], tops[(1, row)]
-        u.draw(cell, "met4", u.box(left.right - 0.1, left.bottom + 15, right.left + 0.1, left.top - 15))
+        for column in range(BYPASS_COLUMNS - 1):
+            if UNDAMPED in ((column, row), (column + 1, row)):
+                continue
+            left, right = tops[(column, row)], tops[(column + 1, row)]
+            u.draw(cell, "met4", u.box(left.right - 0.1, left.bottom + 15, right.left + 0.1, left.top - 15))
     return sheet, tops
+
+
+def draw_damping(cell, x, y):
+    """Damping resistors in parallel: each top terminal on a vdd rail, each bottom one on a damp rail."""
+    width, length = DAMP_UNIT
+    column_pitch, row_pitch = DAMP_PITCH
+    rails = {"vdd": [], "damp": []}
+    for column in range(DAMP_COLUMNS):
+        left = x + column * column_pitch
+        vdd_x = (left + RAIL_INSET, left + RAIL_INSET + RAIL)
+        damp_x = (left + width - RAIL_INSET - RAIL, left + width - RAIL_INSET)
+        vias = {"vdd": [], "damp": []}
+        for row in range(DAMP_ROWS):
+            bottom, top = u.res_high_po(cell, width, length, left, y + row * row_pitch)["terminals"]
+            vias["damp"].append(u.via_stack(cell, u.box(damp_x[0], bottom.bottom, damp_x[1], bottom.top), "met1", "met2"))
+            vias["vdd"].append(u.via_stack(cell, u.box(vdd_x[0], top.bottom, vdd_x[1], top.top), "met1", "met2"))
+        for net, stack in vias.items():
+            rails[net].append(u.bound(stack))
+    return rails
 
 
 def build():
@@ -82,8 +121,11 @@ def build():
     for net, offset in COLUMNS.items():
         bias_line(top, only(stage["pins"], net), only(bias["pins"], net), stage_box.right + offset)
 
-    # place the supply bypass
-    sheet, tops = draw_bypass(top, bias_box.right + BYPASS_SPACE, stage_box.bottom)
+    # place the damping resistors, then the supply bypass
+    damp_x = bias_box.right + DAMP_SPACE
+    rails = draw_damping(top, damp_x, stage_box.bottom + DAMP_BOTTOM)
+    bank_right = max(rail.right for rail in rails["damp"]) + RAIL_INSET
+    sheet, tops = draw_bypass(top, bank_right + 1.0 + RISER + PLATE_CLEAR, stage_box.bottom)
 
     # feed vdd from the bias to the top plates
     vdd_pin = only(bias["pins"], "vdd")
@@ -92,8 +134,20 @@ def build():
     riser = u.via_stack(top, u.box(riser_x, strap_y, riser_x + RISER, strap_y + RISER), "met2", "met4")
     u.draw(top, "met2", u.box(vdd_pin.left, vdd_pin.bottom, vdd_pin.right, riser.top))
     u.draw(top, "met2", u.box(vdd_pin.left, riser.bottom, riser.right, riser.top))
-    plate = tops[(0, 1)]
+    plate = tops[UNDAMPED]
     vdd_strap = u.draw(top, "met4", u.box(riser.left, riser.bottom, plate.left + 1.0, riser.top))
+
+    # run the vdd rails up to the vdd strap and the damp rails down to a bar
+    for rail in rails["vdd"]:
+        u.draw(top, "met2", u.box(rail.left, rail.bottom, rail.right, riser.top))
+    bar_top = min(rail.bottom for rail in rails["damp"])
+    bar = u.draw(top, "met2", u.box(rails["damp"][0].left, bar_top - RISER, riser.right, bar_top))
+    for rail in rails["damp"]:
+        u.draw(top, "met2", u.box(rail.left, bar.bottom, rail.right, rail.top))
+
+    # take the damped node up to the bottom left top plate
+    damp_stack = u.via_stack(top, u.box(riser.left, bar.bottom, riser.right, bar.top), "met2", "met4")
+    u.draw(top, "met4", u.box(damp_stack.left, damp_stack.bottom, tops[(0, 0)].left + 1.0, damp_stack.top))
 
     # join every vss pin on a bus below the blocks
     low, high = VSS_BUS
