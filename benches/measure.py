@@ -237,11 +237,10 @@ def package_network(run1, run2):
     freq = column(run1, "frequency")
     if not np.array_equal(freq, column(run2, "frequency")):
         raise MeasureError("port runs have different sweeps")
-    runs = []
-    for table, source, reference in ((run1, "v(src1)", 0), (run2, "v(src2)", column(run2, "v(chip_s)"))):
-        port2 = column(table, "v(p2)") - column(table, "v(chip_s)")
-        runs.append((column(table, "v(p1)"), port2, column(table, source) - reference))
-    return two_port(freq, *runs)
+    chip1, chip2 = column(run1, "v(chip_s)"), column(run2, "v(chip_s)")
+    port1_run = (column(run1, "v(p1)"), column(run1, "v(p2)") - chip1, column(run1, "v(src1)"))
+    port2_run = (column(run2, "v(p1)"), column(run2, "v(p2)") - chip2, column(run2, "v(src2)") - chip2)
+    return two_port(freq, port1_run, port2_run)
 
 
 def package_s11(table):
@@ -250,11 +249,13 @@ def package_s11(table):
 
 
 def package(folder):
+    # check the bias of both copies
     table = read_table(folder / "op.txt")
     for name in ("i(vsupply)", "i(vsupply_gain)"):
         require_alive(-float(column(table, name)[0]), f"the operating point of {name}")
     report("supply_ma", -float(column(table, "i(vsupply)")[0]) * 1e3)
 
+    # reduce the port runs, then the band
     network = package_network(read_table(folder / "sp_port1.txt"), read_table(folder / "sp_port2.txt"))
     freq = network.frequency.f
     mu_min, mu_freq = worst(*in_range(freq, mu_factor(network), 0.1e9, 10e9), "min")
