@@ -7,7 +7,7 @@
 * layout/diffusion.py from the layout script. The extraction writes none of them.
 
 * PMOS mirror, 3:1 into the reference
-xpref vbias pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=720 nf=72 ad=104.4 as=107.3 pd=740.88 ps=761.46 sa=0.293 sb=0.293 sd=0.33 $ 0.54 mA at tt, VSG within 30 mV of the old mirror at ss_cold
+xpref vbias pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=720 nf=72 ad=104.4 as=107.3 pd=740.88 ps=761.46 sa=0.293 sb=0.293 sd=0.33 $ 0.54 mA at tt, leaves pgate at 0.39 V at ss_cold and 1.62 V
 xpk pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=240 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 sa=5.436 sb=5.436 sd=0.33 $ a third of xpref, interleaved with it
 xpcas vcas pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 sa=12.02 sb=12.02 sd=0.33 $ a sixth of xpref, 90 uA into the vcas branch
 
@@ -15,7 +15,7 @@ xpcas vcas pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=120 nf=12 ad=17.4 as=20.3
 * The replica is cascoded like M1, so its drain follows M1's drain at every supply. M1's drain
 * cannot sit at vbias, since vbias plus the cascode's VGS exceeds 1.62 V at ss.
 xcref vbias vcas ref_drain vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 sa=3.927 sb=3.927 sd=0.33 $ M2 fingers at M2's density
-xnref ref_drain vbias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 sa=3.72 sb=3.72 sd=0.33 $ M1 fingers, 1/8 of M1, sets the mismatch
+xnref ref_drain vbias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 sa=3.72 sb=3.72 sd=0.33 $ M1 fingers, 1/8 of M1; its area sets the current's spread
 
 * K side, 64 fingers over Rbias at a third of the reference current, K of 16
 xck pgate vcas k_drain vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 sa=9.472 sb=9.472 sd=0.33 $ M2's density, so the pair drains match
@@ -64,7 +64,7 @@ xnoffc vcas en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58
 * left the loop creeping for 4 us at ss_cold. Once the bias is up, the kick gate sits near 0.1 V.
 xpbleed bleed en_b vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, long L keeps its leakage out of standby
 xrbleed bleed kick vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm, sets the bleed with the switch
-xnsense sense_mid vbias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 sa=10.765 sb=10.765 sd=0.33 $ two M1 fingers, 90 uA at full bias
+xnsense sense_mid vbias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 sa=10.765 sb=10.765 sd=0.33 $ two M1 fingers, twice the bleed at full bias
 xcsense kick vcas sense_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 sa=10.808 sb=10.808 sd=0.33 $ two M2 fingers, as the replica
 xnclear kick en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick low in standby
 xnkick pgate kick vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L limits the kick current

@@ -30,13 +30,13 @@ BANDS = [(0.05, 0.45), (0.65, 1.05), (1.25, 1.65), (1.85, 2.25), (2.45, 2.85)]
 BAND = {"vss": 0, "k_source": 1, "k_drain": 2, "ref_drain": 3, "pgate": 3, "vbias": 4,
         "sense_mid": 1, "kick": 2, "cas_source": 1, "vcas": 2}
 
-# met3 columns over the NMOS rows: net, left edge, and for local nets the reach of its band
+# left edges of the met3 columns that join each net's bands across the NMOS rows
 COLUMNS = {
     "ref_drain": [7.4, 22.6], "vbias": [8.2, 21.8], "k_source": [9.7, 20.6], "k_drain": [10.5, 19.5],
     "kick": [13.2], "pgate": [15.0], "vcas": [16.0], "cas_source": [17.0],
 }
 COLUMN = 0.4
-# nets whose bands reach every column of theirs where none is near
+# nets whose band runs to every column of the net where no column is near
 SHARED = ("ref_drain", "vbias")
 
 # PMOS mirror units of two fingers, the same in every row; A xpref, B xpk, C xpcas
@@ -285,15 +285,15 @@ def draw_parts(cell):
 
     # drop k_source to Rbias, joining both halves below the rows
     (left_x, right_x) = COLUMNS["k_source"]
-    join = first["y"] - 3.0
+    source_join = first["y"] - 3.0
     for x in (left_x, right_x):
         column = ends[("k_source", x)]
-        metal(cell, "met3", x, join, x + COLUMN, column.bottom)
-        u.via_stack(cell, u.box(x, join, x + COLUMN, join + TRACK), "met2", "met3")
-    metal(cell, "met2", left_x, join, right_x + COLUMN, join + TRACK)
+        metal(cell, "met3", x, source_join, x + COLUMN, column.bottom)
+        u.via_stack(cell, u.box(x, source_join, x + COLUMN, source_join + TRACK), "met2", "met3")
+    metal(cell, "met2", left_x, source_join, right_x + COLUMN, source_join + TRACK)
 
     # join both halves of k_drain below the rows
-    drain_join = join + 0.8
+    drain_join = source_join + 0.8
     (left_drain, right_drain) = COLUMNS["k_drain"]
     for x in (left_drain, right_drain):
         metal(cell, "met3", x, drain_join, x + COLUMN, ends[("k_drain", x)].bottom)
@@ -305,7 +305,7 @@ def draw_parts(cell):
     high = resistor_row(cell, LEVEL_HIGH_UNITS, LEVEL_HIGH)
     low = resistor_row(cell, LEVEL_LOW_UNITS, LEVEL_LOW)
     source = bias[1][1]
-    metal(cell, "met3", left_x, source.bottom + 0.3, left_x + COLUMN, join)
+    metal(cell, "met3", left_x, source.bottom + 0.3, left_x + COLUMN, source_join)
     u.via_stack(cell, u.box(left_x, source.bottom + 0.3, left_x + COLUMN, source.top - 0.3), "met1", "met3")
 
     # fill the implant gaps between them
@@ -331,7 +331,7 @@ def draw_parts(cell):
         metal(cell, "met1", high[index][1].left, high[index][1].bottom, high[index][1].right, strip.top)
 
     # feed the vss bus from the tap strip
-    vss_bus = metal(cell, "met2", VSS_BUS, strip.bottom, VSS_BUS + BUS, high_tap.top)
+    metal(cell, "met2", VSS_BUS, strip.bottom, VSS_BUS + BUS, high_tap.top)
     via(cell, VSS_BUS, strip.bottom, VSS_BUS + BUS, strip.top)
 
     # run cas_source over Rbias to the top of Rlevel
@@ -339,7 +339,7 @@ def draw_parts(cell):
     column = ends[("cas_source", cas_x)]
     landing = high[-2][1]
     level_x = landing.center().x - COLUMN / 2
-    run = join - 0.8
+    run = source_join - 0.8
     metal(cell, "met3", cas_x, run, cas_x + COLUMN, column.bottom)
     metal(cell, "met3", cas_x, run, level_x + COLUMN, run + TRACK)
     metal(cell, "met3", level_x, landing.bottom + 0.3, level_x + COLUMN, run + TRACK)
