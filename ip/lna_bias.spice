@@ -51,21 +51,21 @@ xrl15 level_14 level_15 vss sky130_fd_pr__res_high_po w=5.73 l=4 $ unit
 xrl16 level_15 vss vss sky130_fd_pr__res_high_po w=5.73 l=4 $ unit
 
 * Enable
-xpinv en_b en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
-xninv en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-xpoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the mirror gates in ns
-xnoffb vbias en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharges the vbias bypass in ns
-xnoffc vcas en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharges the vcas bypass in ns
+xpinv en_b en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0.33 sb=0.33 sd=0.33 $ minimum inverter
+xninv en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.33 sb=0.33 sd=0.33 $ minimum inverter
+xpoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0.33 sb=0.33 sd=0.33 $ lifts the mirror gates in ns
+xnoffb vbias en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0.33 sb=0.33 sd=0.33 $ discharges the vbias bypass in ns
+xnoffc vcas en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0.33 sb=0.33 sd=0.33 $ discharges the vcas bypass in ns
 
 * Start-up
 * The kick device pulls the mirror gates down until the sense stack, a copy of one period of M1
 * and M2, carries more than the bleed. The sense is cascoded at vcas, so it cannot release the
 * kick while vcas still starves the replica; an uncascoded sense finger released it early and
 * left the loop creeping for 4 us at ss_cold. Once the bias is up, the kick gate sits near 0.1 V.
-xpbleed bleed en_b vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, long L keeps its leakage out of standby
+xpbleed bleed en_b vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0.33 sb=0.33 sd=0.33 $ switch, long L keeps its leakage out of standby
 xrbleed bleed kick vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm, sets the bleed with the switch
 xnsense sense_mid vbias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 sa=10.765 sb=10.765 sd=0.33 $ two M1 fingers, twice the bleed at full bias
 xcsense kick vcas sense_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 sa=10.808 sb=10.808 sd=0.33 $ two M2 fingers, as the replica
-xnclear kick en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick low in standby
-xnkick pgate kick vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L limits the kick current
+xnclear kick en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.33 sb=0.33 sd=0.33 $ holds kick low in standby
+xnkick pgate kick vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.33 sb=0.33 sd=0.33 $ long L limits the kick current
 .ends lna_bias

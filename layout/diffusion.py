@@ -33,6 +33,14 @@ DEVICES = {
     "xbias.xpref": ("pfet", "pgate", {"vdd", "vbias"}),
     "xbias.xpk": ("pfet", "pgate", {"vdd", "pgate"}),
     "xbias.xpcas": ("pfet", "pgate", {"vdd", "vcas"}),
+    "xbias.xpinv": ("pfet", "en", {"vdd", "en_b"}),
+    "xbias.xninv": ("nfet", "en", {"en_b", "vss"}),
+    "xbias.xpoff": ("pfet", "en", {"vdd", "pgate"}),
+    "xbias.xnoffb": ("nfet", "en_b", {"vbias", "vss"}),
+    "xbias.xnoffc": ("nfet", "en_b", {"vcas", "vss"}),
+    "xbias.xpbleed": ("pfet", "en_b", {"vdd", "bleed"}),
+    "xbias.xnclear": ("nfet", "en_b", {"kick", "vss"}),
+    "xbias.xnkick": ("nfet", "kick", {"pgate", "vss"}),
 }
 
 
