@@ -19,7 +19,7 @@ xnref ref_drain vbias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=12 ad=5.22 
 
 * K side, 64 fingers over Rbias at a third of the reference current, K of 16
 xck pgate vcas k_drain vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 sa=9.472 sb=9.472 sd=0.33 $ M2's density, so the pair drains match
-xnk k_drain vbias k_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=192 nf=64 ad=27.84 as=28.71 pd=210.56 ps=217.14 sa=0.842 sb=0.842 sd=0.33 $ 16 times the reference's density
+xnk k_drain vbias k_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=192 nf=64 ad=27.84 as=28.71 pd=210.56 ps=217.14 sa=0.842 sb=0.842 sd=0.33 $ a sixteenth of the reference's current density
 xkdummy k_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 sa=4.206 sb=4.206 sd=0.33 $ held-off dummies at the ends of the K fingers
 
 * Rbias, 2 + (1 || 1) units, 750 ohm at tt, sets 4.2 mA in M1
