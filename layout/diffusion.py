@@ -25,11 +25,22 @@ DEVICES = {
     "xbias.xcref": ("nfet", "vcas", {"vbias", "ref_drain"}),
     "xbias.xnk": ("nfet", "vbias", {"k_drain", "k_source"}),
     "xbias.xck": ("nfet", "vcas", {"pgate", "k_drain"}),
+    "xbias.xkdummy": ("nfet", "vss", {"k_source", "vss"}),
     "xbias.xncas": ("nfet", "vcas", {"vcas", "cas_source"}),
-    "xbias.xnsense": ("nfet", "vbias", {"kick", "vss"}),
+    "xbias.xcasdummy": ("nfet", "vss", {"cas_source", "vss"}),
+    "xbias.xnsense": ("nfet", "vbias", {"sense_mid", "vss"}),
+    "xbias.xcsense": ("nfet", "vcas", {"kick", "sense_mid"}),
     "xbias.xpref": ("pfet", "pgate", {"vdd", "vbias"}),
     "xbias.xpk": ("pfet", "pgate", {"vdd", "pgate"}),
     "xbias.xpcas": ("pfet", "pgate", {"vdd", "vcas"}),
+    "xbias.xpinv": ("pfet", "en", {"vdd", "en_b"}),
+    "xbias.xninv": ("nfet", "en", {"en_b", "vss"}),
+    "xbias.xpoff": ("pfet", "en", {"vdd", "pgate"}),
+    "xbias.xnoffb": ("nfet", "en_b", {"vbias", "vss"}),
+    "xbias.xnoffc": ("nfet", "en_b", {"vcas", "vss"}),
+    "xbias.xpbleed": ("pfet", "en_b", {"vdd", "bleed"}),
+    "xbias.xnclear": ("nfet", "en_b", {"kick", "vss"}),
+    "xbias.xnkick": ("nfet", "kick", {"pgate", "vss"}),
 }
 
 
