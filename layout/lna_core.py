@@ -26,14 +26,15 @@ PLATE_CLEAR = 1.4
 RISER = 2.0
 
 # damping resistors, two columns of seven units between the bias and the bypass
-# They start above the en strap, which runs on met2 under the bypass. Magic reads each terminal
+# They start above the en strap, which runs on met2 under the bypass, with room for the damp bar
+# between them. Magic reads each terminal
 # 0.08 um into the body, so a body shorter than 0.51 um fails its 0.35 um width rule.
 DAMP_UNIT = (5.73, 0.6)
 DAMP_ROWS = 7
 DAMP_COLUMNS = 2
 DAMP_PITCH = (7.0, 6.1)
 DAMP_SPACE = 2.0
-DAMP_BOTTOM = 48.0
+DAMP_CLEAR = 1.0
 RAIL = 2.0
 RAIL_INSET = 0.5
 
@@ -122,15 +123,16 @@ def build():
         bias_line(top, only(stage["pins"], net), only(bias["pins"], net), stage_box.right + offset)
 
     # place the damping resistors, then the supply bypass
+    en_pin = only(bias["pins"], "en")
     damp_x = bias_box.right + DAMP_SPACE
-    rails = draw_damping(top, damp_x, stage_box.bottom + DAMP_BOTTOM)
+    rails = draw_damping(top, damp_x, en_pin.top + 2 * DAMP_CLEAR + RISER)
     bank_right = max(rail.right for rail in rails["damp"]) + RAIL_INSET
     sheet, tops = draw_bypass(top, bank_right + 1.0 + RISER + PLATE_CLEAR, stage_box.bottom)
 
     # feed vdd from the bias to the top plates
     vdd_pin = only(bias["pins"], "vdd")
     riser_x = sheet.left - PLATE_CLEAR - RISER
-    strap_y = bias_box.top + 0.5
+    strap_y = max(bias_box.top, max(rail.top for rail in rails["vdd"])) + 0.5
     riser = u.via_stack(top, u.box(riser_x, strap_y, riser_x + RISER, strap_y + RISER), "met2", "met4")
     u.draw(top, "met2", u.box(vdd_pin.left, vdd_pin.bottom, vdd_pin.right, riser.top))
     u.draw(top, "met2", u.box(vdd_pin.left, riser.bottom, riser.right, riser.top))
@@ -145,9 +147,12 @@ def build():
     for rail in rails["damp"]:
         u.draw(top, "met2", u.box(rail.left, bar.bottom, rail.right, rail.top))
 
-    # take the damped node up to the bottom left top plate
+    # take the damped node up to met4 and down to the bottom left top plate
     damp_stack = u.via_stack(top, u.box(riser.left, bar.bottom, riser.right, bar.top), "met2", "met4")
-    u.draw(top, "met4", u.box(damp_stack.left, damp_stack.bottom, tops[(0, 0)].left + 1.0, damp_stack.top))
+    plate = tops[(0, 0)]
+    landing = min(damp_stack.bottom, plate.top - 10.0)
+    u.draw(top, "met4", u.box(damp_stack.left, landing, damp_stack.right, damp_stack.top))
+    u.draw(top, "met4", u.box(damp_stack.left, landing, plate.left + 1.0, landing + RISER))
 
     # join every vss pin on a bus below the blocks
     low, high = VSS_BUS
@@ -158,7 +163,6 @@ def build():
     vss_bus = u.draw(top, "met2", u.box(ends[0].left, low, ends[-1].right, high))
 
     # take en out to the right edge under the bypass
-    en_pin = only(bias["pins"], "en")
     en_strap = u.draw(top, "met2", u.box(en_pin.left, en_pin.bottom, sheet.right + 1.0, en_pin.top))
 
     # label the ports
