@@ -151,7 +151,8 @@ def tap_strip(cell, kind, rect):
 def mos_row(cell, kind, nets, width, length, x=0.0, y=0.0, gate_ends="both"):
     """Finger row of nfet_01v8 or pfet_01v8 with its diffusion's lower left corner at (x, y).
 
-    nets alternates diffusion and gate nets and starts and ends on diffusion.
+    nets alternates diffusion and gate nets and starts and ends on diffusion. With gate_ends
+    "none" the fingers stop at the poly endcap, for a caller that draws its own heads.
     """
     if len(nets) % 2 == 0:
         raise ValueError("a row starts and ends on diffusion")
@@ -170,7 +171,7 @@ def mos_row(cell, kind, nets, width, length, x=0.0, y=0.0, gate_ends="both"):
     # draw fingers and contact heads
     # Each gate net has its own contact row at each end, so that one met1 bar joins it
     # without crossing another gate net's heads.
-    ends = {"both": ("bottom", "top"), "top": ("top",), "bottom": ("bottom",)}[gate_ends]
+    ends = {"both": ("bottom", "top"), "top": ("top",), "bottom": ("bottom",), "none": ()}[gate_ends]
     heads = []
     for index, net in enumerate(gate_nets):
         left = x + index * pitch + ISLAND
