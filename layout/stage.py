@@ -79,7 +79,7 @@ DEG_SPINE = 6.0
 DEG_SPINE_X = DRAIN_BUS_X + BUS + 0.5
 RISER_X = DEG_SPINE_X + DEG_SPINE + 0.8
 BYPASS_X = RISER_X + RISER + PLATE_CLEAR + PLATE
-RAIL = (0.3, 1.3)
+RAIL = (0.0, 1.3)
 CEX_X, CEX_Y = SPINE_X, 1.9
 RFEED_X = SPINE_X - 0.35
 
@@ -289,7 +289,7 @@ def draw_stage(cell, x, y):
     metal("met1", upper[0], upper[3] - 0.2, upper[2], TOP - 0.2)
     metal("met1", upper[2] - 0.2, lower[3] - 0.2, upper[2] + 2.0, upper[3])
     metal("met1", upper[2] - 0.2, lower[3] - 0.2, lower[2], lower[3] + 1.8)
-    metal("met1", lower[2] - 0.2, lower[1], RFEED_X - 0.3, ARRAY_TOP)
+    metal("met1", lower[2] - 0.2, lower[1], RFEED_X - 0.3, lower[3])
 
     # feed the gate spine from the nearest Cdc unit
     spine = stack(SPINE_X, ARRAY_Y - GATE_BAR - OUTER_BAR, SPINE_X + SPINE, vcas_top, "met1", "met4")
@@ -324,7 +324,11 @@ def draw_stage(cell, x, y):
     metal("met4", vcas_riser.left, vcas_riser.bottom, tops[(0, 0)].left + 1.0, vcas_riser.top)
 
     # run vss along the bottom from the shield and the ring to the bypass plates
+    # The rail doubles in met2 beyond Cdc, where it carries the shield's return, but not under
+    # the deg pin, and not under the plates' edge, which it would load.
     metal("met1", SHIELD / 2, RAIL[0], BYPASS_X + 3.0, RAIL[1])
+    stack(PLATE_RIGHT + 0.6, RAIL[0], deg_spine.left - 0.3, RAIL[1], "met1", "met2")
+    stack(deg_spine.right + 0.3, RAIL[0], BYPASS_X + 0.2, RAIL[1], "met1", "met2")
     stack(BYPASS_X + 0.2, RAIL[0], BYPASS_X + 3.0, RAIL[1], "met1", "met3")
     for offset in (2.0, ARRAY_WIDTH / 2 - 1.0, ARRAY_WIDTH - 4.0):
         metal("met1", ARRAY_X + offset, RAIL[1] - 0.1, ARRAY_X + offset + 2.0, ring[0].bottom + 0.1)
