@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = sparam gain noise startup startup_modes whole
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim check test model layout picture plots signoff sizing blocks clean
+.PHONY: deps sim check test model layout picture plots signoff sizing blocks parasitics clean
 
 # install the Python packages that the post scripts and tests import
 deps:
@@ -61,6 +61,19 @@ blocks:
 	done
 	@for temp in -40 27 125; do \
 		signoff sim $(BLOCKS) bias_vdd --corner tt --samples 0 --schematic --at temp=$$temp || exit 1; \
+	done
+
+# gain, noise and sparam at the four corners with the estimated gate and source resistance of M1
+# in series at lg and deg, outside CI
+PARASITICS = benches/parasitics/parasitics.toml
+
+parasitics: deps layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) benches/parasitics/series.py build/extracted/lna_core.spice build/parasitics/lna_core.spice
+	@for bench in gain noise sparam; do \
+		for corner in $(BLOCK_CORNERS); do \
+			signoff sim $(PARASITICS) $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
 	done
 
 clean:
