@@ -27,8 +27,8 @@ xcdc4 gate lg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
 xcdc5 gate lg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
 
 * gate-source padding
-* 18 fF trims the match with Lg at 7.5 nH once the Cdc bottom plates load lg. It is a twentieth of
-* the input capacitance, so its MIM corners barely detune the match.
+* 18 fF trims the match once the Cdc bottom plates load lg. It is a twentieth of the input
+* capacitance, so its MIM corners barely detune the match.
 xcex gate deg sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF trim
 
 * gate bias feed
