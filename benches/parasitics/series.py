@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 # Estimates of the drawn stage, from the lg pin to M1's fingers and from the deg islands' metal
-# to the deg pin. The island contacts sit in the kit model's own source resistance.
+# to the deg pin. The deg islands' licons are left out, since the kit model gives every finger a
+# source resistance of its own (rsh times nrs).
 GATE_OHMS = 1.85
 SOURCE_OHMS = 0.16
 
