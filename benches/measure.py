@@ -258,7 +258,9 @@ def package(folder):
     # reduce the port runs, then the band
     network = package_network(read_table(folder / "sp_port1.txt"), read_table(folder / "sp_port2.txt"))
     freq = network.frequency.f
-    mu_min, mu_freq = worst(*in_range(freq, mu_factor(network), 0.1e9, 10e9), "min")
+    mu = mu_factor(network)
+    mu_min, mu_freq = worst(*in_range(freq, mu, 0.1e9, 10e9), "min")
+    mu_rf, mu_rf_freq = worst(*in_range(freq, mu, 1e9, 10e9), "min")
     s11_peak, s11_peak_freq = worst(*in_range(freq, np.abs(network.s[:, 0, 0]), 0.1e9, 10e9), "max")
 
     band = read_table(folder / "sp_band.txt")
@@ -276,6 +278,8 @@ def package(folder):
     report("s11_peak_ghz", s11_peak_freq / 1e9)
     report("mu_min", mu_min)
     report("mu_min_ghz", mu_freq / 1e9)
+    report("mu_min_rf", mu_rf)
+    report("mu_min_rf_ghz", mu_rf_freq / 1e9)
     report("gain_db", value)
 
 

@@ -6,8 +6,8 @@
 .subckt lialna rf_in rf_out en vdd vss vss_deg
 
 * input coil, with the bondwire resonates the input capacitance at 2.44 GHz
-* 7.1 nH is tuned against the extracted core, whose Cdc bottom plates load lg.
-xlg rf_in lg ind_q10 l=7.1n $ largest noise term, kept under 9 nH
+* 6.9 nH is tuned against the extracted core, whose Cdc bottom plates and their shield load lg.
+xlg rf_in lg ind_q10 l=6.9n $ largest noise term, kept under 9 nH
 
 * degeneration, sets the real part of the input impedance near 50 ohm
 * Ldeg returns through a ground pin of its own. On the shared ground of the tank, the bypass and

@@ -303,6 +303,7 @@ def test_package_without_wire_inductance_gives_the_sparam_and_gain_figures(capsy
     gain = figures(capsys, "gain", PACKAGE_ZERO / "gain")
     assert package["s11_db"] == pytest.approx(sparam["s11_db"], abs=1e-3)
     assert package["mu_min"] == pytest.approx(sparam["mu_min"], abs=1e-5)
+    assert package["mu_min_rf"] == pytest.approx(sparam["mu_min_rf"], abs=1e-4)
     assert package["gain_db"] == pytest.approx(gain["gain_db"], abs=1e-3)
     assert package["supply_ma"] == pytest.approx(sparam["supply_ma"], rel=1e-4)
 
