@@ -2,7 +2,7 @@
 PYTHON ?= python3
 # the kit's tools' Python, which has the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-BENCHES = sparam gain noise startup startup_modes whole
+BENCHES = sparam gain noise startup startup_modes whole package
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: deps sim check test model layout picture plots signoff sizing blocks parasitics clean

@@ -9,11 +9,13 @@ start-up biases the input device, and an enable pin powers the macro down.
 The gain is set by a resistor ratio. The bias makes gm of the input device follow 1/Rbias, and a
 shunt of the same poly resistor unit sets most of the tank load, so the voltage gain follows
 Rload/Rbias over process and temperature. Over the four sign-off corners the gain moves by
-0.35 dB.
+0.33 dB.
 
 The drawn part is the core, lna_core, which contains the input and cascode devices, the bias and
 the supply bypass. The three coils are lumped models and the output tank is a netlist of kit
 devices. Neither is drawn, so you place them at chip level as described in Integration below.
+Ldeg returns through a ground pin of its own (vss_deg), and the core's supply bypass is damped,
+so the macro stays stable with the supply and ground bondwires of a package.
 
 Block diagram
 -------------
@@ -24,15 +26,15 @@ Block diagram
         |
    bondwire 1 nH                     +------------------+
         |                            | lna_core         |
-      rf_in --- Lg 7.1 nH ---- lg ---+ M1, M2           +-- drain --+-- Lout 4 nH -- vdd
+      rf_in --- Lg 6.9 nH ---- lg ---+ M1, M2           +-- drain --+-- Lout 4 nH -- vdd
         |                            | Cdc, Cex, Rfeed  |           |
     Cpad 200 fF             en ------+ lna_bias         |           +-- Rload, Ctank (lna_tank)
-        |                            | supply bypass    |           |
+        |                            | damped bypass    |           |
        vss                           +--------+---------+           +-- Cout (lna_tank) -- rf_out
                                               | deg                                        |
                                          Ldeg 0.56 nH                                  mixer load
                                               |
-                                             vss
+                                            vss_deg
 
 M1 is the input device and M2 its cascode. Cdc couples lg to the gate of M1, Rfeed feeds the
 gate from the bias, and Cex pads the gate-source capacitance. Lg, Ldeg, Lout and the tank (Rload,
@@ -63,7 +65,10 @@ Pins
      - 1.62 to 1.98 V.
    * - vss
      - ground
-     - Ground, returned through the exposed pad.
+     - Ground of the core, the tank, the pad and the mixer.
+   * - vss_deg
+     - ground
+     - Return of Ldeg. Bond it to the board on a wire of its own, apart from vss.
 
 Operating conditions
 --------------------
@@ -108,6 +113,12 @@ carries 0.3 pF of cap_mim_m3_1 and 20 kohm of res_high_po to vss. At 2.44 GHz th
 load). Every gain figure is the voltage at the mixer input divided by the available voltage of
 the port, which is half its open-circuit voltage. The noise figure is referred to a 290 K source.
 
+These testbenches return every node to an ideal ground. The package testbench gives every supply
+and ground pin its own bondwire to the board instead: 0.5, 1 or 2 nH on vdd and 0.25 nH on vss and
+on vss_deg, with a loss of 0.15 ohm a nH for mu and S11 and a Q of 10 for the gain. The pad
+capacitance, the mixer load and port 2 return to the chip's ground, and each port is read across
+its own terminals.
+
 The macro is characterised at four corners.
 
 =========  =======  ==========  ===========  ===========
@@ -122,12 +133,15 @@ ff_cold    ff       1.98        -40 C        low
 Electrical characteristics
 --------------------------
 
-The figures come from the runs below. In each of them the benches simulate lna_core as Magic
+The figures come from the runs below. In the sign-off run the benches simulate lna_core as Magic
 extracts it from the drawn layout (capacitance only), with the coils and the tank from their
 netlists. The sign-off command prints "met on the schematic" against every row of
 signoff/lialna.toml, because lna_tank and ind_q10 are listed cells with no layout. Its note
-"simulated from the SPICE netlist" names those two cells and not lna_core, so every figure below
-is from the extracted core.
+"simulated from the SPICE netlist" names those two cells and not lna_core, so every figure of
+that run is from the extracted core. The extraction has no diffusion lengths and no gate or
+source resistance, and only the package bench has bondwires on the supply and ground, so read
+each figure with its run's omissions (Device sizing, sections Diffusion lengths, Gate and source
+resistance and Package).
 
 .. list-table::
    :header-rows: 1
@@ -137,16 +151,20 @@ is from the extracted core.
      - Command
      - What it simulates
    * - Sign-off
-     - ``signoff run signoff/lialna.toml`` (signoff 1.6c), in a CI run on a clean clone. It ends in
-       SIGNOFF PASS.
+     - ``signoff sim signoff/lialna.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold`` for each
+       bench, the benches and corners that ``signoff run signoff/lialna.toml`` (signoff 1.6c)
+       judges; the package rows at ``--at lsupply=0.5n,1n,2n``
      - extracted lna_core, with lna_tank and ind_q10 from their netlists
    * - Plots
      - ``signoff sim signoff/lialna.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --samples 0``
        for the sparam, gain, noise and startup benches, as run by ``make plots``
      - the same
+   * - Diffusion
+     - ``signoff sim signoff/lialna_lde.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold`` for the
+       gain, startup and whole benches, which ``signoff run signoff/lialna_lde.toml`` judges
+     - the schematic of lna_core with the drawn sa, sb and sd, without wiring capacitance
    * - Core
-     - ``signoff run signoff/lna_core.toml`` (signoff 1.6c), in the same CI run. It ends in
-       SIGNOFF PASS.
+     - ``signoff run signoff/lna_core.toml`` (signoff 1.6c). It ends in SIGNOFF PASS.
      - drawn lna_core alone: DRC, LVS, extraction and a gain row
 
 The limits are the specification's, except the rows marked as project rows, whose limits are the
@@ -166,34 +184,34 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      - Source
    * - Voltage gain at 2.44 GHz (dB)
      - at least 12
-     - 16.07
-     - 16.10
-     - 15.75
-     - 15.90
+     - 15.86
+     - 15.89
+     - 15.57
+     - 15.67
      - Sign-off
      - extracted core
    * - Noise figure, worst in 2.40 to 2.48 GHz (dB)
      - at most 5.0, stretch 3.5 at tt
-     - 1.95
-     - 2.68
-     - 1.68
-     - 1.45
+     - 2.02
+     - 2.78
+     - 1.74
+     - 1.50
      - Sign-off
      - extracted core
    * - S11, worst in 2.40 to 2.48 GHz (dB)
      - at most -7, stretch -10 at tt
-     - -16.7
-     - -15.2
-     - -15.1
-     - -18.2
+     - -14.0
+     - -13.0
+     - -13.0
+     - -14.9
      - Sign-off
      - extracted core
    * - S21 at 2.44 GHz, 50 ohm load (dB)
      -
-     - 10.25
-     - 9.95
-     - 9.85
-     - 10.20
+     - 9.99
+     - 9.66
+     - 9.59
+     - 9.94
      - Plots
      - extracted core
    * - Least mu, 0.1 to 10 GHz
@@ -209,28 +227,36 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      - 1.041
      - 1.052
      - 1.053
-     - 1.031
+     - 1.032
      - Plots
      - extracted core
    * - Tone gain of the whole macro after enable, -40 dBm (dB)
      - at least 12
-     - 16.06
-     - 16.08
-     - 15.73
-     - 15.89
+     - 15.84
+     - 15.87
+     - 15.55
+     - 15.66
      - Sign-off
      - extracted core
    * - Supply current, enabled (mA)
      -
+     - 5.10
      - 5.08
-     - 5.00
-     - 3.60
-     - 5.50
+     - 3.70
+     - 5.47
      - Plots
      - extracted core
    * - Supply power, enabled (mW)
      - at most 12 at tt
-     - 9.14
+     - 9.19
+     -
+     -
+     -
+     - Sign-off
+     - extracted core
+   * - Supply current's sigma over mean with mismatch, 30 samples (%), project row
+     - at most 6 at tt
+     - 5.12
      -
      -
      -
@@ -238,85 +264,150 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      - extracted core
    * - Standby current with en low, at 125 C and 1.98 V (uA)
      - at most 1
-     - 0.0033
-     - 0.0025
-     - 0.0025
-     - 0.0066
+     - 0.0039
+     - 0.0027
+     - 0.0027
+     - 0.0084
      - Sign-off
      - extracted core
    * - Start-up, en high to supply current within 5% of final (us)
      - at most 5
-     - 0.98
-     - 1.30
-     - 1.29
-     - 0.72
+     - 0.44
+     - 0.66
+     - 0.69
+     - 0.48
      - Sign-off
      - extracted core
    * - Current after a 100 us supply ramp with en tied to vdd (mA), project row
      - at least 2
+     - 5.10
      - 5.08
-     - 5.00
-     - 3.60
-     - 5.50
+     - 3.70
+     - 5.47
      - Sign-off
      - extracted core
    * - Current after en is pulsed low for 2 us (mA), project row
      - at least 2
+     - 5.10
      - 5.08
-     - 5.00
-     - 3.60
-     - 5.50
+     - 3.70
+     - 5.47
      - Sign-off
      - extracted core
    * - Start-up after the enable pulse (us), project row
      - at most 5
-     - 0.99
-     - 1.30
-     - 1.30
-     - 0.73
+     - 0.47
+     - 0.66
+     - 0.69
+     - 0.48
      - Sign-off
      - extracted core
    * - IIP3, tones at 2.40 and 2.44 GHz (dBm)
      - at least -12
-     - -0.70
-     - 0.59
-     - -1.56
-     - -0.87
+     - -1.08
+     - 0.13
+     - -1.81
+     - -1.37
      - Sign-off
      - model fitted on the extracted core
    * - IIP3 of a transistor two-tone at the same tones (dBm)
      -
-     - -1.33
-     - -0.30
-     - -1.58
-     - -1.85
+     - -1.57
+     - -0.42
+     - -1.40
+     - -2.30
      - Sign-off
      - extracted core
    * - Model IIP3 against the transistor two-tone (dB), project row
      - at most 1.5
-     - 0.63
-     - 0.89
-     - 0.02
-     - 0.97
+     - 0.50
+     - 0.56
+     - 0.40
+     - 0.93
      - Sign-off
      - model and extracted core
    * - Model gain against the transistors at 2.44 GHz (dB)
      - at most 0.5 at tt
-     - 0.24
+     - 0.18
      -
      -
      -
      - Sign-off
      - model and extracted core
+   * - Least mu in the package, 0.1 to 10 GHz, worst supply wire, project row
+     - above 1
+     - 1.0002
+     - 1.0002
+     - 1.0002
+     - 1.0001
+     - Sign-off
+     - extracted core, bondwires
+   * - Least mu in the package, 1 to 10 GHz, worst supply wire
+     -
+     - 1.019
+     - 1.027
+     - 1.029
+     - 1.012
+     - Sign-off
+     - extracted core, bondwires
+   * - S11 in the package, worst supply wire (dB), project row
+     - at most -7
+     - -10.8
+     - -10.8
+     - -10.9
+     - -10.6
+     - Sign-off
+     - extracted core, bondwires
+   * - Gain in the package, worst supply wire (dB), project row
+     - at least 12
+     - 13.69
+     - 13.43
+     - 13.10
+     - 13.79
+     - Sign-off
+     - extracted core, bondwires
+   * - Voltage gain with the drawn diffusion lengths (dB), project row
+     - at least 12
+     - 16.30
+     - 16.48
+     - 16.19
+     - 15.93
+     - Diffusion
+     - schematic with diffusion lengths
+   * - Start-up with the drawn diffusion lengths (us), project row
+     - at most 5
+     - 0.36
+     - 0.68
+     - 0.60
+     - 0.43
+     - Diffusion
+     - schematic with diffusion lengths
+   * - Supply current with the drawn diffusion lengths (mA), project row
+     - 4.83 to 5.33 at tt
+     - 5.08
+     - 5.07
+     - 3.69
+     - 5.40
+     - Diffusion
+     - schematic with diffusion lengths
+   * - Supply power with the drawn diffusion lengths (mW), project row
+     - at most 12 at tt
+     - 9.14
+     -
+     -
+     -
+     - Diffusion
+     - schematic with diffusion lengths
 
 The standby row replaces each corner's supply and temperature with 1.98 V and 125 C, where
 leakage is highest, so ss_hot and ss_cold give the same figure. The supply current is the
 operating point of the sparam bench.
 
-The gain spread over the four corners is 0.35 dB against the specification's limit of at most
+The gain spread over the four corners is 0.33 dB against the specification's limit of at most
 3 dB (the goal gain_spread_db of the sign-off run).
 
-The mismatch rows of the sign-off run use 10 fixed-seed samples on the extracted core.
+The mismatch rows of the sign-off run use 10 fixed-seed samples on the extracted core, and the
+supply spread row 30.
 
 .. list-table::
    :header-rows: 1
@@ -394,11 +485,11 @@ ones that every figure in this datasheet was simulated with.
      - Value
      - Between
    * - Lg
-     - 7.1 nH, Q 10 at 2.44 GHz
+     - 6.9 nH, Q 10 at 2.44 GHz
      - rf_in and core pin lg
    * - Ldeg
      - 0.56 nH, Q 10 at 2.44 GHz
-     - core pin deg and vss
+     - core pin deg and vss_deg
    * - Lout
      - 4 nH, Q 10 at 2.44 GHz
      - vdd and core pin drain
@@ -418,8 +509,15 @@ change of the drain wiring or of Lout must be followed by a new value of Ctank. 
 against the bondwire, the pad and the Cdc bottom plates on lg, so a different package or pad
 needs a new Lg.
 
+Bond vss_deg to the board on a wire of its own. With Ldeg on the shared ground of the tank, the
+bypass and the pad, the macro turned negative-resistance near 1 GHz with 0.25 nH of ground wire.
+The core's bypass holds one 5 pF MIM straight across the supply and seven behind 7.6 ohm, which
+damp the supply wire's resonance with the bypass. The package rows hold with 0.5 to 2 nH on vdd
+and 0.25 nH on each ground pin. The wire on vss_deg adds to Ldeg, and the match and gain in the
+table were simulated with it.
+
 With en low the macro draws only leakage. When en rises, the start-up circuit pulls the bias
-loop out of its zero-current state, and the supply current settles within 1.30 us at the worst
+loop out of its zero-current state, and the supply current settles within 0.69 us at the worst
 corner. You can also tie en to vdd, in which case the macro starts as the supply ramps (shown
 for a ramp of 100 us).
 
@@ -429,7 +527,7 @@ Layout
 .. image:: lna_core_layout.png
 
 The picture is generated from the GDS by ``make picture`` (doc/layout_png.py). The core measures
-38,436 um2 (lna_core.area_um2 of the core run). It is drawn by the klayout.db scripts in layout/
+50,768 um2 (lna_core.area_um2 of the core run). It is drawn by the klayout.db scripts in layout/
 and passes DRC in the kit's KLayout deck and in Magic, LVS with netgen, and extraction in the
 core run. The GDS is written by ``make layout`` and is not kept in the repository.
 
@@ -481,15 +579,16 @@ The model contains:
 - the tank (Rload, Ctank, Cout) with the mixer load as a parallel R and C, and an output
   third-order term,
 - an input-referred noise source, set so that the model's noise figure at 2.44 GHz equals the
-  transistors'.
+  transistors'. Its noise therefore agrees with the transistors by construction and is no check
+  of them (review V2, open).
 
 The model bench (``signoff sim signoff/lialna.toml model --corner CORNER``) fits these at each
 corner from runs of the extracted core at its pins lg, deg and drain on its own bias, of the
 tank with the mixer load, and of core, tank and switch pair at large signal. It prints every
 parameter it fitted. Cdc is read from the extracted netlist, since the pin runs cannot
 separate it. The model's gain is compared at 2.44 GHz with a separate transistor .ac of the
-whole macro, so the comparison is not circular. At tt the model gives 16.31 dB against 16.07 dB
-of the transistors, and it reads 0.19 to 0.26 dB high at every corner and 0.02 to 0.97 dB high
+whole macro, so the comparison is not circular. At tt the model gives 16.04 dB against 15.86 dB
+of the transistors, and it reads 0.14 to 0.22 dB high at every corner and 0.40 to 0.93 dB high
 in IIP3.
 
 The table gives the main parameters at tt, as the model bench printed them.
@@ -498,13 +597,13 @@ The table gives the main parameters at tt, as the model bench printed them.
 Parameter   tt          Meaning
 ==========  ==========  ========================================
 cdc         9.50 pF     input coupling, from the netlist
-cgs         257 fF      gate to source
-c_gate_mid  75 fF       gate to cascode node
-gm          66.5 mS     transconductance
-g2          0.224 A/V2  second-order term
-g3          -0.191 A/V3 third-order term
+cgs         255 fF      gate to source
+c_gate_mid  35 fF       gate to cascode node
+gm          83.1 mS     transconductance
+g2          0.308 A/V2  second-order term
+g3          -0.173 A/V3 third-order term
 r_load      99.8 ohm    tank shunt
-c_tank      594 fF      tank capacitance
+c_tank      593 fF      tank capacitance
 r_mixer     625 ohm     mixer load, parallel R at 2.44 GHz
 c_mixer     298 fF      mixer load, parallel C at 2.44 GHz
 ==========  ==========  ========================================
@@ -530,10 +629,10 @@ at 1.8 V, and the reasons follow it.
      - 1.8 V (1.62 to 1.98 V)
    * - Input device M1
      - 48.96 um, L 0.13 um, 3.31 mA
-     - 96 fingers of 3 um (288 um), L 0.15 um, 5.0 mA at tt
+     - 96 fingers of 3 um (288 um), L 0.15 um, 4.2 mA at tt
    * - Lg
      - 48.65 nH, lossless
-     - 7.1 nH, Q 10
+     - 6.9 nH, Q 10
    * - Ldeg, Lout
      - 0.3709 nH, 3 nH, lossless
      - 0.56 nH, 4 nH, Q 10
@@ -545,59 +644,71 @@ at 1.8 V, and the reasons follow it.
      - 1 nH bondwire of Q 10 and 200 fF pad
    * - Simulated results
      - gain 19.04 dB, NF 0.73 dB, S11 -24.24 dB, S21 17.03 dB, IIP3 -0.44 dBm, 3.8 mW
-     - gain 16.07 dB into the mixer load, NF 1.95 dB, S11 -16.7 dB, S21 10.25 dB, IIP3
-       -0.70 dBm (model) and -1.33 dBm (transistors), 9.14 mW, all at tt
+     - gain 15.86 dB into the mixer load, NF 2.02 dB, S11 -14.0 dB, S21 9.99 dB, IIP3
+       -1.08 dBm (model) and -1.57 dBm (transistors), 9.19 mW, all at tt
 
 Supply
   SKY130's thin-oxide devices (nfet_01v8, pfet_01v8) are 1.8 V devices, and the specification
   sets 1.62 to 1.98 V. The stack needs the headroom. With body effect the cascode needs 0.90 to
-  0.97 V of gate-source voltage at its working current, and M1's drain sits at 0.35 to 0.56 V
+  0.97 V of gate-source voltage at its working current, and M1's drain sits at 0.35 to 0.60 V
   (Device sizing, section Bias). L 0.15 um is the kit's least length for nfet_01v8.
 
 Lg
   At Q of 10, the published 48.65 nH would put about 75 ohm of loss in series with the gate at
   2.44 GHz, more than the source resistance, and its noise would dominate the noise figure.
-  lialna raises the input capacitance instead, so Lg falls to 7.1 nH with about 11 ohm of loss.
+  lialna raises the input capacitance instead, so Lg falls to 6.9 nH with about 11 ohm of loss.
   This loss is still the largest noise term of the design (lialna architecture, section Operating
   point and sizes).
 
 Input device
   The wider M1 supplies about 350 fF of Cgg, which builds most of the capacitance that Lg, the
-  bondwire and Ldeg resonate. At 17.4 uA/um it gives 58 mS and an fT of 26 GHz, and its 3 um
-  fingers are contacted at both ends, which keeps the gate resistance near 1 ohm (Device sizing,
-  section Input device). The current rises to 5.0 mA, which keeps the power at 9.14 mW at tt.
+  bondwire and Ldeg resonate. It was sized at 17.4 uA/um, where it gives 58 mS and an fT of
+  26 GHz. Its 3 um fingers are contacted at both ends with three licons a finger end, and its
+  gate resistance is 1.85 ohm by estimate (Device sizing, section Gate and source resistance).
+  The bias takes 0.9 mA of the 5.1 mA at tt for matching, so M1 carries 4.2 mA, and the power is
+  9.19 mW at tt.
 
 Bias
   A mirror from a reference resistor holds the current but not gm, and the load resistance moves
   with the poly corners. The beta multiplier makes gm of M1 follow 1/Rbias, and Rload is built
-  from the same poly unit, so the gain follows Rload/Rbias. The gain moves by 0.35 dB over the
+  from the same poly unit, so the gain follows Rload/Rbias. The gain moves by 0.33 dB over the
   corners. The loop has a zero-current state, so it carries its own start-up, and the enable pin
   pulls every bias node to a rail for standby.
 
 Package
   The published design has no pad or bondwire. lialna is simulated with a 1 nH bondwire of Q 10
   and a 200 fF pad at rf_in in every testbench. They form an L-section ahead of the series input
-  branch and add to Lg, so the match was tuned with them in place.
+  branch and add to Lg, so the match was tuned with them in place. The package testbench adds
+  bondwires on every supply and ground pin, which made the degeneration's own ground pin and the
+  damped bypass necessary.
 
 Limitations
 -----------
 
-- The coils are lumped models of Q 10 at 2.44 GHz outside the core. The kit has no inductor
-  model, so Lg, Ldeg and Lout are not drawn, and their coupling, substrate loss and
-  self-resonance are not simulated. The tank is simulated from its netlist and is not drawn
-  either.
-- The ground return is ideal (an exposed pad and several downbonds are assumed). Inductance in
-  the ground return adds to Ldeg and moves the match ("Low Noise Amplifier", section "The Issue
-  of Package Parasitics"). A differential version for package-inductance immunity is not built
-  yet.
+- The coils are lumped models of Q 10 at 2.44 GHz outside the core, as the specification sets.
+  The kit has three fixed spiral models (sky130_fd_pr__ind_03_90, _05_125 and _05_220), none with
+  the specified value and Q, so Lg, Ldeg and Lout are not drawn, and their coupling, substrate
+  loss and self-resonance are not simulated. The tank is simulated from its netlist and is not
+  drawn either.
+- The specification's testbenches return every node to an ideal ground. Inductance in the ground
+  return adds to Ldeg and moves the match ("Low Noise Amplifier", section "The Issue of Package
+  Parasitics"). The package testbench holds mu, S11 and gain with the bondwires given above; other
+  packages need their own run. A differential version for package-inductance immunity is not
+  built yet.
 - The least mu over 0.1 to 10 GHz is set at 0.1 GHz, where S22 is close to 1, so the stability
-  row prints 1.0001 to 1.0002 whatever happens at RF. The least mu over 1 to 10 GHz (1.031 at
-  ff_cold) is the more useful figure.
+  row prints 1.0001 to 1.0002 whatever happens at RF. The least mu over 1 to 10 GHz (1.032 at
+  ff_cold, 1.012 in the package) is the more useful figure.
 - There is no ESD device at the pad. The 200 fF pad is a plain capacitance in the testbenches,
   and a protection device added at chip level brings capacitance and noise that the match and
   the noise figure do not account for. Lg must then be tuned again.
 - The sign-off run labels every row "met on the schematic", because lna_tank and ind_q10 have no
   layout. lna_core is simulated from its extraction in every row.
-- The kit's nfet_01v8 model has no gate resistance, so the noise figures are slightly optimistic.
-- The model is fitted at 2.44 GHz and the two tones. It reads 0.2 to 0.3 dB of gain and up to
+- The kit's nfet_01v8 model has no gate resistance and the extraction no wire resistance, so the
+  sign-off's gain and noise figures are optimistic. With the estimated 1.85 ohm at the gate and
+  0.16 ohm at the source, the worst gain is 15.33 dB and the worst NF 2.96 dB (``make
+  parasitics``).
+- The extraction has no diffusion lengths. The schematic with the drawn lengths draws 0.6% less
+  current at tt than the extraction (signoff/lialna_lde.toml), and its gain is within 1 dB of the
+  extraction's at every corner, with no wiring capacitance.
+- The model is fitted at 2.44 GHz and the two tones. It reads 0.1 to 0.2 dB of gain and up to
   1 dB of IIP3 above the transistors, and it is not meant for frequencies far from the band.

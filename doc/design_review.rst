@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading the specification, the architecture and
 the locked limits, working concrete cases by hand from the kit's model files. A second review
-of the plan added two cases, and a review of the as-built circuit before layout added T1 to T5.
+of the plan added two cases, a review of the as-built circuit before layout added T1 to T5, and
+a review of the drawn core in a package added U1 to U7, W2 and W3.
 Each finding is listed below with the fix and the test or run that covers it now. Figures quoted
 here are from ``signoff run signoff/lialna.toml`` on the extracted core, and from
 ``signoff run signoff/lna_core.toml`` for the drawn core alone.
@@ -25,7 +26,7 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, and fro
        builds most of the input capacitance; the mixer load was run alone at the four corners
        before the tank was sized. It measured 0.40 to 1.13 kohm, lower than planned, and Cout
        was kept at 0.8 pF to limit its effect.
-     - gain row and gain_spread_db goal at every corner (0.35 dB); mixer load and tank tables in
+     - gain row and gain_spread_db goal at every corner (0.33 dB); mixer load and tank tables in
        the sizing notes
    * - R2
      - Listing only the leaves below the core would keep the extracted core out of every bench,
@@ -51,7 +52,7 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, and fro
      - serious
      - The standby row runs at 125 C and 1.98 V at every corner; vcas and vbias are pulled to
        vss with en low.
-     - standby row (6.6 nA worst)
+     - standby row (8.4 nA worst)
    * - R5
      - mu at 0.1 GHz is about 1/abs(S22), so mu_min prints near 1.00 whatever happens above
        1 GHz.
@@ -83,23 +84,23 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, and fro
      - The model takes an output third-order coefficient fitted from a large-signal run of core,
        tank and switch pair at each corner, and a transistor two-tone of the whole macro at the
        same tones is run beside the model's at every corner. At these levels the output term is
-       small (it moves the model's IIP3 by 0.09 dB at tt), and the model reads at most 0.97 dB
+       small (it moved the model's IIP3 by 0.09 dB at tt on the first drawn core), and the model reads at most 0.93 dB
        above the transistors.
-     - iip3 row (-1.56 dBm worst) and the project row model_iip3 at every corner
+     - iip3 row (-1.81 dBm worst) and the project row model_iip3 at every corner
    * - T1
      - With M2's source on M1's drain diffusion, each island between an M1 and an M2 gate is its
        own net after extraction, and netgen merges MOS fingers only in parallel, so LVS fails.
      - serious
      - Every such island is contacted and strapped into the one net mid, and the replica stacks'
        islands into ref_drain, k_drain and cas_source. mid carries about 140 fF after extraction.
-     - lvs of signoff/lna_core.toml (57 devices and 6 ports match)
+     - lvs of signoff/lna_core.toml (78 devices and 6 ports match)
    * - T2
      - The MIM bottom plates, which the kit's model lacks, put about 80 fF on the input and move
        the match from -20 to about -10 dB at the worst corner.
      - serious
      - Cdc is turned so that its bottom plates load lg, their estimate went into the wire loads
        before layout, and the match was retuned (Lg, Ldeg, Cex), then retuned once more on the
-       extraction (Lg 7.1 nH, Ctank 0.58 pF). The resistor length needed no change: a body drawn
+       extraction (Lg 7.1 nH, Ctank 0.58 pF), and to Lg 6.9 nH on the redrawn core. The resistor length needed no change: a body drawn
        at the schematic's l extracts at exactly l, checked with ``signoff extract`` on each unit.
      - s11, gain and nf rows on the extracted core; the before-and-after tables in the sizing
        notes
@@ -113,18 +114,135 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, and fro
        a cascode node and a transcapacitance. Cdc, which the port runs cannot identify, is read
        from the extracted netlist. The gain is compared with a separate transistor .ac of the
        whole macro.
-     - model_gain row at tt (0.24 dB); the model bench's parameter printout at each corner
+     - model_gain row at tt (0.18 dB); the model bench's parameter printout at each corner
    * - T4
      - Two of the three start-up entries (en tied to vdd during a slow supply ramp, en pulsed low
        and high) were neither run nor listed.
      - serious
      - The startup_modes bench ramps the supply over 100 us with en tied to it, then pulses en
        low for 2 us, and fails a run whose current after either entry is below the 2 mA floor.
-     - rows startup_ramp, startup_pulse and startup_pulse_settle at every corner (3.60 mA and
-       1.30 us worst)
+     - rows startup_ramp, startup_pulse and startup_pulse_settle at every corner (3.70 mA and
+       0.69 us worst)
    * - T5
      - The whole bench's forced 5 ps steps would take several minutes a corner on the extracted
        core.
      - minor
      - Breakpoint pairs every 40 ps, which keep the tone gain within 0.01 dB of the 5 ps run.
      - whole bench at every corner; ``signoff run signoff/lialna.toml`` takes 75 s on 8 cores
+   * - U1
+     - Magic writes no sa, sb or sd, so every extracted finger runs at the model's reference
+       stress. The replica and K fingers sat in short islands and M1's in 23 um rows, and with
+       the drawn lengths the macro would have drawn 8.65 mA at tt (15.6 mW).
+     - serious
+     - The replica, K, sense and vcas fingers are drawn in rows of M1's length and island
+       pattern with four dummy gates at each end, and the PMOS rows end in dummy fingers. The
+       schematic carries each device's drawn sa, sb and sd (layout/diffusion.py), and
+       signoff/lialna_lde.toml simulates it in place of the extraction, with a 'tool:' row on
+       signoff/pending. It draws 5.076 mA at tt against 5.105 mA extracted.
+     - rows power, gain, startup and supply_current of signoff/lialna_lde.toml
+   * - U2
+     - All of M1's gate bars hung from one 0.6 um met1 jumper, about 6.5 ohm in series at lg
+       (estimated), which the model (rgatemod 0) and the extraction do not see.
+     - serious
+     - Pair heads with three rows of two licons, bars shared between rows, and a 1.5 um met1 to
+       met4 spine fed at its middle: 1.85 ohm by the estimate in the sizing notes. The bars are
+       fed from their left ends only, since a feed across the drain straps adds coupling that
+       costs more than the resistance saves.
+     - ``make parasitics`` (outside CI): gain 15.33 dB and NF 2.96 dB at the worst corners with
+       the estimates in series
+   * - U3
+     - The source route added about 2.2 ohm and 40 pH to Ldeg (estimated).
+     - serious
+     - Stacked met2, met3 and met4 straps and a 6 um spine to the deg pin: 0.16 ohm of route,
+       0.39 ohm with the island licons that the model's own source resistance does not hold,
+       0.62 ohm with every licon.
+     - the same run, also with 0.62 ohm at deg (15.16 dB and 3.01 dB worst)
+   * - U4
+     - With a 1 nH supply wire and 0.25 nH of shared ground, the macro's input turned
+       negative-resistance near 1 GHz (mu -0.96, abs(S11) up to 1.9), through the resonance of
+       the bypass with the supply wire.
+     - serious
+     - Ldeg returns through a ground pin of its own (vss_deg), and the bypass is one 5 pF unit
+       across the supply and seven behind 7.6 ohm.
+     - rows package_stability, package_s11 and package_gain of signoff/lialna.toml, at every
+       corner with 0.5, 1 and 2 nH of supply wire
+   * - U5
+     - The bias current spread 15% (sigma) with mismatch, because I times Rbias is about 80 mV
+       across a pair of 0.9 and 3.6 um2.
+     - serious
+     - A reference of 12 M1 fingers, 64 K fingers at a third of its current (an effective K of
+       16), within the same 5.1 mA at tt.
+     - row supply_spread (30 samples at tt, at most 6%)
+   * - U6
+     - Cdc's bottom plates loaded lg over untapped substrate, so their 76 fF returned through an
+       unknown resistance.
+     - serious
+     - A tap sheet under the plates, ringed by taps and joined to vss on a rail of its own, and a
+       closed tap ring around M1 and M2. lg carries 91 fF to vss with about 15 ohm of return.
+     - nf row after the retune
+   * - U7
+     - M1's drain strips faced its gate bars, 5.6 fF from drain to gate.
+     - minor
+     - The vcas bars sit next to the diffusion, 1.9 fF from drain to gate.
+     - gain row; the capacitance table in the sizing notes
+   * - W2
+     - ind_q10 fixes its loss at 2.44 GHz, so a Q 10 bondwire damps the supply resonance near
+       1 GHz that the package bench looks for.
+     - serious
+     - The package bench's S-parameter copy takes wires of 0.15 ohm a nH, and its gain copy wires
+       of Q 10.
+     - package rows
+   * - W3
+     - Port 1 read against the chip's ground is wrong by the ground wire's drop.
+     - serious
+     - Each port is read across its own terminals: port 1 against the board's ground, port 2 and
+       the mixer input against the chip's.
+     - tests of the package reduction: with no wire inductance it gives the sparam bench's
+       figures, and a 50 ohm resistor at the pad with 0.25 nH of ground reads its hand-computed
+       S11
+
+The same review found faults in the model and in the plan of the differential version, whose
+fixes are not built yet. They stand on signoff/pending (rows model_repairs and differential).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - #
+     - Failing case
+     - Severity
+     - State
+   * - V1
+     - The model's gate has no DC path, so every model deck logs a singular matrix at the gate.
+     - serious
+     - open: Rfeed in the model, read from the netlist like Cdc
+   * - V2
+     - The model's noise source is scaled until its noise figure equals the transistors' at
+       2.44 GHz, so the two agree by construction.
+     - serious
+     - open: thermal noise of each loss and a drain noise current from a .noise run of the core
+   * - V3
+     - The core is fitted with deg at 0 V and drain at vdd, not at the macro's operating point.
+     - serious
+     - open: hold deg and drain at the macro's operating point
+   * - V4
+     - No test runs the compiled model.
+     - serious
+     - open: a test of the compiled model's admittances, and a planted slip in the fit
+   * - V5
+     - An integrator gets no parameter set for any corner.
+     - serious
+     - open: per-corner parameter files written by the model bench
+   * - W1
+     - The differential version's common mode would repeat this macro's package instability at
+       half the ground inductance.
+     - serious
+     - open: with the differential version
+   * - W4
+     - The differential noise and gain referral is off by a factor of two.
+     - serious
+     - open: with the differential version
+   * - W5
+     - Interleaving the halves' fingers joins deg_a and deg_b or breaks their stress match.
+     - serious
+     - open: with the differential version

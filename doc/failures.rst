@@ -83,3 +83,94 @@ extraction, review T1) brought the miss to 4%, and a transcapacitance term to 0.
 four corners. Cdc could not be identified from the port runs at all (the fit drifted to 1.7 to
 2.7 pF against about 9.5 pF), so the model bench reads it from the capacitors of the extracted
 netlist between lg and the gate.
+
+Current set by the diffusion lengths
+------------------------------------
+
+Every figure of the first drawn core was signed off on an extraction that writes no sa, sb or sd.
+Simulated with the drawn lengths, finger by finger, the macro drew 8.65 mA at tt (15.6 mW against
+the 12 mW limit), because the replica and K fingers sat in short islands and M1's in long rows.
+The bias was redrawn in rows of M1's length and pattern with end dummies, and the schematic now
+carries the drawn lengths for signoff/lialna_lde.toml. It draws 5.076 mA at tt.
+
+Diffusion lengths out of reach of the device form
+-------------------------------------------------
+
+The first mirror's xpref held both ends of each of its four rows. No single sa = sb on a
+32-finger device at sd 0.33 um gives its drawn average stress, so layout/diffusion.py fails on
+it. End dummies on the redrawn mirror bring every device within reach.
+
+Spread with a draw for each finger
+----------------------------------
+
+A reference of 8 fingers with K of 16 and equal branches met the spread on the schematic (4.2%)
+but gave 6.1% over 30 extracted samples, where every finger draws its own mismatch and the kit's
+mismatch grows for narrow devices. The reference now has 12 fingers and the K side runs at a third
+of its current, for the same total current, and 30 extracted samples give 5.1%.
+
+Slow start-up with the larger replica
+-------------------------------------
+
+With the enlarged pair, start-up read 4.05 us at ss_cold. The sense finger released the kick once
+vbias was near its final value, while vcas was only 0.62 V, so the cascodes starved the replica
+and the loop crept. The sense is now one period of M1 and M2 with its cascode at vcas, and
+start-up takes 0.69 us at ss_cold.
+
+Bias drawing faults
+-------------------
+
+The redrawn bias failed DRC and LVS several times on its way: nwell tap strips fell onto the
+dummy gates' second head row (the mirror row pitch went from 12.3 to 13.5 um), the two halves of
+k_drain were left unjoined (a met2 link below the rows joins them), one ref_drain band shorted
+pgate when the outer replica moved to the row ends (the bands are now drawn per group of
+islands), and a via half outside the rbleed foot left a met1 notch.
+
+Input loaded by the first stage redraw
+--------------------------------------
+
+The first redraw of the stage put the gate bars 0.14 um from the vcas bars and the ring, used a
+4 um gate spine, and contacted the Cdc shield inside its area. Extraction added 28 fF on the gate
+and gave lg 114 fF to vss, and S11 at tt read -11.9 dB. The bars are now 0.4 um from vcas and
+0.55 um from the ring, the spine is 1.5 um wide, and the shield is contacted at its edge only.
+Stacking met2 on the gate bars, tried to lower their resistance, raised drain-to-gate coupling
+from 1.8 to 4.7 fF and was dropped.
+
+Wide-metal spacing in the stage
+-------------------------------
+
+The deg straps' met2 ended 0.2 um from the 4 um drain bus, where wide met2 needs 0.28 um, and the
+6 um deg spine's met3 came 0.3 um from the vcas strap, where wide met3 needs 0.4 um. Rfeed's
+implant also came within 0.075 um of the ring's psdm. The straps stop 0.3 um short, the spine
+stops at the top row's deg band, and Rfeed moved 0.35 um.
+
+Oscillation in a package
+------------------------
+
+With a supply bondwire, 0.25 nH of shared ground and the 20 pF bypass undamped, mu fell to -0.96
+near 1 GHz and abs(S11) reached 1.9. The chip's ground resonated against the board through the
+ground wire and through the bypass in series with the supply wire. A ground pin of its own for
+Ldeg alone left mu at -0.90, and a damped branch beside the whole 20 pF still failed with 0.35 nH
+of ground. The fix is the vss_deg pin and a bypass of one undamped 5 pF unit beside 35 pF behind
+7.6 ohm. Returning the bypass or the tank to vss_deg made the macro less stable.
+
+Short resistor body in Magic
+----------------------------
+
+A res_high_po body of 0.5 um failed Magic's poly width rule, because Magic reads each terminal
+0.08 um into the body and leaves 0.34 um. The damping units are drawn at 0.6 um.
+
+Zero resistance read as 1 pohm
+------------------------------
+
+ngspice replaces a zero resistor with 1e-12 ohm and then solved with errors near 5e-4. A lossless
+bondwire in the package bench read wrong, and the series script read 15.82 dB of gain instead of
+16.07 dB on an unchanged extraction. The bondwire now floors its resistance at 1 uohm, and the
+series script leaves a zero resistor out.
+
+Damping bank across the en strap
+--------------------------------
+
+The damping resistors were first placed at a fixed height, above the en strap of the first bias.
+The redrawn bias put its en pin 8 um higher, so the strap crossed the bank's vdd rails and LVS
+found en shorted to vdd, and the damped node then missed its top plate. The bank is now placed
+from the en pin's height, and the damped node reaches its plate in met4 at any height.

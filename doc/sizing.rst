@@ -4,8 +4,9 @@ Device sizing
 Input device
 ------------
 
-M1 is an nfet_01v8 of 96 fingers of 3 um at L 0.15 um (W 288 um). It carries 5.0 mA at
-typical, which is 17.4 uA/um or 52 uA a finger. The cascode M2 has the same finger geometry.
+M1 is an nfet_01v8 of 96 fingers of 3 um at L 0.15 um (W 288 um). It was sized for 5.0 mA at
+typical, which is 17.4 uA/um or 52 uA a finger. Since the bias was enlarged for matching, M1
+carries 4.23 mA at typical (section Bias). The cascode M2 has the same finger geometry.
 
 You can reproduce the data behind this choice with the sizing testbench. It needs
 ``PDK_ROOT`` set in the environment, because the deck loads the kit from
@@ -45,8 +46,8 @@ Density (uA/um)  ID (mA)  VGS (V)  gm (mS)  gm/ID (1/V)  Cgg (fF)  fT (GHz)  NFm
 NFmin falls steadily with density and has no minimum in this range, so it does not set the
 density. Every row is far below the amplifier's noise figure, which is dominated by the loss
 of Lg. Note that the kit's nfet_01v8 model has no gate resistance, so these NFmin values are
-optimistic. Fingers of 3 um contacted at both ends keep the real gate resistance near 1 ohm
-for the whole device.
+optimistic. The gate resistance of the drawn device is 1.85 ohm by estimate, of which the poly
+fingers themselves are 0.84 ohm (section Gate and source resistance).
 
 The density is set by current and gm. At 17.4 uA/um the device gives 58 mS and an fT of
 26 GHz, more than ten times the carrier, and gm/ID is still above 11 per volt. Going to
@@ -149,31 +150,72 @@ loaded Q is 1.16 to 1.38, so the MIM corners shift the peak by up to 130 MHz but
 Bias
 ----
 
-The bias is a beta multiplier whose 1x side is two M1 fingers (3 um, L 0.15 um) under two M2
-fingers, so the reference carries 1/48 of M1's current at M1's current density. The K side has
-eight fingers (K of 4) over Rbias, six resistor units wired as 778 ohm. The PMOS mirror uses
-pfet_01v8 at L 2 um.
+The bias is a beta multiplier whose reference side is a cascoded replica of M1 and M2. The
+reference is 12 M1 fingers under 12 M2 fingers, drawn as six periods of the stage's finger
+pattern, so it carries an eighth of M1's current at M1's current density. The K side has 64
+fingers over Rbias and carries a third of the reference current through a 3:1 PMOS mirror,
+which gives an effective K of 16 (the ratio of current densities). Rbias is 2 + (1 || 1) units,
+about 750 ohm at tt. The mirror is pfet_01v8 at L 1 um, with 72, 24 and 12 fingers of 10 um
+for the reference, the diode and the vcas branch. It leaves pgate at 0.39 V at ss_cold and
+1.62 V.
 
 M1's drain cannot sit at vbias, because vbias plus the cascode's VGS (0.90 to 0.97 V with body
 effect) exceeds 1.62 V at ss. The replica is therefore cascoded like M1, by an M2 replica whose
 gate is at vcas, and its drain follows M1's drain at any supply. vcas is VGS of a diode-connected
-M2 replica plus the reference current through Rlevel (14 units). Since I times Rbias follows the
-overdrive of a constant-gm device, M1's drain (0.35 to 0.56 V) tracks its saturation voltage.
-Both sides of the 1:K pair are cascoded by the same device at vcas, so their drains match within
-40 mV at every corner.
+M2 replica plus its current through Rlevel (16 units). The vcas branch runs at a sixth of the
+reference current. Since I times Rbias follows the overdrive of a constant-gm device, M1's drain
+(0.35 to 0.60 V over the corners and crossings) tracks its saturation voltage. The start-up's
+sense device is one period of M1 and M2 with its cascode at vcas, so it releases the kick only
+once the cascoded replica carries current.
 
-The table was printed by ``benches/blocks/bias_vdd.spice`` at tt process (``make blocks``). It
-enables the core from power-down at each supply and reads the operating point from the end of a
-5 us transient. M1's current moves by 6 to 7% and its gm by 4 to 5% between 1.62 and 1.98 V.
+The table was printed by ``benches/blocks/bias_vdd.spice`` at tt process (``make blocks``), on
+the schematic, which carries the drawn diffusion lengths. It enables the core from power-down at
+each supply and reads the operating point from the end of a 5 us transient. M1's current moves
+by 4.8 to 6.1% and its gm by 3.3 to 4.2% between 1.62 and 1.98 V.
 
 ===========  ===================  ===================  ============  ============
 Temperature  M1 current at 1.62   M1 current at 1.98   gm at 1.62    gm at 1.98
              V (mA)               V (mA)               V (mS)        V (mS)
 ===========  ===================  ===================  ============  ============
--40 C        3.93                 4.21                 54.9          57.6
-27 C         4.61                 4.89                 54.4          56.6
-125 C        5.53                 5.81                 53.2          55.0
+-40 C        3.52                 3.73                 51.1          53.3
+27 C         4.10                 4.32                 50.6          52.4
+125 C        4.95                 5.18                 49.6          51.3
 ===========  ===================  ===================  ============  ============
+
+Bias matching
+~~~~~~~~~~~~~
+
+With the first bias (a reference of 2 M1 fingers and K of 4 in 8 fingers), 100 mismatch samples
+at tt gave 3.48 to 7.35 mA of supply current, a sigma of 15%. I times Rbias is only about 80 mV,
+so a few millivolts of offset in the pair move the current by twice their share, and the
+reference's offset counts twice, once in the pair and once in M1's copy of vbias. A sweep on the
+schematic (gain testbench, 30 samples at tt, Rbias a single resistor tuned for about 5.1 mA)
+showed how the spread falls with the reference's fingers N and with K.
+
+==========  ======  ==================
+N           K       sigma/mean
+==========  ======  ==================
+2           4       13.6%
+4           8       6.6%
+6           8       5.6%
+8           8       4.9%
+6           16      4.8%
+8           16      4.2%
+==========  ======  ==================
+
+The extraction gives every finger its own mismatch draw, and the kit's nfet mismatch grows for
+narrow devices (its delvto carries factors of 0.035 times 7/w and 0.001 times 56/(w l)), so a
+3 um finger's draw is about 20% larger than its share of a many-finger device. With equal
+branches, N of 8 and K of 16 then gave 6.1% over 30 extracted samples. Running the K side at a
+third of the reference current gives the spread of N of 12 for the power of N of 8. A 1 mV gate
+offset moves the supply current by 82 mA/V on the reference, 37 mA/V on the K side, 46 mA/V on
+M1 and 98 mA/V on the PMOS diode, which predicts 4.2% with a draw for each finger.
+
+The project row supply_spread holds the supply current's sigma over mean at tt to at most 6%
+over 30 samples. ``signoff sim signoff/lialna.toml gain --corner tt --samples 30`` on the
+extracted core gives 5.12% (4.37 to 5.61 mA), and the same command with 100 samples gives
+4.43%. Note that the seeds draw per device in netlist order, so a change of the netlist draws a
+new set of 30 samples, whose sigma scatters by about 13% around the true figure.
 
 Crossings
 ---------
@@ -193,13 +235,14 @@ ff_passives_high  ff       1.8         27 C         high
 ================  =======  ==========  ===========  ===========
 
 The two passives corners are run a second time at -40 C and 1.62 V, because cold and low supply
-leave the bias its least headroom and start-up margin. The figures below were printed by these
-commands, one bench at one corner at a time, on the schematic with Lg at 7.5 nH, Ldeg at
-0.56 nH and Cex at 18 fF::
+leave the bias its least headroom and start-up margin. The bias, gain and start-up figures below
+were printed by these commands, one bench at one corner at a time, on the schematic of the
+redrawn core, which carries the drawn diffusion lengths but no wiring capacitance, with Lg at
+6.9 nH::
 
     for corner in ss_cold ff_hot_low ss_passives_low ff_passives_high; do
         signoff sim benches/blocks/blocks.toml bias_vdd --corner $corner --samples 0 --schematic
-        for bench in tank mixer_load gain startup; do
+        for bench in gain startup; do
             signoff sim benches/blocks/blocks.toml $bench --corner $corner --samples 0
         done
     done
@@ -210,6 +253,9 @@ commands, one bench at one corner at a time, on the schematic with Lg at 7.5 nH,
         done
     done
 
+The tank and mixer load runs (the ``tank`` and ``mixer_load`` benches at the same corners) are
+from the first core, before layout. Neither block has changed since.
+
 Note that every call empties ``build/signoff/blocks.sim.BENCH`` first, so copy a run folder
 before the next call if you need its log.
 
@@ -219,12 +265,12 @@ The bias deck gives each figure at 1.62 V and at 1.98 V (the ``_1620`` and ``_19
 Corner             Temperature  M1 current   gm of M1     vbias (V)      vcas (V)       M1 drain (V)
                                 (mA)         (mS)
 =================  ===========  ===========  ===========  =============  =============  =============
-ss_cold            -40 C        3.58, 3.80   50.4, 52.5   0.872, 0.875   1.234, 1.260   0.353, 0.383
-ff_hot_low         125 C        6.54, 6.97   61.0, 63.6   0.798, 0.802   1.353, 1.400   0.535, 0.588
-ss_passives_low    27 C         5.96, 6.44   60.9, 63.9   0.880, 0.885   1.362, 1.412   0.453, 0.503
-ss_passives_low    -40 C        5.06, 5.51   62.8, 66.2   0.898, 0.903   1.292, 1.334   0.381, 0.424
-ff_passives_high   27 C         3.74, 3.99   48.6, 50.9   0.784, 0.786   1.177, 1.204   0.398, 0.432
-ff_passives_high   -40 C        3.13, 3.39   48.1, 50.9   0.805, 0.807   1.118, 1.147   0.330, 0.363
+ss_cold            -40 C        3.07, 3.24   45.5, 47.2   0.849, 0.851   1.215, 1.238   0.356, 0.385
+ff_hot_low         125 C        6.02, 6.39   57.9, 60.3   0.777, 0.780   1.344, 1.392   0.546, 0.601
+ss_passives_low    27 C         4.96, 5.27   54.9, 57.1   0.851, 0.855   1.317, 1.355   0.440, 0.481
+ss_passives_low    -40 C        4.26, 4.56   56.6, 59.2   0.873, 0.876   1.261, 1.294   0.375, 0.412
+ff_passives_high   27 C         3.57, 3.77   47.2, 49.1   0.767, 0.769   1.187, 1.212   0.420, 0.454
+ff_passives_high   -40 C        3.02, 3.22   46.9, 49.1   0.789, 0.791   1.127, 1.151   0.351, 0.381
 =================  ===========  ===========  ===========  =============  =============  =============
 
 The tank and the mixer load were run at the corner's own supply and temperature.
@@ -242,28 +288,29 @@ ff_passives_high   62.3         2.321  340.6   0.183       553         0.330    
 The macro's gain and start-up benches give the rows below. Standby is judged at 125 C and 1.98 V,
 the condition of its row in the specification, which ``signoff sim`` adds to each plain startup
 run. The -40 C runs replace that condition with their own, so they print the leakage at -40 C
-(2.6e-5 and 4.2e-5 uA), and their standby at 125 C and 1.98 V is the one in the 27 C row.
+(1.9e-5 and 8.8e-6 uA), and their standby at 125 C and 1.98 V is the one in the 27 C row.
 
 =================  ==============  =========  ==============  ============  ===============
 Corner             Supply and      Gain (dB)  Supply current  Start-up      Standby at 125
                    temperature                (mA)            (us)          C, 1.98 V (uA)
 =================  ==============  =========  ==============  ============  ===============
-ss_cold            1.62 V, -40 C   16.31      3.80            1.21          0.0062
-ff_hot_low         1.62 V, 125 C   16.43      6.94            0.77          0.0134
-ss_passives_low    1.8 V, 27 C     16.24      6.68            0.72          0.0062
-ss_passives_low    1.62 V, -40 C   15.98      5.36            0.76
-ff_passives_high   1.8 V, 27 C     16.53      4.13            1.16          0.0134
-ff_passives_high   1.62 V, -40 C   16.12      3.34            1.22
+ss_cold            1.62 V, -40 C   16.19      3.69            0.60          0.0071
+ff_hot_low         1.62 V, 125 C   16.11      7.22            0.47          0.0173
+ss_passives_low    1.8 V, 27 C     15.50      6.21            0.42          0.0070
+ss_passives_low    1.62 V, -40 C   15.32      5.12            0.44
+ff_passives_high   1.8 V, 27 C     16.84      4.41            0.69          0.0173
+ff_passives_high   1.62 V, -40 C   16.52      3.62            0.72
 =================  ==============  =========  ==============  ============  ===============
 
 Every block works at every crossing. The gain is at least 12 dB, start-up takes at most 5 us,
-standby stays under 1 uA, and the bias starts in every run, with at least 3.34 mA against the
-2 mA floor of the post script. M1's current is lowest (3.13 mA at 1.62 V) at ff_passives_high
-and -40 C, below ss_cold's 3.58 mA, because high resistors set a low current. gm of M1
-follows 1/Rbias (48 mS with high resistors, 66 mS with low ones), and Rload moves with Rbias, so
-the gain stays within 15.98 to 16.53 dB. The lowest M1 drain, 0.330 V, is at ff_passives_high
-and -40 C, where the current is lowest. In the tank, the MIM corners move the peak from 2.31 to
-2.60 GHz, while Z_T/R_unit stays within 0.182 to 0.200, inside the span of the locked corners.
+standby stays under 1 uA, and the bias starts in every run, with at least 3.62 mA against the
+2 mA floor of the post script. M1's current is lowest (3.02 mA at 1.62 V) at ff_passives_high
+and -40 C, below ss_cold's 3.07 mA, because high resistors set a low current. gm of M1
+follows 1/Rbias (47 to 49 mS with high resistors, 57 to 60 mS with low ones), and Rload moves
+with Rbias, so the gain stays within 15.32 to 16.84 dB. The lowest M1 drain, 0.351 V, is at
+ff_passives_high and -40 C, where the current is lowest. In the tank, the MIM corners move the
+peak from 2.31 to 2.60 GHz, while Z_T/R_unit stays within 0.182 to 0.200, inside the span of the
+locked corners.
 
 Schematic and extracted core
 ----------------------------
@@ -303,3 +350,229 @@ one device of many fingers. With the start-up file that the sign-off command wri
 nfet_01v8 of two 3 um fingers carries 4% more current than two one-finger devices at the same
 bias (a hand-run deck at ss and -40 C), and the 1:K pair of the beta multiplier, with 2 and 8
 fingers, moves with it at the corners. The extracted figures are the ones that count.
+
+Diffusion lengths
+-----------------
+
+Magic's extraction writes no sa, sb or sd, so every extracted finger runs at the model's
+reference stress. The kit's nfet_01v8 takes the length of diffusion on each side of a finger
+into mobility and threshold, and its effect is large. At VGS 0.8 V and VDS 0.4 V a 3 um finger
+carries 24.0 uA with 0.33 um of diffusion on each side and 43.8 uA with 20 um. Devices that
+must match therefore need the same diffusion around them, and the schematic carries the drawn
+lengths so that a configuration of its own, signoff/lialna_lde.toml, can simulate them. It runs
+the gain, startup and whole benches on the schematic of lna_core, which has the diffusion lengths
+but no wiring capacitance, and holds power, gain, start-up and the supply current at tt (within
+5% of the extracted core's 5.08 mA).
+
+The layout scripts record every finger's distance to the two ends of its diffusion, and
+``$PYTHON_EXE layout/diffusion.py`` turns them into each device's sa, sb and sd. The kit's
+BSIM4 model uses only the sum of 1/(sa + L/2) and 1/(sb + L/2), averaged over a device's
+fingers as if they stood in one row at a pitch of sd + L. The script keeps sd at the drawn
+island (0.33 um) and solves one sa = sb that gives the drawn average, which also holds for M1
+and M2, whose fingers interleave. Where a device's fingers stand closer to the diffusion ends
+than one row of its finger count can reach, there is no such sa, and the script fails. The
+first mirror was such a case, because xpref held both ends of each row. A device of 96 fingers
+written this way carries 3.936 mA where its 96 fingers, each with its own drawn sa and sb, carry
+3.943 mA (a hand-run deck at tt).
+
+In the first drawing the replica and the K fingers sat in islands of 1.3 to 2.3 um, while M1's
+fingers sat in 23 um rows, and the PMOS rows had no dummies at their ends. The bias now draws
+every NMOS finger in rows of 20.5 to 22.4 um with four dummy gates at each end, the replica as
+six periods of the stage's finger pattern, and the PMOS rows with two dummy fingers at each end.
+The replica's mean 1/s is 0.33 per um, against 0.46 for M1, whose row ends have no dummies.
+
+=========================================  ==========  ==========  ==========  ==========
+Supply current (mA)                        tt          ss_hot      ss_cold     ff_cold
+=========================================  ==========  ==========  ==========  ==========
+First drawing, extracted                   5.08        5.00        3.60        5.50
+First drawing, drawn lengths               8.65                                9.87
+Redrawn core, extracted                    5.105       5.077       3.697       5.467
+Redrawn core, lialna_lde.toml              5.076       5.067       3.690       5.403
+Redrawn core, drawn lengths finger by      5.083                   3.675       5.447
+finger
+=========================================  ==========  ==========  ==========  ==========
+
+The extracted rows come from ``signoff sim signoff/lialna.toml gain --corner CORNER --samples
+0``, and the lialna_lde.toml row from the same command on that configuration. The "drawn
+lengths" rows were run on a copy of the schematic in which every device was replaced by one
+instance per drawn finger with its own sa and sb, since the single-device form cannot reach
+the first mirror's values. With the drawn lengths the first drawing would have drawn 15.6 mW at
+tt against the specification's 12 mW. The redrawn core draws 9.14 mW in lialna_lde.toml.
+
+Gate and source resistance
+--------------------------
+
+The extraction carries capacitance alone, and the kit's nfet_01v8 has rgatemod 0, so no run of
+the sign-off sees M1's gate resistance or the resistance of its source route. Both are estimated
+from the drawing with the kit's own figures, from the extract section of the Magic tech file
+(typical style): poly 48.2 ohm/sq, li1 12.8 ohm/sq, met1 and met2 0.125 ohm/sq, met3 and met4
+0.047 ohm/sq, p-tap diffusion 197 ohm/sq, a poly licon 152 ohm, an n-diffusion licon 185 ohm, a
+p-tap licon 585 ohm, an mcon 9.3 ohm, a via 4.5 ohm and a via2 or via3 3.41 ohm.
+
+Gate, first drawing (6.6 ohm). Each finger is 20 squares of poly (964 ohm), which contacted at
+both ends acts as R/12, 80.3 ohm. A finger end had 0.17 um of finger poly before its head
+(54.6 ohm), 14.3 ohm of head poly, one licon and one mcon, 230 ohm in all, so a finger came to
+195 ohm and 96 fingers to 2.04 ohm. The eight met1 bars, each fed from one end and carrying an
+eighth of the current, added 0.41 ohm. All of them hung from one 0.6 um met1 jumper, 3.3 ohm
+when each segment is weighted by the square of its current. The strap, the riser and the Cdc
+plates added 0.85 ohm.
+
+Gate, redrawn (1.85 ohm). Each M1 finger pair shares a 0.63 um poly head over its deg island,
+with three rows of two licons, so every finger end has three contacts. A finger end is a
+0.5-square stub (24.1 ohm) and half of its pair head (44.8 ohm for the head's three licon rows,
+their poly and li1, and its mcons), so 113.7 ohm, and a finger comes to 136 to 137 ohm (115 ohm
+for the eight row-end fingers with heads of their own). All 96 in parallel give 1.40 ohm. The
+five met1 bars are shared by adjacent rows, the vcas bars sit next to the diffusion, and the
+gate bars 0.4 um beyond them, which adds 0.31 ohm. A 1.5 um met1 to met4 spine fed at its middle
+from the nearest Cdc unit adds 0.035 ohm, and Cdc's plates 0.11 ohm. The bars are fed from their
+left ends alone, because a feed at the right ends would cross the drain straps and add about
+1 fF of drain-to-gate coupling, which costs more than the resistance saves (below).
+
+Source, first drawing (1.66 ohm of route, 2.13 ohm with the island licons). Each of the 52 deg
+islands (44 serve two fingers, 8 one) reaches its strap through 8 mcons, its met1 strip and 3
+vias, 2.83 ohm, or 0.057 ohm weighted by the squares of their current shares. Each row's 1.05 um
+met2 strap added 1.11 ohm, 0.28 ohm for four rows, and the 4 um met2 bus 1.33 ohm. The islands'
+licons, 8 at 185 ohm each, add 0.46 ohm weighted.
+
+Source, redrawn (0.16 ohm of route). The strips and vias are unchanged (0.057 ohm). Each strap
+is met2, met3 and met4 stacked (0.0214 ohm/um), 0.246 ohm a row with its lead across the drain
+bus in 3.8 um met4, 0.061 ohm for four rows, and the 6 um met2 to met4 spine down to the deg pin
+adds 0.042 ohm. The series inductance of the route falls from about 40 pH to about 10 pH. The
+islands' licons are left out of the 0.16 ohm, because the kit model already gives every finger
+a source resistance of rsh times nrs, (89.1/3 + 443.5) times 0.14/3 = 22 ohm, 0.23 ohm over the
+96 fingers, which is half of the licons' 0.46 ohm. Counting the other half gives 0.39 ohm, and
+counting every licon 0.62 ohm.
+
+The extraction stays capacitance only. The estimates are checked by a run outside CI in which
+benches/parasitics/series.py wraps the extracted core with 1.85 ohm at lg and 0.16 ohm at deg,
+and benches/parasitics/parasitics.toml runs the gain, noise and sparam benches on it::
+
+    make parasitics
+
+The columns without resistance are ``signoff sim signoff/lialna.toml BENCH --corner CORNER
+--samples 0`` on the same core. The first drawing's row used the same method with its own
+estimates (6.60 and 1.66 ohm) on its extraction, with Lg at 7.1 nH.
+
+==================================  ==========  ==========  ==========  ==========
+Run                                 tt          ss_hot      ss_cold     ff_cold
+==================================  ==========  ==========  ==========  ==========
+Gain (dB), no resistance            15.86       15.89       15.57       15.67
+Gain (dB), 1.85 and 0.16 ohm        15.62       15.65       15.33       15.43
+Gain (dB), 1.85 and 0.62 ohm        15.45       15.50       15.16       15.25
+Gain (dB), first drawing, 6.60      14.90       14.96       14.57       14.69
+and 1.66 ohm
+NF (dB), no resistance              2.02        2.78        1.74        1.50
+NF (dB), 1.85 and 0.16 ohm          2.17        2.96        1.87        1.62
+NF (dB), 1.85 and 0.62 ohm          2.20        3.01        1.90        1.65
+NF (dB), first drawing, 6.60 and    2.54        3.39        2.20        1.94
+1.66 ohm
+S11 (dB), no resistance             -14.0       -13.0       -13.0       -14.9
+S11 (dB), 1.85 and 0.16 ohm         -15.0       -13.9       -13.9       -15.8
+==================================  ==========  ==========  ==========  ==========
+
+Note that the resistances raise the real part of the input impedance, so S11 improves while
+gain and noise figure pay. Measured on the extracted core at tt with Lg retuned, 1 ohm more at lg
+costs 0.10 dB of gain and 0.08 dB of NF, 10 fF more from gate to ground 0.07 dB and 0.02 dB, and
+15 fF more on lg 0.11 dB and 0.03 dB. This set the gate bars' spacing.
+
+Coupling and substrate
+----------------------
+
+In the first drawing the ends of M1's drain strips faced its gate bars, 5.6 fF from drain to gate
+that bypassed the cascode. The vcas bars now sit next to the diffusion, so the drain strips face
+an AC ground, and the extraction gives 1.93 fF from drain to gate.
+
+Cdc's bottom plates (a 5,059 um2 met3 sheet on lg) sat over substrate 37 to 86 um from the
+nearest tap, so the extraction's lossless 76 fF to vss really returned through an unknown
+substrate resistance. A tap sheet under every bottom plate, contacted around its edge and ringed
+by taps, now gives that capacitance a defined return of about 15 ohm in series (10 ohm of sheet,
+licons and ring, 4.5 ohm of rail), which costs about 0.04 dB of NF at tt in a hand-added run. Tap
+diffusion is the cheapest layer under met3 that grounds the plates: in Magic's area capacitances
+the sheet puts 71.8 fF under the plates against 62.6 fF for bare substrate, 81.2 fF for poly,
+175 fF for met1 and 436 fF for met2. The tap ring around M1 and M2 is closed, and both the ring
+and the shield reach the stage's vss pin on a rail of their own.
+
+=========================================  ============  ============
+Extracted capacitance (fF)                 First         Redrawn
+=========================================  ============  ============
+drain to gate                              5.6           1.9
+lg to vss                                  76.1          91.3
+gate, total without lg                     90.0          94.9
+drain, total                               99.2          107.9
+deg, total                                 102.6         128.8
+=========================================  ============  ============
+
+Package
+-------
+
+The specification's testbenches return every node to an ideal ground. The package testbench
+(benches/package.spice) gives every supply and ground pin of the macro its own bondwire to the
+board: 0.5, 1 or 2 nH on vdd and 0.25 nH on each ground pin. The S-parameter copy of the macro in
+the deck takes wires of 0.15 ohm a nH, a 25 um gold wire near 1 GHz, and the gain copy wires of
+Q 10 at 2.44 GHz, which is the pessimistic side of each figure. The pad capacitance, the mixer
+load and port 2 return to the chip's ground, and each port is read across its own terminals:
+port 1 against the board's ground, port 2 and the mixer input against the chip's. Read against
+the chip's ground, port 1 would be off by the ground wire's drop, about 0.075 in the reflection
+of a 50 ohm load at the pad.
+
+With one shared ground pin and the 20 pF bypass undamped, mu fell to -0.95 near 1 GHz at every
+corner and supply wire, and abs(S11) reached 1.1 to 1.9. The core's ground reaches the board
+through the ground wire in parallel with the bypass and the supply wire, and that path resonates
+at 1/(2 pi sqrt((Ls + Lg) C)), about 1.0 GHz for 1 nH. Ldeg now returns through a ground pin of
+its own, vss_deg, and the bypass is one 5 pF MIM straight across the supply and seven behind
+7.6 ohm (fourteen res_high_po units of 5.73 by 0.6 um in parallel). Against the total 40 pF the
+wires give sqrt(L/C) of 4.3 to 7.9 ohm, which 7.6 ohm damps to a Q near 1, and anything from 5.5
+to 10 ohm held, so the resistor corners are covered. For the same area a small undamped part
+damps better than a large one.
+
+==========================================  ==================  ==================
+Candidate, on the first extracted core       Result              Note
+==========================================  ==================  ==================
+vss_deg alone                               mu -0.90 at tt      gain 13.8 to 14.1 dB
+Shared ground, 20 pF plus 20 pF behind 7    mu -0.65 at 1 nH
+ohm
+vss_deg, 20 pF plus 40 pF behind 7 ohm      holds at 0.25 nH    0.997 at 0.35 nH
+vss_deg, 10 pF plus 40 pF behind 7 ohm      holds at 0.35 nH    10 units
+vss_deg, 5 pF plus 35 pF behind 7 ohm       holds at 0.35 nH    8 units, chosen
+The chosen bypass without vss_deg           holds at 0.25 nH    fails at 0.3 nH
+Bypass or tank returned to vss_deg          mu -0.58 to -0.98
+==========================================  ==================  ==================
+
+The figures of the redrawn core below come from ``signoff sim signoff/lialna.toml package
+--corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at lsupply=0.5n,1n,2n``. The least mu over 0.1
+to 10 GHz sits at 0.1 GHz, where abs(S22) is close to 1, so the bench also prints the least mu
+from 1 to 10 GHz.
+
+============  ===================  ===================  ==================  ==================
+Supply wire   mu, 0.1 to 10 GHz    mu, 1 to 10 GHz      S11 (dB), worst     Gain (dB), worst
+              (worst)              (worst)
+============  ===================  ===================  ==================  ==================
+0.5 nH        1.0001 (ff_cold)     1.012 (ff_cold)      -10.6 (ff_cold)     13.17 (ss_cold)
+1 nH          1.0001 (ff_cold)     1.035 (ff_cold)      -10.8 (ff_cold)     13.10 (ss_cold)
+2 nH          1.0001 (ff_cold)     1.049 (ff_cold)      -11.0 (ff_cold)     13.13 (ss_cold)
+============  ===================  ===================  ==================  ==================
+
+At tt with 1 nH the package bench reads mu 1.0002, S11 -11.1 dB and 13.77 dB of gain. The wire on
+vss_deg adds to Ldeg and costs about 1.2 dB of gain against a shared ground. On the first core
+the damped bypass and vss_deg still held with 0.35 nH on each ground pin, and mu fell to 0.988 at
+0.5 nH with 0.5 nH of supply wire at ff_cold, so the limit lies between those inductances.
+
+Retune of the redrawn core
+--------------------------
+
+The shield, the gate spine and the lower M1 current moved the match. At Lg 7.1 nH the merged
+core gave S11 -13.8 dB at tt. A sweep of Lg and Ldeg at tt (sparam, gain and noise benches)
+gave the table below, and Lg went to 6.9 nH with Ldeg kept at 0.56 nH. A larger Ldeg improves
+the match but costs 0.2 dB of gain for each 0.04 nH. Ctank moves the gain by less than 0.03 dB
+between 16.1 and 17 um squares, so it stays at 17 um.
+
+=========  ==========  =========  ==========  ========
+Ldeg (nH)  Lg (nH)     S11 (dB)   Gain (dB)   NF (dB)
+=========  ==========  =========  ==========  ========
+0.52       6.9         -13.3      16.04       2.01
+0.56       6.7         -13.5      15.88       1.99
+0.56       6.9         -14.0      15.86       2.02
+0.56       7.1         -13.8      15.82       2.04
+0.60       6.9         -14.7      15.68       2.03
+0.64       6.9         -15.2      15.51       2.04
+=========  ==========  =========  ==========  ========

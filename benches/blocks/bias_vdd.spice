@@ -11,7 +11,7 @@ renable en_drive en 1k
 
 * core with its DC paths
 rsource lg 0 50
-xldeg deg 0 ind_q10 l=0.49n
+xldeg deg 0 ind_q10 l=0.56n
 xlout vdd load ind_q10 l=4n
 vdrain load drain 0
 xcore lg deg drain en vdd 0 lna_core

@@ -9,59 +9,86 @@ across the tank sets most of the load, so the voltage gain follows Rload/Rbias o
 temperature.
 
 ```
- 50 ohm port -- bondwire 1 nH --+-- rf_in -- Lg 7.1 nH -- Cdc --+-- M1 gate            vdd
+ 50 ohm port -- bondwire 1 nH --+-- rf_in -- Lg 6.9 nH -- Cdc --+-- M1 gate            vdd
                 (package)       |                               |   Cex                |
                               Cpad 200 fF                     Rfeed --+-- M1 source    Lout 4 nH || Rload || Ctank
                                                                 |     |                |
                                                     vbias, vcas  |    Ldeg 0.56 nH     +-- M2 drain (gate at vcas)
                                                     lna_bias ----+     |                |
-                                                    (en)              vss              Cout -- rf_out -- mixer
+                                                    (en)              vss_deg          Cout -- rf_out -- mixer
 ```
+
+Ldeg returns through a ground pin of its own, vss_deg, and the core's supply bypass is damped, so
+that the macro stays stable with supply and ground bondwires.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lialna.toml`, in which the benches simulate
-the drawn core as Magic extracts it (capacitance only), with the tank and the lumped coils as
+Every figure below comes from `signoff sim signoff/lialna.toml BENCH` at the four corners, the
+same benches and corners that `signoff run signoff/lialna.toml` judges. The benches simulate the
+drawn core as Magic extracts it (capacitance only), with the tank and the lumped coils as
 netlists. The sign-off command labels these rows "met on the schematic", because lna_tank and
-ind_q10 are listed cells with no layout. Its note "simulated from the SPICE netlist" names those
-two and not lna_core. The worst case is over the corners tt, ss_hot, ss_cold and ff_cold, and
-the mismatch rows use 10 fixed-seed samples.
+ind_q10 are listed cells with no layout, and its note "simulated from the SPICE netlist" names
+those two and not lna_core. The worst case is over the corners tt, ss_hot, ss_cold and ff_cold,
+and the mismatch rows use fixed-seed samples (10, or 30 for the supply spread).
 
 | Row | Limit | Typical (tt) | Worst | Bench | Source |
 |---|---|---|---|---|---|
-| Gain at 2.44 GHz into the mixer load | at least 12 dB | 16.07 dB | 15.75 dB (ss_cold) | gain | extracted core |
-| Gain spread over the corners | at most 3 dB | | 0.35 dB | gain | extracted core |
-| Gain with mismatch | at least 12 dB | | 14.97 dB (tt, sample 3) | gain | extracted core |
-| Noise figure, 2.40 to 2.48 GHz | at most 5.0 dB (stretch 3.5 dB) | 1.95 dB | 2.68 dB (ss_hot) | noise | extracted core |
-| S11, 2.40 to 2.48 GHz | at most -7 dB (stretch -10 dB) | -16.7 dB | -15.1 dB (ss_cold) | sparam | extracted core |
+| Gain at 2.44 GHz into the mixer load | at least 12 dB | 15.86 dB | 15.57 dB (ss_cold) | gain | extracted core |
+| Gain spread over the corners | at most 3 dB | | 0.33 dB | gain | extracted core |
+| Gain with mismatch | at least 12 dB | | 15.72 dB (tt, sample 4) | gain | extracted core |
+| Noise figure, 2.40 to 2.48 GHz | at most 5.0 dB (stretch 3.5 dB) | 2.02 dB | 2.78 dB (ss_hot) | noise | extracted core |
+| S11, 2.40 to 2.48 GHz | at most -7 dB (stretch -10 dB) | -14.0 dB | -13.0 dB (ss_hot) | sparam | extracted core |
 | Stability factor mu, 0.1 to 10 GHz | above 1 | 1.0002 | 1.0001 (ff_cold) | sparam | extracted core |
-| S21 at 2.44 GHz, 50 ohm load (project figure) | | 10.25 dB | | sparam | extracted core |
-| mu from 1 to 10 GHz (project figure) | | 1.041 at 1 GHz | 1.031 at 1 GHz (ff_cold) | sparam | extracted core |
-| IIP3, tones at 2.40 and 2.44 GHz | at least -12 dBm | -0.70 dBm | -1.56 dBm (ss_cold) | model | model fitted on the extracted core |
-| IIP3, transistor two-tone of the whole macro (project figure) | | -1.33 dBm | -1.85 dBm (ff_cold) | model | extracted core |
-| Model gain against transistors | within 0.5 dB | 0.24 dB | | model | model against extracted core |
-| Model IIP3 against a transistor two-tone (project row) | at most 1.5 dB | 0.63 dB | 0.97 dB (ff_cold) | model | model against extracted core |
-| Power, enabled | at most 12 mW | 9.14 mW | | whole | extracted core |
-| Standby at 125 C and 1.98 V | at most 1 uA | 0.0033 uA | 0.0066 uA (ff_cold) | startup | extracted core |
-| Tone gain after enable, -40 dBm | at least 12 dB | 16.06 dB | 15.73 dB (ss_cold) | whole | extracted core |
-| Start-up, enable to 5% of final current | at most 5 us | 0.98 us | 1.30 us (ss_hot) | startup | extracted core |
-| Start-up with mismatch, tt and ss_cold | at most 5 us | 1.05 us | 1.46 us (ss_cold) | startup | extracted core |
-| Current after a 100 us ramp with en tied to vdd (project row) | at least 2 mA | 5.08 mA | 3.60 mA (ss_cold) | startup_modes | extracted core |
-| Current after en pulsed low for 2 us (project row) | at least 2 mA | 5.08 mA | 3.60 mA (ss_cold) | startup_modes | extracted core |
-| Settling after the enable pulse (project row) | at most 5 us | 0.99 us | 1.30 us (ss_hot) | startup_modes | extracted core |
+| S21 at 2.44 GHz, 50 ohm load (project figure) | | 9.99 dB | | sparam | extracted core |
+| mu from 1 to 10 GHz (project figure) | | 1.041 at 1 GHz | 1.0315 at 1 GHz (ff_cold) | sparam | extracted core |
+| IIP3, tones at 2.40 and 2.44 GHz | at least -12 dBm | -1.08 dBm | -1.81 dBm (ss_cold) | model | model fitted on the extracted core |
+| IIP3, transistor two-tone of the whole macro (project figure) | | -1.57 dBm | -2.30 dBm (ff_cold) | model | extracted core |
+| Model gain against transistors | within 0.5 dB | 0.18 dB | | model | model against extracted core |
+| Model IIP3 against a transistor two-tone (project row) | at most 1.5 dB | 0.50 dB | 0.93 dB (ff_cold) | model | model against extracted core |
+| Power, enabled | at most 12 mW | 9.19 mW | | whole | extracted core |
+| Standby at 125 C and 1.98 V | at most 1 uA | 0.0039 uA | 0.0084 uA (ff_cold) | startup | extracted core |
+| Tone gain after enable, -40 dBm | at least 12 dB | 15.84 dB | 15.55 dB (ss_cold) | whole | extracted core |
+| Start-up, enable to 5% of final current | at most 5 us | 0.44 us | 0.69 us (ss_cold) | startup | extracted core |
+| Start-up with mismatch, tt and ss_cold | at most 5 us | 0.48 us | 0.81 us (ss_cold) | startup | extracted core |
+| Current after a 100 us ramp with en tied to vdd (project row) | at least 2 mA | 5.10 mA | 3.70 mA (ss_cold) | startup_modes | extracted core |
+| Current after en pulsed low for 2 us (project row) | at least 2 mA | 5.10 mA | 3.70 mA (ss_cold) | startup_modes | extracted core |
+| Settling after the enable pulse (project row) | at most 5 us | 0.47 us | 0.69 us (ss_cold) | startup_modes | extracted core |
+| Supply current's sigma over mean, 30 samples (project row) | at most 6% | 5.12% | | gain | extracted core |
+| mu in the package, 0.1 to 10 GHz (project row) | above 1 | 1.0002 | 1.0001 (ff_cold) | package | extracted core, bondwires |
+| S11 in the package (project row) | at most -7 dB | -11.1 dB | -10.6 dB (ff_cold, 0.5 nH) | package | extracted core, bondwires |
+| Gain in the package (project row) | at least 12 dB | 13.77 dB | 13.10 dB (ss_cold, 1 nH) | package | extracted core, bondwires |
 
-The mu from 1 to 10 GHz comes from `signoff sim signoff/lialna.toml sparam --corner CORNER`.
-The core alone, `signoff run signoff/lna_core.toml`, passes DRC in the kit's KLayout deck and in
-Magic, LVS with netgen, extraction, a gain row of 16.07 dB at tt on the drawn core, and its
-planted layout fault. The core measures 38,436 um2 (lna_core.area_um2).
+The package rows hold at every corner with 0.5, 1 and 2 nH of supply wire; their typical figures
+are at 1 nH. The core alone, `signoff run signoff/lna_core.toml`, passes DRC in the kit's KLayout
+deck and in Magic, LVS with netgen, extraction, a gain row on the drawn core, and its planted
+layout fault. The core measures 50,768 um2 (lna_core.area_um2).
+
+### What each run includes
+
+No run sees every effect of the drawn macro, so each figure is read against what its run leaves
+out.
+
+| Run | lna_core | Diffusion lengths | Gate and source resistance | Supply and ground |
+|---|---|---|---|---|
+| `signoff run signoff/lialna.toml`, locked rows | Magic extraction, capacitance only | none (reference stress) | none | ideal |
+| the same run, package rows | Magic extraction | none | none | a bondwire on each pin |
+| `signoff run signoff/lialna_lde.toml` | schematic, no wiring capacitance | drawn | none | ideal |
+| `make parasitics` (outside CI) | Magic extraction with 1.85 ohm at lg and 0.16 ohm at deg | none | estimated | ideal |
+| `signoff run signoff/lna_core.toml` | Magic extraction | none | none | ideal |
+
+The drawn diffusion lengths move the current at tt from 5.105 to 5.076 mA (lialna_lde.toml, which
+holds gain, start-up, power and this current on rows of the project's own). The resistance
+estimates cost 0.24 dB of gain and up to 0.18 dB of noise figure, which leaves 15.33 dB and
+2.96 dB at the worst corners. The package costs 1.4 to 2.5 dB of gain against the ideal
+ground. The sizing notes (doc/sizing.rst) hold each of these runs with its figures, and
+signoff/pending names what the sign-off cannot see and what stands in for it.
 
 Both configurations carry planted faults, which their runs show caught: a decade slip in Ldeg
 fails S11, a model line that takes Ldeg's loss from Lg fails the model's gain agreement, and
-overlapped bias columns in the layout script fail LVS. Both runs end in SIGNOFF PASS. The one
-open item on signoff/pending is the differential version for package-inductance immunity, which
-the specification puts later and which is not built. The schematic figures before layout, side by side
-with these, are in the sizing notes, and the datasheet (doc/datasheet.rst) gives every figure at
-each corner with its curves.
+overlapped bias columns in the layout script fail LVS. The open items on signoff/pending are the
+differential version, which is not built, the model repairs of the design review (V1 to V5),
+and the 'tool:' row for the diffusion lengths. The datasheet (doc/datasheet.rst) gives every
+figure at each corner with its curves.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
@@ -75,18 +102,22 @@ The picture is generated from the GDS by `make picture` (doc/layout_png.py).
 | rf_out | output | RF output to the mixer, DC-blocked by Cout |
 | en | input | enable, high at vdd; low pulls every bias node to a rail |
 | vdd | supply | 1.62 to 1.98 V |
-| vss | ground | ideal return through the exposed pad |
+| vss | ground | ground of the core, the tank, the pad and the mixer |
+| vss_deg | ground | return of Ldeg, bonded to the board on its own |
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | lialna | ip/lialna.spice | top level: core, inductors, tank |
-| lna_core | ip/lna_core.spice | stage, bias and supply bypass (the drawn cell) |
+| lna_core | ip/lna_core.spice | stage, bias and the damped supply bypass (the drawn cell) |
 | lna_stage | ip/lna_stage.spice | M1 and M2 (96 fingers of 3 um, L 0.15 um), Cdc, Cex, Rfeed, bias bypasses |
-| lna_bias | ip/lna_bias.spice | beta multiplier, start-up, enable switches, cascoded replica, vcas |
+| lna_bias | ip/lna_bias.spice | beta multiplier with a 12-finger cascoded replica of M1, start-up, enable switches, vcas |
 | lna_tank | ip/lna_tank.spice | Rload, Ctank, Cout |
 | ind_q10 | ip/ind_q10.spice | lumped inductor with series loss for Q of 10 at 2.44 GHz |
+
+The devices of lna_stage and lna_bias carry the sa, sb and sd of their drawn diffusion, which
+`$PYTHON_EXE layout/diffusion.py` prints from the layout scripts.
 
 The model, model/lialna.va, is a Verilog-A description for OpenVAF of the macro from rf_in to
 the mixer input, with the mixer load inside it. The model bench (benches/model.py) fits its
@@ -95,21 +126,24 @@ pair, then compares its gain and two-tone IIP3 with transistor runs of the whole
 `make model` compiles it into build/model/lialna.osdi, which every simulation of
 signoff/lialna.toml loads.
 
-The testbenches are plain ngspice decks in benches/, with the port, package and mixer load
-fixtures in benches/common/. The post script benches/measure.py reduces each run (S-parameters
-through scikit-rf, noise figure referred to a 290 K source, gain referred to the port's available
-voltage). The sizing notes in doc/sizing.rst record the input-device sweep, the mixer load, the
-tank, the bias against supply, the crossings and the extracted core against the schematic.
-doc/design_review.rst holds the review table and doc/failures.rst the design failures met so
-far.
+The testbenches are plain ngspice decks in benches/, with the port, package, bondwire and mixer
+load fixtures in benches/common/. The package bench (benches/package.spice) gives every supply
+and ground pin its own bondwire to the board and reads each port across its own terminals. The
+post script benches/measure.py reduces each run (S-parameters through scikit-rf, noise figure
+referred to a 290 K source, gain referred to the port's available voltage). The sizing notes in
+doc/sizing.rst record the input-device sweep, the mixer load, the tank, the bias against supply,
+the crossings, the diffusion lengths, the gate and source resistance, the package and the
+retune. doc/design_review.rst holds the review table and doc/failures.rst the design failures met
+so far.
 
 ## Layout
 
 The core is drawn by klayout.db scripts in layout/: lna_core.py places the input stage
-(stage.py), the bias (bias.py) and four 50 um supply-bypass MIMs, runs the bias lines and
-supplies, and labels the ports. Every device is drawn from the kit's layers with the unit shapes
-in units.py. `make layout` writes build/gds/lna_core.gds, and `make check` draws it before the
-sign-off runs. No GDS or extraction output is kept in the repository.
+(stage.py), the bias (bias.py), fourteen damping resistors and eight 50 um supply-bypass MIMs,
+runs the bias lines and supplies, and labels the ports. Every device is drawn from the kit's
+layers with the unit shapes in units.py. `make layout` writes build/gds/lna_core.gds, and
+`make check` draws it before the sign-off runs. No GDS or extraction output is kept in the
+repository.
 
 | Port | Metal | Edge |
 |---|---|---|
@@ -121,9 +155,11 @@ sign-off runs. No GDS or extraction output is kept in the repository.
 | vss | met2 | bus below the blocks, the one substrate tap net |
 
 Each island between an M1 and an M2 finger is contacted and strapped into the one net mid, and
-the replica stacks likewise, since netgen merges MOS fingers only in parallel. Cdc's top plates
-face the gate, so that their bottom plates load lg. A res_high_po body drawn at the schematic's
-l extracts at exactly l.
+the replica stacks likewise, since netgen merges MOS fingers only in parallel. The bias draws
+every NMOS finger in rows of M1's length and island pattern with four dummy gates at each end,
+and the PMOS mirror rows end in dummy fingers, so that the replica sees M1's stress. A tap sheet
+under Cdc's bottom plates and a closed tap ring around M1 and M2 return to vss on a rail of
+their own. A res_high_po body drawn at l extracts at exactly l.
 
 ## Usage
 
@@ -141,12 +177,19 @@ the CI command):
 
     make check
 
-Both install the Python packages in requirements.txt first. `make sizing` reruns the
-input-device sweep, `make blocks` the block decks at the corners, `make plots` the datasheet's
-curves and `make picture` the layout picture; none of them is part of CI. The crossings are run by the commands in the sizing notes.
+The configurations are signoff/lialna.toml (every locked row and the project's own, on the
+extracted core), signoff/lna_core.toml (the drawn core alone) and signoff/lialna_lde.toml (the
+schematic with the drawn diffusion lengths). Both commands install the Python packages in
+requirements.txt first. `make sizing` reruns the input-device sweep, `make blocks` the block
+decks at the corners, `make parasitics` the gain, noise and sparam benches with the estimated
+gate and source resistance, `make plots` the datasheet's curves and `make picture` the layout
+picture; none of them is part of CI. The crossings are run by the commands in the sizing notes.
 
 ## Scope
 
 The macro holds no logic, so the specification's logic clauses (self-checking bench, reset test,
-OpenROAD flow, logic fault) have no object here. The inductors are lumped and lie outside the
-core, since the kit has no inductor model, and the ground return is ideal.
+OpenROAD flow, logic fault) have no object here. The inductors are lumped models of Q 10 outside
+the core, as the specification sets. The kit has three fixed spiral models
+(sky130_fd_pr__ind_03_90, _05_125 and _05_220), none with the specified value and Q. The
+specification's benches return every node to an ideal ground; the package bench adds the
+bondwires.
