@@ -9,7 +9,8 @@
 * with sd at the drawn island of 0.33 um (printed by layout/diffusion.py).
 
 * input device
-* 96 x 3 um at L 0.15 um runs 5.0 mA at 17.4 uA/um, and its Cgg of about 350 fF builds most of the input capacitance
+* 96 x 3 um at L 0.15 um was sized at 17.4 uA/um (5.0 mA), and its Cgg of about 350 fF builds most of
+* the input capacitance. The bias gives it 4.2 mA at tt.
 xm1 mid gate deg vss sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=96 ad=41.76 as=42.63 pd=315.84 ps=322.42 sa=0.008 sb=0.008 sd=0.33 $ Cgg near 350 fF, fT 26 GHz
 
 * cascode
