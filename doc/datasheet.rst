@@ -151,9 +151,8 @@ resistance and Package).
      - Command
      - What it simulates
    * - Sign-off
-     - ``signoff sim signoff/lialna.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold`` for each
-       bench, the benches and corners that ``signoff run signoff/lialna.toml`` (signoff 1.6c)
-       judges; the package rows at ``--at lsupply=0.5n,1n,2n``
+     - ``signoff run signoff/lialna.toml`` (signoff 1.6c), in a CI run on a clean clone. It ends
+       in SIGNOFF PASS. The package rows run at 0.5, 1 and 2 nH of supply wire.
      - extracted lna_core, with lna_tank and ind_q10 from their netlists
    * - Plots
      - ``signoff sim signoff/lialna.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --samples 0``
@@ -161,10 +160,12 @@ resistance and Package).
      - the same
    * - Diffusion
      - ``signoff sim signoff/lialna_lde.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold`` for the
-       gain, startup and whole benches, which ``signoff run signoff/lialna_lde.toml`` judges
+       gain, startup and whole benches. ``signoff run signoff/lialna_lde.toml`` in the same CI run
+       ends in SIGNOFF PASS.
      - the schematic of lna_core with the drawn sa, sb and sd, without wiring capacitance
    * - Core
-     - ``signoff run signoff/lna_core.toml`` (signoff 1.6c). It ends in SIGNOFF PASS.
+     - ``signoff run signoff/lna_core.toml`` (signoff 1.6c), in the same CI run. It ends in
+       SIGNOFF PASS.
      - drawn lna_core alone: DRC, LVS, extraction and a gain row
 
 The limits are the specification's, except the rows marked as project rows, whose limits are the
@@ -421,18 +422,23 @@ supply spread row 30.
    * - Voltage gain at 2.44 GHz (dB)
      - at least 12
      - tt
-     - 14.97 (sample 3)
-     - 14.97 to 16.34
+     - 15.72 (sample 4)
+     - 15.72 to 16.20
    * - Start-up (us)
      - at most 5
      - tt
-     - 1.05 (sample 8)
-     - 0.96 to 1.05
+     - 0.48 (sample 1)
+     - 0.36 to 0.48
    * - Start-up (us), project row
      - at most 5
      - ss_cold
-     - 1.46 (sample 8)
-     - 1.24 to 1.46
+     - 0.81 (sample 1)
+     - 0.63 to 0.81
+   * - Supply current's sigma over mean (%), project row, 30 samples
+     - at most 6
+     - tt
+     - 5.12
+     - 4.37 to 5.61 mA
 
 The model's IIP3 is read at every corner from a two-tone transient of the model at -35, -30 and
 -25 dBm a tone, where each IM3 product moves 3 dB for each dB of input. The transistor two-tone

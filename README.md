@@ -23,8 +23,9 @@ that the macro stays stable with supply and ground bondwires.
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/lialna.toml BENCH` at the four corners, the
-same benches and corners that `signoff run signoff/lialna.toml` judges. The benches simulate the
+Every figure below comes from `signoff run signoff/lialna.toml` in a CI run on a clean clone,
+which ends in SIGNOFF PASS; the project figures that are no row (S21, mu from 1 to 10 GHz, the
+transistor two-tone) are printed by the same benches under `signoff sim`. The benches simulate the
 drawn core as Magic extracts it (capacitance only), with the tank and the lumped coils as
 netlists. The sign-off command labels these rows "met on the schematic", because lna_tank and
 ind_q10 are listed cells with no layout, and its note "simulated from the SPICE netlist" names
