@@ -27,8 +27,8 @@ RISER = 2.0
 
 # damping resistors, two columns of seven units between the bias and the bypass
 # They start above the en strap, which runs on met2 under the bypass, with room for the damp bar
-# between them. Magic reads each terminal
-# 0.08 um into the body, so a body shorter than 0.51 um fails its 0.35 um width rule.
+# between them. Magic reads each terminal 0.08 um into the body, so a body shorter than 0.51 um
+# fails its 0.35 um width rule.
 DAMP_UNIT = (5.73, 0.6)
 DAMP_ROWS = 7
 DAMP_COLUMNS = 2
@@ -109,6 +109,7 @@ def draw_damping(cell, x, y):
 
 
 def build():
+    u.FINGERS.clear()
     layout = u.new_layout()
     top = layout.create_cell("lna_core")
 
