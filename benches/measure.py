@@ -250,10 +250,9 @@ def package_s11(table):
 
 def package(folder):
     # check the bias of both copies
-    table = read_table(folder / "op.txt")
-    for name in ("i(vsupply)", "i(vsupply_gain)"):
-        require_alive(-float(column(table, name)[0]), f"the operating point of {name}")
-    report("supply_ma", -float(column(table, "i(vsupply)")[0]) * 1e3)
+    check_bias(folder)
+    gain_copy = -float(column(read_table(folder / "op.txt"), "i(vsupply_gain)")[0])
+    require_alive(gain_copy, "the operating point of the gain copy")
 
     # reduce the port runs, then the band
     network = package_network(read_table(folder / "sp_port1.txt"), read_table(folder / "sp_port2.txt"))

@@ -53,10 +53,9 @@ def inverse_sum(sa, sb, length, nf=1, sd=0.0):
     return total / nf
 
 
-def equivalent(fingers, sd=u.ISLAND):
-    """sa = sb for the device's finger count that gives the drawn average, by bisection."""
+def equivalent(fingers, target, sd=u.ISLAND):
+    """sa = sb for the device's finger count that gives the drawn average target, by bisection."""
     length = fingers[0]["l"]
-    target = sum(inverse_sum(f["sa"], f["sb"], length) for f in fingers) / len(fingers)
     low, high = 1e-3, 1e4
     if inverse_sum(low, low, length, len(fingers), sd) < target:
         raise ValueError(f"drawn average {target:.3f} per um is out of reach of {len(fingers)} fingers at sd {sd} um")
@@ -66,7 +65,7 @@ def equivalent(fingers, sd=u.ISLAND):
             low = middle
         else:
             high = middle
-    return target, (low * high) ** 0.5
+    return (low * high) ** 0.5
 
 
 def table():
@@ -75,11 +74,12 @@ def table():
         fingers = [f for f in u.FINGERS if f["kind"] == kind and f["gate"] == gate and f["nets"] == nets]
         if not fingers:
             raise SystemExit(f"no drawn finger for {name}")
+        spread = [inverse_sum(f["sa"], f["sb"], f["l"]) for f in fingers]
+        target = sum(spread) / len(spread)
         try:
-            target, sa = equivalent(fingers)
+            sa = equivalent(fingers, target)
         except ValueError as error:
             raise SystemExit(f"{name}: {error}") from None
-        spread = [inverse_sum(f["sa"], f["sb"], f["l"]) for f in fingers]
         rows.append((name, len(fingers), target, min(spread), max(spread), sa))
     return rows
 
