@@ -1,0 +1,33 @@
+lialna_diff gain into the mixer loads
+.include ../../ip/lialna_diff.spice
+.include ../common/package.spice
+.include ../common/port.spice
+.include ../common/mixer_load.spice
+
+* supply, enable and LO levels
+vsupply vdd 0 {vdd}
+venable en_drive 0 {vdd}
+renable en_drive en 1k
+vlo_on lo_on 0 {vdd}
+vlo_off lo_off 0 0
+
+* ports in antiphase, packages, macro, mixers
+vsrc_p src_p 0 dc 0 ac 1
+vsrc_n src_n 0 dc 0 ac 1 180
+xport_p src_p p1_p port
+xport_n src_n p1_n port
+xpackage_p p1_p pad_p 0 package
+xpackage_n p1_n pad_n 0 package
+xdut pad_p pad_n mix_p mix_n en vdd 0 0 lialna_diff
+xmixer_p mix_p lo_on lo_off 0 mixer_load
+xmixer_n mix_n lo_on lo_off 0 mixer_load
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+wrdata op.txt i(vsupply)
+ac lin 9 2.40e9 2.48e9
+wrdata gain.txt v(src_p) v(src_n) v(mix_p) v(mix_n)
+.endc
+.end

@@ -1,0 +1,41 @@
+* Differential LNA core
+.include lna_half.spice
+.include lna_bias.spice
+
+.subckt lna_core_diff lg_p lg_n deg_p deg_n drain_p drain_n en vdd vss
+xhalf_p lg_p deg_p drain_p vbias vcas vss lna_half
+xhalf_n lg_n deg_n drain_n vbias vcas vss lna_half
+xbias vbias vcas en vdd vss lna_bias
+
+* bias bypass
+xcbias1 vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
+xcbias2 vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
+xcbias3 vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
+xccas1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
+xccas2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
+xccas3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
+
+* supply bypass, as in lna_core
+xbypass vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, RF return of the tanks' supply
+xdamp1 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xdamp2 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xdamp3 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xdamp4 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xdamp5 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xdamp6 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xdamp7 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xrdamp1 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xrdamp2 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xrdamp3 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xrdamp4 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xrdamp5 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xrdamp6 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xrdamp7 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xrdamp8 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xrdamp9 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xrdamp10 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xrdamp11 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xrdamp12 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xrdamp13 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xrdamp14 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+.ends lna_core_diff
