@@ -376,6 +376,29 @@ def whole(folder):
     report("power_mw", supply * current * 1e3)
 
 
+def diff_whole(folder):
+    table = read_table(folder / "whole.txt")
+    time = column(table, "time")
+    stop = float(time[-1])
+    start = stop - WINDOW_S
+
+    # supply over the tone window
+    supply = window_mean(time, column(table, "v(vdd)"), start, stop)
+    current = window_mean(time, -column(table, "i(vsupply)"), start, stop)
+    require_alive(current, "the tone")
+
+    # differential tone in and out
+    source = column(table, "v(src_p)") - column(table, "v(src_n)")
+    mixer = column(table, "v(mix_p)") - column(table, "v(mix_n)")
+    v_open = tone_amplitude(time, source, F0, start, stop)
+    v_out = tone_amplitude(time, mixer, F0, start, stop)
+    if v_open == 0 or v_out == 0:
+        raise MeasureError("no differential tone at the sources or the mixers")
+
+    report("gain_db", gain_db(v_out, v_open))
+    report("power_mw", supply * current * 1e3)
+
+
 BENCHES = {
     "sparam": sparam,
     "gain": gain,
@@ -384,6 +407,7 @@ BENCHES = {
     "startup": startup,
     "startup_modes": startup_modes,
     "whole": whole,
+    "diff_whole": diff_whole,
 }
 
 

@@ -366,3 +366,96 @@ def test_package_without_the_chip_ground_fails(tmp_path, capsys):
         (folder / name).write_text("\n".join(" ".join(row[index] for index in keep) for row in rows) + "\n")
     assert measure.main(["package", "--dir", str(folder)]) == 1
     assert "mu_min" not in capsys.readouterr().out
+
+
+# whole differential macro
+
+TONE_A = 4.472e-3
+
+
+def diff_whole_record(folder, source_n=-1.0, mixer_n=-3.0, supply_current=6.5e-3, stop=8.04e-6):
+    """Tone record from 7.99 us, each side given in units of TONE_A.
+
+    The p source is 1.1 and the mixers share a common-mode tone, so that neither a single side
+    nor a sum reads like the difference.
+    """
+    time = np.arange(7.99e-6, stop + 1e-15, 2e-12)
+    tone = np.sin(2 * math.pi * measure.F0 * time)
+    common = 1.2 * TONE_A * np.sin(2 * math.pi * measure.F0 * time + 1.1)
+    columns = [
+        time,
+        1.1 * TONE_A * tone,
+        source_n * TONE_A * tone,
+        0.9 + 3.0 * TONE_A * tone + common,
+        0.9 + mixer_n * TONE_A * tone + common,
+        np.full_like(time, 1.8),
+        np.full_like(time, -supply_current),
+    ]
+    path = folder / "whole.txt"
+    header = "time v(src_p) v(src_n) v(mix_p) v(mix_n) v(vdd) i(vsupply)"
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e", header=header, comments=" ")
+    return path
+
+
+def test_diff_whole_reads_gain_from_both_differences(tmp_path, capsys):
+    # 6 A out of an available 1.05 A
+    diff_whole_record(tmp_path, source_n=-1.0)
+    printed = figures(capsys, "diff_whole", tmp_path)
+    assert printed["gain_db"] == pytest.approx(20 * math.log10(6.0 / 1.05), abs=0.01)
+    assert printed["power_mw"] == pytest.approx(1.8 * 6.5, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "source_n, mixer_n, expected",
+    [
+        (-0.9, -3.0, 6.0 / 1.0),
+        (-1.8, -3.0, 6.0 / 1.45),
+        (-0.9, -6.0, 9.0 / 1.0),
+        (-0.9, 2.7, 0.3 / 1.0),
+    ],
+    ids=["balanced", "source_doubled", "mixer_doubled", "mixer_inverted"],
+)
+def test_diff_whole_follows_one_side_doubled_or_inverted(tmp_path, capsys, source_n, mixer_n, expected):
+    diff_whole_record(tmp_path, source_n=source_n, mixer_n=mixer_n)
+    printed = figures(capsys, "diff_whole", tmp_path)
+    assert printed["gain_db"] == pytest.approx(20 * math.log10(expected), abs=0.01)
+
+
+def test_diff_whole_fails_sources_in_phase(tmp_path, capsys):
+    # equal sources leave no differential tone to refer the gain to
+    diff_whole_record(tmp_path, source_n=1.1)
+    assert measure.main(["diff_whole", "--dir", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_diff_whole_fails_a_dead_bias(tmp_path, capsys):
+    diff_whole_record(tmp_path, supply_current=20e-6)
+    assert measure.main(["diff_whole", "--dir", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_diff_whole_fails_a_missing_short_or_garbled_record(tmp_path, capsys):
+    assert measure.main(["diff_whole", "--dir", str(tmp_path)]) == 1
+
+    # a run that stops before the tone window is whole
+    short = tmp_path / "short"
+    short.mkdir()
+    diff_whole_record(short, stop=8.0e-6)
+    assert measure.main(["diff_whole", "--dir", str(short)]) == 1
+
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    path = diff_whole_record(garbled)
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.main(["diff_whole", "--dir", str(garbled)]) == 1
+
+    # without v(mix_n) the difference cannot be formed
+    single = tmp_path / "single"
+    single.mkdir()
+    path = diff_whole_record(single)
+    rows = [line.split() for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" ".join(row[:4] + row[5:]) for row in rows) + "\n")
+    assert measure.main(["diff_whole", "--dir", str(single)]) == 1
+    assert " = " not in capsys.readouterr().out
