@@ -21,7 +21,8 @@ WINDOW_S = 20e-9
 
 # Supply current below which the bias counts as dead. A dead or creeping bias draws under
 # 0.5 mA, a working one at least 2.8 mA (ss_cold with mismatch), so the floor is set at about
-# half the least corner current (3.8 mA at ss_cold).
+# half the least corner current (3.8 mA at ss_cold). The differential pair draws at least 4.4 mA
+# (ss_cold with mismatch) and under 1 uA with its kick cut, so the floor serves it unchanged.
 STARTUP_FLOOR_A = 2.0e-3
 
 
