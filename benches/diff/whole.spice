@@ -12,8 +12,7 @@ vlo_on lo_on 0 {vdd}
 vlo_off lo_off 0 0
 
 * -40 dBm available at 2.44 GHz from 8 us, in antiphase
-* Each side carries 4.472 mV peak open-circuit, -43 dBm into its 50 ohm half of the 100 ohm
-* differential source.
+* Each side carries 4.472 mV peak open-circuit, -43 dBm available from its 50 ohm port.
 vsrc_p src_p 0 dc 0 sin(0 4.472m 2.44g 8u)
 vsrc_n src_n 0 dc 0 sin(0 -4.472m 2.44g 8u)
 xport_p src_p p1_p port
