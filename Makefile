@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = sparam gain noise startup startup_modes whole package
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim check test model layout picture plots signoff sizing blocks parasitics clean
+.PHONY: deps sim check test model layout picture plots signoff sizing blocks parasitics half diff-crossings diff-plan clean
 
 # install the Python packages that the post scripts and tests import
 deps:
@@ -75,6 +75,34 @@ parasitics: deps layout
 			signoff sim $(PARASITICS) $$bench --corner $$corner --samples 0 || exit 1; \
 		done; \
 	done
+
+# half stage of lialna_diff in differential mode at the four corners, outside CI
+DIFF_BLOCKS = benches/blocks/diff.toml
+
+half:
+	@for corner in $(BLOCK_CORNERS); do \
+		signoff sim $(DIFF_BLOCKS) half --corner $$corner --samples 0 || exit 1; \
+	done
+
+# crossings of the half stage and the differential gain deck, run once by hand
+# The passives corners run again at -40 C and 1.62 V, where the bias has its least headroom.
+DIFF_CROSSINGS = ss_cold ff_hot_low ss_passives_low ff_passives_high
+
+diff-crossings: deps
+	@for corner in $(DIFF_CROSSINGS); do \
+		for bench in half gain; do \
+			signoff sim $(DIFF_BLOCKS) $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
+	done
+	@for corner in ss_passives_low ff_passives_high; do \
+		for bench in half gain; do \
+			signoff sim $(DIFF_BLOCKS) $$bench --corner $$corner --samples 0 --at temp=-40 --at vdd=1.62 || exit 1; \
+		done; \
+	done
+
+# planned finger rows of lna_core_diff with their diffusion lengths
+diff-plan:
+	$(KLAYOUT_PYTHON) layout/diff_plan.py
 
 clean:
 	rm -rf build
