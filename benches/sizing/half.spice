@@ -9,7 +9,9 @@ lialna_diff half stage in differential mode
 
 * The common node is held at ground, so each half sees the differential mode alone. The p half
 * is driven from one 50 ohm port and the n half rests on its own terminations, which makes
-* every figure below that of the differential pair referred to 100 ohm.
+* every figure below that of the differential pair referred to 100 ohm. Note that vbias and vcas
+* here carry the p half's signal, which cancels in the pair, so the gain reads about 0.07 dB under
+* the differential gain deck.
 
 * gain and noise copy, into the mixer loads
 vsupply vdd 0 {vdd}
