@@ -84,18 +84,18 @@ half:
 		signoff sim $(DIFF_BLOCKS) half --corner $$corner --samples 0 || exit 1; \
 	done
 
-# crossings of the half stage and the differential gain deck, run once by hand
+# crossings of the half stage and the differential gain and start-up decks, run once by hand
 # The passives corners run again at -40 C and 1.62 V, where the bias has its least headroom.
 DIFF_CROSSINGS = ss_cold ff_hot_low ss_passives_low ff_passives_high
 
 diff-crossings: deps
 	@for corner in $(DIFF_CROSSINGS); do \
-		for bench in half gain; do \
+		for bench in half gain startup; do \
 			signoff sim $(DIFF_BLOCKS) $$bench --corner $$corner --samples 0 || exit 1; \
 		done; \
 	done
 	@for corner in ss_passives_low ff_passives_high; do \
-		for bench in half gain; do \
+		for bench in half gain startup; do \
 			signoff sim $(DIFF_BLOCKS) $$bench --corner $$corner --samples 0 --at temp=-40 --at vdd=1.62 || exit 1; \
 		done; \
 	done
