@@ -303,6 +303,213 @@ def noise(folder):
     report("nf_worst_ghz", worst_freq / 1e9)
 
 
+# differential benches
+
+# single-ended ports, the input pair before the output pair as se2gmm pairs them
+PORTS = ("p_in", "n_in", "p_out", "n_out")
+
+# A drive counts as balanced when the two sources' sum is below this share of their difference.
+BALANCE = 1e-3
+
+# Floor of the mode conversion in dB, which a symmetric netlist would print as -inf.
+CONVERSION_FLOOR_DB = -200.0
+
+# start of the ringing window after a common-mode step
+RING_DELAY_S = 20e-9
+
+
+def differential_drive(table, suffix=""):
+    """Open-circuit voltage of the 100 ohm differential source, v(src_p) - v(src_n).
+
+    Both sources must be equal and opposite at every point. A second source left at 0, one
+    side's polarity swapped or one side's amplitude off would shift every figure referred to
+    the difference.
+    """
+    positive = column(table, f"v(src_p{suffix})")
+    negative = column(table, f"v(src_n{suffix})")
+    difference = positive - negative
+    if np.any(np.abs(difference) == 0):
+        raise MeasureError(f"no differential drive at src_p{suffix} and src_n{suffix}")
+    if np.any(np.abs(positive + negative) > BALANCE * np.abs(difference)):
+        raise MeasureError(f"src_p{suffix} and src_n{suffix} are not driven in antiphase at equal amplitude")
+    return difference
+
+
+def differential_gain(table, suffix=""):
+    """Gain at F0 from the differential available voltage to v(mix_p) - v(mix_n)."""
+    freq = column(table, "frequency")
+    source = differential_drive(table, suffix)
+    output = column(table, f"v(mix_p{suffix})") - column(table, f"v(mix_n{suffix})")
+    return gain_db(at_frequency(freq, output, F0), at_frequency(freq, source, F0))
+
+
+def four_port(runs, returns=None):
+    """Network of the four ports of PORTS from four .ac runs, run k driving port k alone.
+
+    Each run holds v(src_PORT), the open-circuit voltage of each port's source, and v(PORT).
+    returns maps a port to the vector of its own ground, so that the port and its source are
+    read across their own terminals. The other ports return to node 0.
+    """
+    returns = returns or {}
+    freq = column(runs[0], "frequency")
+    s = np.empty((len(freq), 4, 4), dtype=complex)
+    reference = None
+    for driven, run in zip(PORTS, runs):
+        if not np.array_equal(freq, column(run, "frequency")):
+            raise MeasureError("port runs have different sweeps")
+        ground = {port: column(run, returns[port]) if port in returns else 0 for port in PORTS}
+        sources = {port: column(run, f"v(src_{port})") - ground[port] for port in PORTS}
+
+        # check that the run drives its own port alone, at the first run's level
+        drive = sources[driven]
+        if np.any(np.abs(drive) == 0):
+            raise MeasureError(f"run of port {driven} has no drive")
+        if any(np.any(np.abs(sources[port]) > BALANCE * np.abs(drive)) for port in PORTS if port != driven):
+            raise MeasureError(f"run of port {driven} drives another port too")
+        if reference is None:
+            reference = drive
+        elif np.any(np.abs(drive - reference) > BALANCE * np.abs(reference)):
+            raise MeasureError(f"run of port {driven} has another drive than run of port {PORTS[0]}")
+
+        k = PORTS.index(driven)
+        for j, port in enumerate(PORTS):
+            s[:, j, k] = 2 * (column(run, f"v({port})") - ground[port]) / drive - (j == k)
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=Z0)
+
+
+def mixed_mode(network):
+    """Mixed-mode network (d_in, d_out, c_in, c_out), 100 ohm differential and 25 ohm common."""
+    mixed = network.copy()
+    mixed.se2gmm(p=2)
+    if not (np.allclose(mixed.z0[:, :2], 2 * Z0) and np.allclose(mixed.z0[:, 2:], Z0 / 2)):
+        raise MeasureError("mixed-mode reference impedances are not 100 and 25 ohm")
+    return mixed
+
+
+def mode_two_port(mixed, mode):
+    """Differential ('d') or common-mode ('c') two-port of a mixed-mode network."""
+    ports = {"d": [0, 1], "c": [2, 3]}[mode]
+    return skrf.Network(frequency=mixed.frequency, s=mixed.s[:, ports][:, :, ports], z0=mixed.z0[:, ports])
+
+
+def mixed_runs(folder, sweep, returns=None):
+    return mixed_mode(four_port([read_table(folder / f"{sweep}_{port}.txt") for port in PORTS], returns))
+
+
+def mixed_mode_figures(band, wide):
+    """Sdd11 over the band and the least mu of both modes from 0.1 to 10 GHz."""
+    band_freq = band.frequency.f
+    sdd11 = 20 * np.log10(np.abs(band.s[:, 0, 0]))
+    s11_worst, _ = worst(*in_range(band_freq, sdd11, *BAND), "max")
+    wide_freq = wide.frequency.f
+    mu_min, mu_freq = worst(*in_range(wide_freq, mu_factor(mode_two_port(wide, "d")), 0.1e9, 10e9), "min")
+    mu_cm, mu_cm_freq = worst(*in_range(wide_freq, mu_factor(mode_two_port(wide, "c")), 0.1e9, 10e9), "min")
+    return {
+        "s11_db": s11_worst,
+        "mu_min": mu_min,
+        "mu_min_ghz": mu_freq / 1e9,
+        "mu_cm_min": mu_cm,
+        "mu_cm_min_ghz": mu_cm_freq / 1e9,
+    }
+
+
+def diff_sparam(folder):
+    check_bias(folder)
+    band = mixed_runs(folder, "band")
+    wide = mixed_runs(folder, "wide")
+    for name, value in mixed_mode_figures(band, wide).items():
+        report(name, value)
+
+    # band transmission and mode conversion, for information
+    band_freq = band.frequency.f
+    report("sdd21_db", 20 * math.log10(abs(at_frequency(band_freq, band.s[:, 1, 0], F0))))
+    report("scc21_db", 20 * math.log10(abs(at_frequency(band_freq, band.s[:, 3, 2], F0))))
+    conversion = np.concatenate([np.abs(band.s[:, :2, 2:]), np.abs(band.s[:, 2:, :2])], axis=1).max(axis=(1, 2))
+    conversion_db = 20 * np.log10(np.maximum(conversion, 10 ** (CONVERSION_FLOOR_DB / 20)))
+    report("conversion_db", worst(*in_range(band_freq, conversion_db, *BAND), "max")[0])
+
+
+def diff_gain(folder):
+    check_bias(folder)
+    report("gain_db", differential_gain(read_table(folder / "gain.txt")))
+
+
+def diff_noise(folder):
+    check_bias(folder)
+    transfer_table = read_table(folder / "noise_gain.txt")
+    noise_table = read_table(folder / "noise.txt")
+    freq = column(transfer_table, "frequency")
+    noise_freq = column(noise_table, "frequency")
+    if freq.shape != noise_freq.shape or not np.allclose(freq, noise_freq, rtol=1e-9, atol=0):
+        raise MeasureError("the .ac and .noise runs have different sweeps")
+
+    # refer the output noise to the 100 ohm differential source through the .ac transfer
+    output = column(transfer_table, "v(mix_p)") - column(transfer_table, "v(mix_n)")
+    transfer = np.abs(output / differential_drive(transfer_table))
+    if np.any(transfer == 0):
+        raise MeasureError("no transfer to the mixer inputs")
+    figure = nf_db(column(noise_table, "onoise_spectrum") / transfer, 2 * Z0)
+    worst_nf, worst_freq = worst(*in_range(freq, figure, *BAND), "max")
+    report("nf_db", worst_nf)
+    report("nf_worst_ghz", worst_freq / 1e9)
+
+
+def diff_package(folder):
+    # check the bias of every copy
+    check_bias(folder)
+    currents = read_table(folder / "op.txt")
+    for name in ("i(vsupply_gain)", "i(vsupply_ref)"):
+        require_alive(-float(column(currents, name)[0]), f"the operating point of {name}")
+
+    # output ports and their sources on the chip's ground, input ports on the board's
+    returns = {"p_out": "v(chip_s)", "n_out": "v(chip_s)"}
+    figures = mixed_mode_figures(mixed_runs(folder, "band", returns), mixed_runs(folder, "wide", returns))
+
+    # gain against the copy without ground return inductance
+    # The change is printed unsigned and rounded to 1 udB, because the row holds its size.
+    table = read_table(folder / "gain.txt")
+    figures["gain_db"] = differential_gain(table, "_gain")
+    figures["gain_ref_db"] = differential_gain(table, "_ref")
+    figures["gain_change_db"] = round(abs(figures["gain_db"] - figures["gain_ref_db"]), 6)
+    for name, value in figures.items():
+        report(name, value)
+
+
+def diff_step(folder):
+    table = read_table(folder / "step.txt")
+    time = column(table, "time")
+    positive = column(table, "v(src_p)")
+    negative = column(table, "v(src_n)")
+
+    # check for one step, equal on both inputs
+    step = positive[-1] - positive[0]
+    if step <= 0:
+        raise MeasureError("no step at src_p")
+    if np.any(np.abs(positive - negative) > BALANCE * step):
+        raise MeasureError("src_p and src_n do not step together")
+    step_at = rise_time(time, positive - positive[0])
+    if time[-1] < step_at + 2 * RING_DELAY_S:
+        raise MeasureError("run ends too soon after the step")
+    if step_at < 1e-9:
+        raise MeasureError("no settled interval before the step")
+    before = (step_at - 1e-9, step_at - 0.1e-9)
+    require_alive(window_mean(time, -column(table, "i(vsupply)"), *before), "the operating point")
+
+    # common mode at the mixer inputs, against the chip's ground
+    # The outputs are read, not the common node, because they carry both the supply and the
+    # ground return loop and settle back to 0 through Cout. With no ground return inductance
+    # the common node sits on the board's ground and would show nothing.
+    common = (column(table, "v(mix_p)") + column(table, "v(mix_n)")) / 2 - column(table, "v(chip)")
+    deviation = np.abs(common - window_mean(time, common, *before))
+    peak = float(deviation[time >= step_at].max())
+    late = float(deviation[time >= step_at + RING_DELAY_S].max())
+    if peak == 0:
+        raise MeasureError("no common-mode response")
+    report("cm_peak_mv", peak * 1e3)
+    report("cm_late_mv", late * 1e3)
+    report("ring_ratio", late / peak)
+
+
 def rise_time(time, values):
     """First time values cross half of their final level."""
     above = np.nonzero(values > 0.5 * values[-1])[0]
@@ -381,6 +588,11 @@ BENCHES = {
     "gain": gain,
     "package": package,
     "noise": noise,
+    "diff_sparam": diff_sparam,
+    "diff_gain": diff_gain,
+    "diff_noise": diff_noise,
+    "diff_package": diff_package,
+    "diff_step": diff_step,
     "startup": startup,
     "startup_modes": startup_modes,
     "whole": whole,

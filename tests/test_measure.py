@@ -366,3 +366,189 @@ def test_package_without_the_chip_ground_fails(tmp_path, capsys):
         (folder / name).write_text("\n".join(" ".join(row[index] for index in keep) for row in rows) + "\n")
     assert measure.main(["package", "--dir", str(folder)]) == 1
     assert "mu_min" not in capsys.readouterr().out
+
+
+# differential benches
+
+def case_folder(source, target, names):
+    """Folder holding files of a case run under the names that a reduction reads."""
+    target.mkdir()
+    for name, origin in names.items():
+        (target / name).write_text((source / origin).read_text())
+    return target
+
+
+def test_balanced_four_port_gives_its_differential_and_common_mode(tmp_path, capsys):
+    # each half a series 50 ohm, 100 ohm across the inputs: the differential half circuit has
+    # 50 ohm shunt then 50 ohm series, the common mode the series 50 ohm alone
+    folder = run_case("diff_four_port.spice", tmp_path)
+    mixed = measure.mixed_runs(folder, "band")
+    assert np.allclose(mixed.z0, [100, 100, 25, 25])
+    assert np.allclose(mixed.s[:, :2, :2], [[-0.2, 0.4], [0.4, 0.2]], atol=1e-9)
+    assert np.allclose(mixed.s[:, 2:, 2:], [[1 / 3, 2 / 3], [2 / 3, 1 / 3]], atol=1e-9)
+    assert np.allclose(mixed.s[:, :2, 2:], 0, atol=1e-9)
+    assert np.allclose(mixed.s[:, 2:, :2], 0, atol=1e-9)
+
+    # mu = 0.96 / (0.16 + 0.16) in the differential mode, 1 for a series resistor
+    printed = figures(capsys, "diff_sparam", folder)
+    assert printed["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-4)
+    assert printed["mu_min"] == pytest.approx(3.0, abs=1e-4)
+    assert printed["mu_cm_min"] == pytest.approx(1.0, abs=1e-4)
+    assert printed["sdd21_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-4)
+    assert printed["scc21_db"] == pytest.approx(20 * math.log10(2 / 3), abs=1e-4)
+    assert printed["conversion_db"] == measure.CONVERSION_FLOOR_DB
+
+
+def test_four_port_run_that_drives_the_wrong_port_fails(tmp_path, capsys):
+    folder = run_case("diff_four_port.spice", tmp_path)
+    (folder / "wide_n_in.txt").write_text((folder / "wide_p_in.txt").read_text())
+    assert measure.main(["diff_sparam", "--dir", str(folder)]) == 1
+    assert "mu_min" not in capsys.readouterr().out
+
+
+def test_output_ports_read_on_their_own_ground(tmp_path):
+    # 0.5 nH under the output ports carries the common-mode current alone: Sdd keeps its hand
+    # value, and each half of the common mode sees twice the wire
+    folder = run_case("diff_ground.spice", tmp_path)
+    mixed = measure.mixed_runs(folder, "band", {"p_out": "v(chip_s)", "n_out": "v(chip_s)"})
+    assert np.allclose(mixed.s[:, :2, :2], [[-0.2, 0.4], [0.4, 0.2]], atol=1e-6)
+    series = 25 + 2j * math.pi * mixed.frequency.f * 0.5e-9
+    assert np.allclose(mixed.s[:, 2, 2], series / (series + 50), atol=1e-6)
+    assert np.allclose(mixed.s[:, 3, 2], 50 / (series + 50), atol=1e-6)
+
+    # read against the board's ground, the idle output sources seem to drive
+    with pytest.raises(measure.MeasureError):
+        measure.mixed_runs(folder, "band")
+
+
+def resistor_case(tmp_path, gain=None, noise=None):
+    source = tmp_path / "case"
+    if not source.exists():
+        source.mkdir()
+        run_case("diff_resistor.spice", source)
+    names = {"op.txt": "op.txt"}
+    if gain:
+        names["gain.txt"] = gain
+    if noise:
+        names["noise_gain.txt"], names["noise.txt"] = noise
+    return case_folder(source, tmp_path / f"run_{gain}_{noise and noise[1]}", names)
+
+
+def test_matched_differential_load_reads_zero_db_and_open_six(tmp_path, capsys):
+    matched = figures(capsys, "diff_gain", resistor_case(tmp_path, gain="gain_matched.txt"))
+    opened = figures(capsys, "diff_gain", resistor_case(tmp_path, gain="gain_open.txt"))
+    assert matched["gain_db"] == pytest.approx(0.0, abs=0.005)
+    assert opened["gain_db"] == pytest.approx(6.02, abs=0.005)
+
+
+@pytest.mark.parametrize("noise, kelvin", [("noise_290k.txt", 290.0), ("noise_398k.txt", 398.15)])
+def test_matched_differential_load_gives_its_noise_figure(tmp_path, capsys, noise, kelvin):
+    # the loads at the circuit's temperature, the 100 ohm source at 290 K
+    folder = resistor_case(tmp_path, noise=("gain_matched.txt", noise))
+    printed = figures(capsys, "diff_noise", folder)
+    assert printed["nf_db"] == pytest.approx(10 * math.log10(1 + kelvin / 290), abs=0.005)
+
+
+@pytest.mark.parametrize("slip", ["gain_second_off.txt", "gain_swapped.txt", "gain_half.txt"])
+def test_drive_slips_fail_gain_and_noise(tmp_path, capsys, slip):
+    assert measure.main(["diff_gain", "--dir", str(resistor_case(tmp_path, gain=slip))]) == 1
+    folder = resistor_case(tmp_path, noise=(slip, "noise_290k.txt"))
+    assert measure.main(["diff_noise", "--dir", str(folder)]) == 1
+    out = capsys.readouterr().out
+    assert "gain_db" not in out and "nf_db" not in out
+
+
+def test_differential_benches_fail_a_garbled_file_or_dead_bias(tmp_path, capsys):
+    folder = resistor_case(tmp_path, gain="gain_matched.txt", noise=("gain_matched.txt", "noise_290k.txt"))
+    lines = (folder / "noise.txt").read_text().splitlines()
+    lines[2] = lines[2].replace("e", "x", 1)
+    (folder / "noise.txt").write_text("\n".join(lines) + "\n")
+    assert measure.main(["diff_noise", "--dir", str(folder)]) == 1
+
+    write(folder / "op.txt", " i(vsupply)\n -1e-07\n")
+    assert measure.main(["diff_gain", "--dir", str(folder)]) == 1
+    out = capsys.readouterr().out
+    assert "nf_db" not in out and "gain_db" not in out
+
+
+@pytest.mark.parametrize("name", ["op.txt", "band_p_out.txt", "wide_n_out.txt"])
+def test_diff_sparam_without_one_file_fails(tmp_path, capsys, name):
+    folder = run_case("diff_four_port.spice", tmp_path)
+    (folder / name).unlink()
+    assert measure.main(["diff_sparam", "--dir", str(folder)]) == 1
+    assert "mu_min" not in capsys.readouterr().out
+
+
+# differential package
+
+def package_record(folder, ref_n=-1.0):
+    """Package folder from the grounded four-port, with gain copies of 6 and 6.6 V/V."""
+    run_case("diff_ground.spice", folder)
+    write(folder / "op.txt", " i(vsupply) i(vsupply_gain) i(vsupply_ref)\n -5e-3 -5e-3 -5e-3\n")
+    names = []
+    for copy in ("gain", "ref"):
+        names += [f"v({node}_{copy}) v({node}_{copy})" for node in ("src_p", "src_n", "mix_p", "mix_n")]
+    rows = [
+        f" {f:.9e} 1 0 -1 0 3 0 -3 0 1 0 {ref_n} 0 3.3 0 -3.3 0" for f in np.linspace(2.40e9, 2.48e9, 3)
+    ]
+    write(folder / "gain.txt", " frequency " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
+    return folder
+
+
+def test_diff_package_prints_gain_and_its_change(tmp_path, capsys):
+    printed = figures(capsys, "diff_package", package_record(tmp_path))
+    assert printed["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-4)
+    assert printed["gain_db"] == pytest.approx(20 * math.log10(6), abs=1e-4)
+    assert printed["gain_ref_db"] == pytest.approx(20 * math.log10(6.6), abs=1e-4)
+    assert printed["gain_change_db"] == pytest.approx(20 * math.log10(1.1), abs=1e-4)
+
+
+@pytest.mark.parametrize("ref_n", [0.0, 1.0, -0.5])
+def test_diff_package_fails_a_drive_slip_in_the_reference_copy(tmp_path, capsys, ref_n):
+    assert measure.main(["diff_package", "--dir", str(package_record(tmp_path, ref_n))]) == 1
+    assert "gain_change_db" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", ["op.txt", "gain.txt", "band_n_in.txt", "wide_p_out.txt"])
+def test_diff_package_without_one_file_fails(tmp_path, capsys, name):
+    folder = package_record(tmp_path)
+    (folder / name).unlink()
+    assert measure.main(["diff_package", "--dir", str(folder)]) == 1
+    assert "mu_cm_min" not in capsys.readouterr().out
+
+
+# common-mode step in the package
+
+def step_record(folder, negative_share=1.0, current=5e-3):
+    """10 mV step at 2 ns, then a 1 GHz cosine at the outputs that decays with 5 ns."""
+    time = np.linspace(0, 45e-9, 45001)
+    source = np.where(time >= 2e-9, 10e-3, 0.0)
+    after = np.maximum(time - 2e-9, 0.0)
+    common = np.where(time >= 2e-9, 4e-3 * np.cos(2 * math.pi * 1e9 * after) * np.exp(-after / 5e-9), 0.0)
+    rows = "\n".join(
+        f" {t:.12e} {s:.9e} {negative_share * s:.9e} {c:.9e} {c:.9e} 0 {-current:.9e}"
+        for t, s, c in zip(time, source, common)
+    )
+    write(folder / "step.txt", " time v(src_p) v(src_n) v(mix_p) v(mix_n) v(chip) i(vsupply)\n" + rows + "\n")
+    return folder
+
+
+def test_step_ringing_reads_its_decay_after_20_ns(tmp_path, capsys):
+    printed = figures(capsys, "diff_step", step_record(tmp_path))
+    assert printed["cm_peak_mv"] == pytest.approx(4.0, rel=1e-4)
+    assert printed["ring_ratio"] == pytest.approx(math.exp(-4), rel=1e-3)
+
+
+@pytest.mark.parametrize("share, current", [(0.0, 5e-3), (-1.0, 5e-3), (0.5, 5e-3), (1.0, 1e-7)])
+def test_step_fails_a_drive_slip_or_dead_bias(tmp_path, capsys, share, current):
+    assert measure.main(["diff_step", "--dir", str(step_record(tmp_path, share, current))]) == 1
+    assert "ring_ratio" not in capsys.readouterr().out
+
+
+def test_step_fails_a_garbled_record(tmp_path, capsys):
+    folder = step_record(tmp_path)
+    lines = (folder / "step.txt").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    (folder / "step.txt").write_text("\n".join(lines) + "\n")
+    assert measure.main(["diff_step", "--dir", str(folder)]) == 1
+    assert "ring_ratio" not in capsys.readouterr().out

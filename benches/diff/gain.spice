@@ -11,13 +11,13 @@ renable en_drive en 1k
 vlo_on lo_on 0 {vdd}
 vlo_off lo_off 0 0
 
-* ports in antiphase, packages, macro, mixers
+* ports in antiphase, packages, macro, a mixer on each output
 vsrc_p src_p 0 dc 0 ac 1
 vsrc_n src_n 0 dc 0 ac 1 180
-xport_p src_p p1_p port
-xport_n src_n p1_n port
-xpackage_p p1_p pad_p 0 package
-xpackage_n p1_n pad_n 0 package
+xport_p src_p p_in port
+xport_n src_n n_in port
+xpackage_p p_in pad_p 0 package
+xpackage_n n_in pad_n 0 package
 xdut pad_p pad_n mix_p mix_n en vdd 0 0 lialna_diff
 xmixer_p mix_p lo_on lo_off 0 mixer_load
 xmixer_n mix_n lo_on lo_off 0 mixer_load

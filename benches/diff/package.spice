@@ -1,0 +1,115 @@
+lialna_diff in a package, with a bondwire on each supply and ground pin
+.include ../../ip/lialna_diff.spice
+.include ../common/port.spice
+.include ../common/mixer_load.spice
+.include ../common/bondwire.spice
+
+* wire inductance, set by a row's at
+.param lsupply=1n lground=0.25n lpin=0.25n
+
+* input bondwires, one 10% long
+* In a symmetric netlist the common mode never reaches the difference, so the gain change with
+* the ground return would read 0 dB at any inductance.
+.param lbond_p=1n lbond_n=1.1n
+
+* wire loss, ohm a henry
+* The S-parameter copy takes 0.15 ohm a nH, a 25 um gold wire near 1 GHz. ind_q10's loss is
+* fixed at 2.44 GHz and would damp the supply resonance near 1 GHz that this bench looks for, so
+* only the gain copies take it.
+.param low_loss=0.15e9 q10_loss={2*3.14159265*2.44e9/10}
+
+* input bondwire of Q 10 and pad, as the package fixture
+.subckt input_pad board pad chip l=1n
+xbond board pad ind_q10 l={l}
+cpad pad chip 200f
+.ends input_pad
+
+* macro on the chip's ground, each pin bonded to the board
+* vss_cm returns through its own wire of lcm, the chip's other ground pins through lpin.
+.subckt packaged board_p board_n out_p out_n en vdd_board chip loss=0.15e9 lcm=0.25n
+xpad_p board_p pad_p chip input_pad l={lbond_p}
+xpad_n board_n pad_n chip input_pad l={lbond_n}
+xdut pad_p pad_n out_p out_n en vdd chip common lialna_diff
+xsupply vdd_board vdd bondwire l={lsupply} r={loss*lsupply}
+xground chip 0 bondwire l={lpin} r={loss*lpin}
+xground_cm common 0 bondwire l={lcm} r={loss*lcm}
+.ends packaged
+
+* S-parameter copy: input ports on the board's ground, output ports on the chip's
+vsupply vdd_s 0 {vdd}
+venable en_drive 0 {vdd}
+renable en_drive en_s 1k
+vsrc_p_in src_p_in 0 dc 0 ac 1
+vsrc_n_in src_n_in 0 dc 0 ac 0
+vsrc_p_out src_p_out chip_s dc 0 ac 0
+vsrc_n_out src_n_out chip_s dc 0 ac 0
+xport_p_in src_p_in p_in port
+xport_n_in src_n_in n_in port
+xport_p_out src_p_out p_out port
+xport_n_out src_n_out n_out port
+xsparam p_in n_in p_out n_out en_s vdd_s chip_s packaged loss={low_loss} lcm={lground}
+
+* gain copies, the second without ground return inductance
+* Ports are on the board's ground, mixer loads and LO drive on the chip's.
+vsupply_gain vdd_gain 0 {vdd}
+renable_gain en_drive en_gain 1k
+vsrc_p_gain src_p_gain 0 dc 0 ac 1
+vsrc_n_gain src_n_gain 0 dc 0 ac 1 180
+xport_p_gain src_p_gain p_gain port
+xport_n_gain src_n_gain n_gain port
+xgain p_gain n_gain mix_p_gain mix_n_gain en_gain vdd_gain chip_gain packaged loss={q10_loss} lcm={lground}
+xmixer_p_gain mix_p_gain lo_on_gain lo_off_gain chip_gain mixer_load
+xmixer_n_gain mix_n_gain lo_on_gain lo_off_gain chip_gain mixer_load
+vlo_on_gain lo_on_gain chip_gain {vdd}
+vlo_off_gain lo_off_gain chip_gain 0
+
+vsupply_ref vdd_ref 0 {vdd}
+renable_ref en_drive en_ref 1k
+vsrc_p_ref src_p_ref 0 dc 0 ac 1
+vsrc_n_ref src_n_ref 0 dc 0 ac 1 180
+xport_p_ref src_p_ref p_ref port
+xport_n_ref src_n_ref n_ref port
+xref p_ref n_ref mix_p_ref mix_n_ref en_ref vdd_ref chip_ref packaged loss={q10_loss} lcm=0
+xmixer_p_ref mix_p_ref lo_on_ref lo_off_ref chip_ref mixer_load
+xmixer_n_ref mix_n_ref lo_on_ref lo_off_ref chip_ref mixer_load
+vlo_on_ref lo_on_ref chip_ref {vdd}
+vlo_off_ref lo_off_ref chip_ref 0
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+wrdata op.txt i(vsupply) i(vsupply_gain) i(vsupply_ref)
+
+* band: gain of both copies
+ac lin 17 2.40e9 2.48e9
+wrdata gain.txt v(src_p_gain) v(src_n_gain) v(mix_p_gain) v(mix_n_gain) v(src_p_ref) v(src_n_ref) v(mix_p_ref) v(mix_n_ref)
+
+* drive each port in turn, over the band and wide
+* 200 points a decade resolve a supply resonance of Q near 50.
+wrdata band_p_in.txt v(src_p_in) v(src_n_in) v(src_p_out) v(src_n_out) v(p_in) v(n_in) v(p_out) v(n_out) v(chip_s)
+ac dec 200 0.1e9 10e9
+wrdata wide_p_in.txt v(src_p_in) v(src_n_in) v(src_p_out) v(src_n_out) v(p_in) v(n_in) v(p_out) v(n_out) v(chip_s)
+
+alter @vsrc_p_in[acmag] = 0
+alter @vsrc_n_in[acmag] = 1
+ac lin 17 2.40e9 2.48e9
+wrdata band_n_in.txt v(src_p_in) v(src_n_in) v(src_p_out) v(src_n_out) v(p_in) v(n_in) v(p_out) v(n_out) v(chip_s)
+ac dec 200 0.1e9 10e9
+wrdata wide_n_in.txt v(src_p_in) v(src_n_in) v(src_p_out) v(src_n_out) v(p_in) v(n_in) v(p_out) v(n_out) v(chip_s)
+
+alter @vsrc_n_in[acmag] = 0
+alter @vsrc_p_out[acmag] = 1
+ac lin 17 2.40e9 2.48e9
+wrdata band_p_out.txt v(src_p_in) v(src_n_in) v(src_p_out) v(src_n_out) v(p_in) v(n_in) v(p_out) v(n_out) v(chip_s)
+ac dec 200 0.1e9 10e9
+wrdata wide_p_out.txt v(src_p_in) v(src_n_in) v(src_p_out) v(src_n_out) v(p_in) v(n_in) v(p_out) v(n_out) v(chip_s)
+
+alter @vsrc_p_out[acmag] = 0
+alter @vsrc_n_out[acmag] = 1
+ac lin 17 2.40e9 2.48e9
+wrdata band_n_out.txt v(src_p_in) v(src_n_in) v(src_p_out) v(src_n_out) v(p_in) v(n_in) v(p_out) v(n_out) v(chip_s)
+ac dec 200 0.1e9 10e9
+wrdata wide_n_out.txt v(src_p_in) v(src_n_in) v(src_p_out) v(src_n_out) v(p_in) v(n_in) v(p_out) v(n_out) v(chip_s)
+.endc
+.end
