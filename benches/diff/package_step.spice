@@ -4,6 +4,11 @@ lialna_diff in a package, common-mode step on both inputs
 .include ../common/mixer_load.spice
 .include ../common/bondwire.spice
 
+* solve with KLU
+* Sparse 1.3 at its default pivoting lost precision on the wires' 1 uohm floor, and put 0.005 dB
+* between two equal copies of the macro with no ground return inductance.
+.options klu
+
 * wire inductance, set by a row's at
 .param lsupply=1n lground=0.25n lpin=0.25n
 
