@@ -379,8 +379,8 @@ def case_folder(source, target, names):
 
 
 def test_balanced_four_port_gives_its_differential_and_common_mode(tmp_path, capsys):
-    # each half a series 50 ohm, 100 ohm across the inputs: the differential half circuit has
-    # 50 ohm shunt then 50 ohm series, the common mode the series 50 ohm alone
+    # Each half is a series 50 ohm with 100 ohm across the inputs. The differential half circuit
+    # is then a 50 ohm shunt and a 50 ohm series, the common mode the series 50 ohm alone.
     folder = run_case("diff_four_port.spice", tmp_path)
     mixed = measure.mixed_runs(folder, "band")
     assert np.allclose(mixed.z0, [100, 100, 25, 25])
@@ -407,8 +407,8 @@ def test_four_port_run_that_drives_the_wrong_port_fails(tmp_path, capsys):
 
 
 def test_output_ports_read_on_their_own_ground(tmp_path):
-    # 0.5 nH under the output ports carries the common-mode current alone: Sdd keeps its hand
-    # value, and each half of the common mode sees twice the wire
+    # The 0.5 nH under the output ports carries the common-mode current alone, so Sdd keeps its
+    # hand value and each half of the common mode sees twice the wire.
     folder = run_case("diff_ground.spice", tmp_path)
     mixed = measure.mixed_runs(folder, "band", {"p_out": "v(chip_s)", "n_out": "v(chip_s)"})
     assert np.allclose(mixed.s[:, :2, :2], [[-0.2, 0.4], [0.4, 0.2]], atol=1e-6)
@@ -421,50 +421,51 @@ def test_output_ports_read_on_their_own_ground(tmp_path):
         measure.mixed_runs(folder, "band")
 
 
-def resistor_case(tmp_path, gain=None, noise=None):
-    source = tmp_path / "case"
-    if not source.exists():
-        source.mkdir()
-        run_case("diff_resistor.spice", source)
-    names = {"op.txt": "op.txt"}
-    if gain:
-        names["gain.txt"] = gain
-    if noise:
-        names["noise_gain.txt"], names["noise.txt"] = noise
-    return case_folder(source, tmp_path / f"run_{gain}_{noise and noise[1]}", names)
+@pytest.fixture(scope="module")
+def resistor_case(tmp_path_factory):
+    return run_case("diff_resistor.spice", tmp_path_factory.mktemp("diff_resistor"))
 
 
-def test_matched_differential_load_reads_zero_db_and_open_six(tmp_path, capsys):
-    matched = figures(capsys, "diff_gain", resistor_case(tmp_path, gain="gain_matched.txt"))
-    opened = figures(capsys, "diff_gain", resistor_case(tmp_path, gain="gain_open.txt"))
+def gain_run(case, target, gain):
+    return case_folder(case, target, {"op.txt": "op.txt", "gain.txt": gain})
+
+
+def noise_run(case, target, transfer, noise):
+    return case_folder(case, target, {"op.txt": "op.txt", "noise_gain.txt": transfer, "noise.txt": noise})
+
+
+def test_matched_differential_load_reads_zero_db_and_open_six(tmp_path, capsys, resistor_case):
+    matched = figures(capsys, "diff_gain", gain_run(resistor_case, tmp_path / "matched", "gain_matched.txt"))
+    opened = figures(capsys, "diff_gain", gain_run(resistor_case, tmp_path / "open", "gain_open.txt"))
     assert matched["gain_db"] == pytest.approx(0.0, abs=0.005)
     assert opened["gain_db"] == pytest.approx(6.02, abs=0.005)
 
 
 @pytest.mark.parametrize("noise, kelvin", [("noise_290k.txt", 290.0), ("noise_398k.txt", 398.15)])
-def test_matched_differential_load_gives_its_noise_figure(tmp_path, capsys, noise, kelvin):
+def test_matched_differential_load_gives_its_noise_figure(tmp_path, capsys, resistor_case, noise, kelvin):
     # the loads at the circuit's temperature, the 100 ohm source at 290 K
-    folder = resistor_case(tmp_path, noise=("gain_matched.txt", noise))
+    folder = noise_run(resistor_case, tmp_path / "run", "gain_matched.txt", noise)
     printed = figures(capsys, "diff_noise", folder)
     assert printed["nf_db"] == pytest.approx(10 * math.log10(1 + kelvin / 290), abs=0.005)
 
 
 @pytest.mark.parametrize("slip", ["gain_second_off.txt", "gain_swapped.txt", "gain_half.txt"])
-def test_drive_slips_fail_gain_and_noise(tmp_path, capsys, slip):
-    assert measure.main(["diff_gain", "--dir", str(resistor_case(tmp_path, gain=slip))]) == 1
-    folder = resistor_case(tmp_path, noise=(slip, "noise_290k.txt"))
+def test_drive_slips_fail_gain_and_noise(tmp_path, capsys, resistor_case, slip):
+    assert measure.main(["diff_gain", "--dir", str(gain_run(resistor_case, tmp_path / "gain", slip))]) == 1
+    folder = noise_run(resistor_case, tmp_path / "noise", slip, "noise_290k.txt")
     assert measure.main(["diff_noise", "--dir", str(folder)]) == 1
     out = capsys.readouterr().out
     assert "gain_db" not in out and "nf_db" not in out
 
 
-def test_differential_benches_fail_a_garbled_file_or_dead_bias(tmp_path, capsys):
-    folder = resistor_case(tmp_path, gain="gain_matched.txt", noise=("gain_matched.txt", "noise_290k.txt"))
+def test_differential_benches_fail_a_garbled_file_or_dead_bias(tmp_path, capsys, resistor_case):
+    folder = noise_run(resistor_case, tmp_path / "noise", "gain_matched.txt", "noise_290k.txt")
     lines = (folder / "noise.txt").read_text().splitlines()
     lines[2] = lines[2].replace("e", "x", 1)
     (folder / "noise.txt").write_text("\n".join(lines) + "\n")
     assert measure.main(["diff_noise", "--dir", str(folder)]) == 1
 
+    folder = gain_run(resistor_case, tmp_path / "gain", "gain_matched.txt")
     write(folder / "op.txt", " i(vsupply)\n -1e-07\n")
     assert measure.main(["diff_gain", "--dir", str(folder)]) == 1
     out = capsys.readouterr().out
