@@ -4,10 +4,11 @@ lialna_diff in a package, common-mode step on both inputs
 .include ../common/mixer_load.spice
 .include ../common/bondwire.spice
 
-* solve with KLU
-* Sparse 1.3 at its default pivoting lost precision on the wires' 1 uohm floor, and put 0.005 dB
-* between two equal copies of the macro with no ground return inductance.
-.options klu
+* pivot harder than ngspice's default
+* At the default pivrel of 1e-3 the wires' 1 uohm floor cost precision, and two equal copies of
+* the macro differed by 0.005 dB with no ground return inductance. KLU kept them equal, but its
+* operating point failed at ff_cold and fell back to a transient one.
+.options pivrel=0.1
 
 * wire inductance, set by a row's at
 .param lsupply=1n lground=0.25n lpin=0.25n
