@@ -18,36 +18,33 @@ xiso deg_p vss deg_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.6
 xwires lg_p lg_n gate_p gate_n deg_p deg_n mid_p mid_n drain_p drain_n vbias vcas vdd vss lna_core_diff_wires
 
 * bias bypass
-* The halves' signal currents on vbias and vcas cancel on the shared lines, so the bypass serves
-* the common mode and the bias noise alone and sits once at the bias, on the axis of symmetry.
-xcbias1 vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
-xcbias2 vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
-xcbias3 vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
-xccas1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
-xccas2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
-xccas3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
+* The halves' signal currents cancel on vbias and vcas, so the bypass serves the common mode and
+* the bias noise alone and sits once at the bias. It returns to vdd, where the tanks hang, and
+* not to vss. On vss, the chip's ground wire coupled into the cascode gates and the common mode
+* turned negative-resistance in a package.
+xcbias1 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
+xcbias2 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
+xcbias3 vbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
+xccas1 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
+xccas2 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
+xccas3 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
 
-* supply bypass, as in lna_core
-xbypass vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, RF return of the tanks' supply
-xdamp1 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+* supply bypass, eight 5 pF units behind 15 ohm
+* The tanks' signal currents cancel at vdd, so no undamped unit is needed at 2.44 GHz. The whole
+* bypass sits behind the damping resistors, which hold the common mode's supply resonance down.
+xdamp1 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit, eight give 40 pF
 xdamp2 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
 xdamp3 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
 xdamp4 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
 xdamp5 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
 xdamp6 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
 xdamp7 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-xrdamp1 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
-xrdamp2 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
-xrdamp3 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
-xrdamp4 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
-xrdamp5 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
-xrdamp6 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
-xrdamp7 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
-xrdamp8 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
-xrdamp9 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
-xrdamp10 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
-xrdamp11 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
-xrdamp12 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
-xrdamp13 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
-xrdamp14 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, fourteen give 7.6 ohm
+xdamp8 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xrdamp1 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, seven give 15 ohm
+xrdamp2 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit
+xrdamp3 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit
+xrdamp4 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit
+xrdamp5 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit
+xrdamp6 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit
+xrdamp7 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit
 .ends lna_core_diff
