@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work by reading the specification, the architecture and
 the locked limits, working concrete cases by hand from the kit's model files. A second review
 of the plan added two cases, a review of the as-built circuit before layout added T1 to T5, and
-a review of the drawn core in a package added U1 to U7, W2 and W3.
+a review of the drawn core in a package added U1 to U7 and W1 to W5.
 Each finding is listed below with the fix and the test or run that covers it now. Figures quoted
-here are from ``signoff run signoff/lialna.toml`` on the extracted core, and from
-``signoff run signoff/lna_core.toml`` for the drawn core alone.
+here are from ``signoff run signoff/lialna.toml`` on the extracted core, from
+``signoff run signoff/lna_core.toml`` for the drawn core alone, and from
+``signoff run signoff/lialna_diff.toml`` on the schematic for the differential version.
 
 .. list-table::
    :header-rows: 1
@@ -201,9 +202,35 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, and fro
      - tests of the package reduction: with no wire inductance it gives the sparam bench's
        figures, and a 50 ohm resistor at the pad with 0.25 nH of ground reads its hand-computed
        S11
+   * - W1
+     - The differential version's common mode would repeat this macro's package instability at
+       half the ground inductance, and a symmetric netlist would pass a gain-change row at any
+       inductance.
+     - serious
+     - vss_cm returns through a pin of its own. The first core still oscillated in common mode
+       (mu -0.68 with no wire on vss_cm), because both halves' returns share vss. The bias bypass
+       now returns to vdd, the whole supply bypass sits behind 15 ohm, and vss takes two pads.
+       One input bondwire is 10% long in the package testbenches.
+     - rows cm_stability and package_cm_stability at every corner and 36 package cases (least
+       1.0001), package_gain_change (at most 0.45 dB) and package_ringing (at most 0.065)
+   * - W4
+     - The differential noise and gain referral is off by a factor of two.
+     - serious
+     - Gain and noise are referred to v(src_p) - v(src_n) and the 100 ohm source at 290 K, and
+       the reductions fail unless the two sources are equal and opposite.
+     - tests of the differential reductions: 2 x 50 ohm reads 0.00 dB of gain and
+       10 log(1 + T/290) of noise figure, an open +6.02 dB, and a second source at AC 0, a
+       swapped polarity or a factor of 2 on one side fails
+   * - W5
+     - Interleaving the halves' fingers joins deg_p and deg_n or breaks their stress match.
+     - serious
+     - The planned rows hold seven periods of each half with a grounded gate (xiso) between
+       them, in ABBA order, and the schematic carries the planned sa and sb.
+     - layout/diff_plan.py; the drawn core's LVS and its diffusion-length rows, which come with
+       its layout (signoff/pending)
 
-The same review found faults in the model and in the plan of the differential version, whose
-fixes are not built yet. They stand on signoff/pending (rows model_repairs and differential).
+The same review found faults in the model, whose fixes are not built yet. They stand on
+signoff/pending (row model_repairs).
 
 .. list-table::
    :header-rows: 1
@@ -234,16 +261,3 @@ fixes are not built yet. They stand on signoff/pending (rows model_repairs and d
      - An integrator gets no parameter set for any corner.
      - serious
      - open: per-corner parameter files written by the model bench
-   * - W1
-     - The differential version's common mode would repeat this macro's package instability at
-       half the ground inductance.
-     - serious
-     - open: with the differential version
-   * - W4
-     - The differential noise and gain referral is off by a factor of two.
-     - serious
-     - open: with the differential version
-   * - W5
-     - Interleaving the halves' fingers joins deg_a and deg_b or breaks their stress match.
-     - serious
-     - open: with the differential version

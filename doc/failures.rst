@@ -174,3 +174,40 @@ The damping resistors were first placed at a fixed height, above the en strap of
 The redrawn bias put its en pin 8 um higher, so the strap crossed the bank's vdd rails and LVS
 found en shorted to vdd, and the damped node then missed its top plate. The bank is now placed
 from the en pin's height, and the damped node reaches its plate in met4 at any height.
+
+Differential input match at the first sizes
+-------------------------------------------
+
+The first cut of lialna_diff (64 fingers a half, Lg 11 nH set by hand, no wire loads) gave
+Sdd11 of -5.0 to -5.5 dB at every corner, against the -7 dB row. Lg had not been sized against
+the half's own input capacitance and the loads on lg. The half was then sized on a testbench of
+its own with the estimated wire loads (77 fF on lg), which alone moved Sdd11 to -13.3 dB, and
+with 56 fingers and Lg 11.1 nH it reads -16.7 dB at tt and -15.5 dB at the worst corner.
+
+Common-mode oscillation in a package
+------------------------------------
+
+With the core built as lna_core (bias bypass to vss, 5 pF of supply bypass undamped) and one vss
+wire of 0.25 nH, the common-mode mu of lialna_diff fell to -0.68 near 0.9 GHz with no wire on
+vss_cm, and to 0.58 with 0.25 nH, while the differential mode stayed stable. Both halves' return
+currents share the vss wire, and its bounce reached the cascode gates through the vcas bypass
+and the inputs through the pads. The bias bypass now returns to vdd, the whole supply bypass sits
+behind 15 ohm, and vss takes two pads. The least common-mode mu is 1.0001 over every package
+case.
+
+Package copies that disagreed
+-----------------------------
+
+Two equal copies of the macro in the differential package testbench differed by 0.005 dB of gain
+with no ground return inductance (ss_hot, 0.5 nH of supply wire). At ngspice's default pivrel of
+1e-3 the sparse solver lost precision on the bondwires' 1 uohm floor. KLU kept the copies equal,
+but its operating point failed at ff_cold and fell back to a transient one. The package
+testbenches of lialna_diff set pivrel to 0.1, which leaves at most 0.0006 dB between copies with
+no fallback.
+
+Probe of a net that became a port
+---------------------------------
+
+The half testbench first probed xhalf_p.mid, which stopped existing once mid became a port of
+lna_half for the wire loads, and the run failed under signoff sim. It now probes the core's net
+mid_p.

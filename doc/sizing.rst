@@ -576,3 +576,195 @@ Ldeg (nH)  Lg (nH)     S11 (dB)   Gain (dB)   NF (dB)
 0.60       6.9         -14.7      15.68       2.03
 0.64       6.9         -15.2      15.51       2.04
 =========  ==========  =========  ==========  ========
+
+Differential version
+--------------------
+
+lialna_diff holds two half stages on one lna_bias. By symmetry, its differential-mode figures
+equal those of one half driven from 50 ohm with the common node at AC ground, so the half was
+sized on the half testbench (``benches/sizing/half.spice``, ``make half``), which drives one
+half of the macro in differential mode. That testbench reads about 0.07 dB under the
+differential gain deck, because it drives one half alone and the shared vbias and vcas lines
+then carry its signal, which cancels in the pair. Every figure below is on the schematic, which
+carries junction areas, the planned diffusion lengths and the estimated wire loads.
+
+Half stage
+~~~~~~~~~~
+
+The bias is lialna's, unchanged. Its replica is 12 fingers of M1's pattern, so a half of N
+fingers at M1's density carries about N/12 of the 0.525 mA reference, and the bias itself
+draws about 0.9 mA. The finger count sets the pair's power. The table gives the half at Rfeed
+30 kohm and Ldeg 0.5 nH, with Lg at its best value in 0.5 nH steps, at tt.
+
+=======  =======  =============  ==========  =========  ========  ========
+Fingers  Lg (nH)  Current (mA)   Power (mW)  Gain (dB)  S11 (dB)  NF (dB)
+=======  =======  =============  ==========  =========  ========  ========
+48       12.5     5.20           9.35        15.33      -16.2     2.44
+56       11       5.93           10.68       15.73      -15.6     2.28
+64       10       6.66           11.99       15.98      -15.3     2.19
+=======  =======  =============  ==========  =========  ========  ========
+
+64 fingers (2.8 mA a half) would leave the pair 0.01 mW under the 12 mW limit, so the half has
+56 fingers and 2.5 mA, which keeps the pair under the 11 mW budget. The halves' input
+capacitance is about 200 fF of Cgg, so Lg is 11.1 nH, 1.6 times lialna's. lialna's
+gate-source padding does not carry over: with 4 Cdc units at Ldeg 0.56 nH, each step of Cex
+lowers the best Lg but costs more in effective fT than the shorter coil saves.
+
+==================  ========  =========  ========  ========
+Option              Lg (nH)   Gain (dB)  S11 (dB)  NF (dB)
+==================  ========  =========  ========  ========
+4 Cdc, no Cex       11        15.47      -16.7     2.36
+4 Cdc, Cex 18 fF    10.5      15.17      -16.5     2.37
+4 Cdc, Cex 50 fF    10        14.66      -15.9     2.43
+4 Cdc, Cex 98 fF    9         14.02      -14.4     2.49
+3 Cdc, no Cex       11.5      15.56      -17.2     2.38
+5 Cdc, no Cex       10.5      15.38      -15.5     2.34
+==================  ========  =========  ========  ========
+
+Three Cdc units need 0.5 nH more of Lg, and five add a bottom plate on lg for 0.02 dB of noise
+figure, so the half has four. Rfeed is 30 kohm, which gives 0.06 dB less noise figure and
+0.04 dB more gain than 15 kohm and doubles the start-up time to about 1 us. Ldeg stays at
+0.56 nH, which gives 1.1 dB more S11 margin than 0.5 nH for 0.2 dB of gain. The gain peaks for
+Lout between 4.8 and 4.9 nH (15.47 dB, against 15.27 dB at 4.0 nH), and Lout is 4.8 nH, since
+each half's drain is smaller than lialna's.
+
+The figures of the chosen half, from ``make half`` at the four corners, are below. The pair's
+power is at the corner's own supply.
+
+=========  ===========  =========  ========  ========  ========  ===============
+Corner     Power (mW)   Gain (dB)  S11 (dB)  NF (dB)   mu        M1 drain (V)
+=========  ===========  =========  ========  ========  ========  ===============
+tt         10.65        15.50      -17.0     2.31      1.0002    0.444
+ss_hot     9.53         15.37      -15.7     3.09      1.0002    0.506
+ss_cold    6.98         15.06      -15.7     1.97      1.0002    0.355
+ff_cold    12.50        15.50      -18.4     1.76      1.0001    0.405
+=========  ===========  =========  ========  ========  ========  ===============
+
+With 10 mismatch samples at tt, the half testbench gave 15.29 to 15.68 dB of gain, 2.29 to
+2.34 dB of noise figure and a supply current of 5.63 to 6.11 mA (2.6% sigma over mean).
+
+Finger plan and wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Plain interleaving of the halves' fingers would join deg_p and deg_n on shared source
+diffusions. The core is planned instead in four rows of 57 gates, each holding seven periods of
+one half's M1 and M2 pattern, one poly gate tied to vss, and seven periods of the other half.
+The rows run p|n, n|p, n|p and p|n, so both halves share one centroid, deg_p and deg_n never
+share an island, and every finger keeps a whole row's diffusion. The grounded gates are xiso in
+lna_core_diff. ``make diff-plan`` (layout/diff_plan.py) prints the model-equivalent sa and sb
+of each device from the planned rows, as layout/diffusion.py does for the drawn core.
+
+==============  ====  ===========  ===========  ========
+Device          nf    Mean 1/s     sa = sb      sd
+                      (1/um)       (um)         (um)
+==============  ====  ===========  ===========  ========
+M1 of a half    56    0.4061       0.228        0.33
+M2 of a half    56    0.3205       0.508        0.33
+xiso            4     0.1445       13.071       0.33
+==============  ====  ===========  ===========  ========
+
+A netlist with one device a planned finger drew 5.9218 mA at tt against 5.9151 mA for the
+single-device form (-0.11%). At ss_cold, ff_cold and ss_hot the two forms differ by +5.7%,
+-5.0% and +3.8%, and one-finger devices that all carry the equivalent sa match the per-finger
+netlist within 0.2%, so that gap comes from the kit model's dependence on the finger count, the
+same gap that the single-ended extraction showed. The extracted differential core should run
+about 5% less current at ss_cold and 5% more at ff_cold than its schematic. The rows with
+opposite order (rows 0 and 1, rows 2 and 3) cannot share a gate bar between them, and gate_p and
+gate_n each need a feed on both sides of the array. If that routing is too costly, four p|n
+rows keep every sa and sb and give up the shared centroid.
+
+The wire loads (ip/lna_core_diff_wires.spice) are read from lna_core's extraction
+(``signoff extract signoff/lna_core.toml lna_core``). The capacitances of gate, deg, mid and
+drain are scaled by 56/96 for a half. lg keeps 14.4 fF for each Cdc bottom plate over its
+shield and a 19.5 fF lead, 77 fF a half. vbias, vcas and vdd keep the single-ended values once,
+because one bias and one bypass serve both halves. Without the wire loads, the first cut read
+15.66 dB of gain and -5.4 dB of S11 at tt, and with them 15.33 dB and -13.3 dB.
+
+Common mode in a package
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The package testbench of the differential version (benches/diff/package.spice) gives vdd a wire
+of 0.5, 1 or 2 nH, the common node's pin vss_cm a wire of 0, 0.25 or 1 nH, and vss its wires of
+0.25 nH. One input bondwire is 1.1 nH against 1.0 nH, because in a symmetric netlist no common
+mode reaches the difference. The differential mode was stable at every case from the start.
+The common mode, which a pseudo-differential pair does not reject (Scc21 is within 0.15 dB of
+Sdd21 on the sparam testbench), was not. The table gives the least common-mode mu over lsupply
+0.5, 1 and 2 nH at tt (and at ff_cold where named), from ``signoff sim
+signoff/lialna_diff.toml package`` on copies of the core with one vss wire of 0.25 nH, or with
+an uncoupled vss wire of the inductance named.
+
+=================================================  =====================  ======================  ===============
+Candidate                                          lground 0              lground 0.25 nH         lground 1 nH
+=================================================  =====================  ======================  ===============
+As lialna (bias bypass to vss, 5 pF undamped)      -0.68 (0.9 GHz)        0.58 (1.4 GHz)          1.0002
+Whole supply bypass behind 7.6 ohm                 -0.06 (1.4 GHz)        0.95                    1.0002
+The same, bias bypass to the common node           0.82                   1.0002                  -1.26 (4.8 GHz)
+The same, pads on the board's ground (diagnostic)  1.0002                 1.0002                  not run
+The same, bias bypass to vdd                       0.986 (1.1 GHz)        1.0002                  1.0002
+The same with 15 ohm of damping (chosen)           0.992 (0.983 ff_cold)  1.0002                  1.0002
+As lialna, vss on 0.125 nH                         1.0002                 1.0002                  1.0002
+As lialna, vss on 0.18 nH                          0.54 (0.37 ff_cold)    1.0002 (0.992 ff_cold)  1.0002
+Chosen, vss on 0.18 nH                             1.0002                 1.0002                  1.0002
+=================================================  =====================  ======================  ===============
+
+Both halves' tank, bypass, bias and pad currents return through vss, so its wire carries twice
+lialna's common-mode current. The bounce on vss reached the cascode gates through the vcas
+bypass and the inputs through the pads' capacitance. With the cascode gates bypassed to vdd,
+where the tanks hang, their gate and drain move together and the loop loses most of its gain.
+Nothing of this reaches the differential mode, for which vdd, vbias and vcas are virtual
+grounds: the differential gain stayed at 15.576 dB through every candidate. The chosen core
+returns the vbias and vcas bypass to vdd and puts the whole 40 pF supply bypass behind 15 ohm
+(seven 107 ohm units), since no undamped part is needed where the tanks' signal currents cancel.
+With one vss wire this still left 0.97 to 0.99 at lground 0 and lsupply 0.5 nH (ff_cold), so
+vss takes two pads. Their wires, side by side, are held coupled by 0.5 in the testbench, which
+leaves 0.19 nH for the pair. With that, the least common-mode mu over all 36 package cases is
+1.0001, and the design holds the row down to a single-wire equivalent of 0.18 nH, where the
+first core fell to 0.37.
+
+Ground sweep of both versions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the two versions at tt with 1 nH of supply wire. For lialna,
+``signoff sim signoff/lialna.toml package --at lground=...`` sets both the chip's ground wire
+and the vss_deg wire, on the extracted core. For lialna_diff, lground is the vss_cm wire alone,
+vss keeps its two wires, and the core is the schematic, so the two columns show the trend of
+each version and not a like-for-like comparison.
+
+===========  ============  ============  ==============  ==============  ================
+Ground wire  lialna S11     lialna gain   lialna_diff     lialna_diff     lialna_diff gain
+(nH)         (dB)          (dB)          Sdd11 (dB)      gain (dB)       change (dB)
+===========  ============  ============  ==============  ==============  ================
+0            -14.17        14.81         -16.87          15.56           0
+0.25         -11.11        13.77         -16.85          15.46           0.107
+0.5          -10.45        12.43         -16.84          15.35           0.212
+1            -10.48        10.13         -16.80          15.15           0.413
+===========  ============  ============  ==============  ==============  ================
+
+lialna also falls to mu 0.995 at 0.5 nH and 0.971 at 1 nH (near 0.78 GHz), where the
+differential version holds both modes at every case. Most of the differential gain change is
+not common mode leaking into the difference. The gain copies take wires of Q 10, whose 2.44 GHz
+loss the testbench also applies at DC, so 1 nH on vss_cm puts 1.53 ohm under the sources and
+lowers the pair's current. With low-loss wires in the gain copies (0.15 ohm a nH), the change
+from 0 to 1 nH is 0.042 dB at tt and 0.047 dB at ff_cold, against 0.413 and 0.453 dB.
+
+Crossings of the differential version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make diff-crossings`` runs the half testbench and the differential gain and start-up decks
+at the crossings of benches/blocks/diff.toml, the same corners as lialna's. The standby column
+is at 125 C and 1.98 V.
+
+===================================  ============  ==========  ==========  ========  ========  ===========  ==========
+Corner                               Current (mA)  Half gain   Gain (dB)   S11 (dB)  NF (dB)   Start-up     Standby
+                                                   (dB)                                        (us)         (uA)
+===================================  ============  ==========  ==========  ========  ========  ===========  ==========
+ss_cold                              4.31          15.06       15.12       -15.7     1.97      1.35         0.0025
+ff_hot_low                           8.36          15.51       15.59       -18.3     2.81      0.72         0.0095
+ss_passives_low                      7.25          15.04       15.11       -17.3     2.29      0.72         0.0024
+ss_passives_low, -40 C and 1.62 V    6.00          14.83       14.90       -17.8     1.87      0.75
+ff_passives_high                     5.12          15.64       15.71       -15.5     2.32      1.34         0.0099
+ff_passives_high, -40 C and 1.62 V   4.21          15.30       15.37       -15.0     1.91      1.38
+===================================  ============  ==========  ==========  ========  ========  ===========  ==========
+
+Every crossing holds every row. mu is 1.0001 to 1.0002 throughout, and the lowest M1 drain is
+0.350 V at ff_passives_high, -40 C and 1.62 V.

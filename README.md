@@ -21,6 +21,20 @@ temperature.
 Ldeg returns through a ground pin of its own, vss_deg, and the core's supply bypass is damped, so
 that the macro stays stable with supply and ground bondwires.
 
+The differential version, lialna_diff, holds the same rows with differential ports. Two half
+stages of 56 fingers share one bias, and their degeneration coils join at vss_cm, a virtual
+ground for the signal that returns to the board through a pin of its own. Ground inductance then
+acts on the common mode only. Each half drives its own tank and mixer.
+
+```
+ rf_in_p -- bondwire -- Lg 11.1 nH -- Cdc --+ M1p gate     vdd -- Lout 4.8 nH || Rload || Ctank -- M2p drain -- Cout -- rf_out_p
+                                            | M1p source -- Ldeg 0.56 nH --+
+                                                                            vss_cm (own pin)
+                                            | M1n source -- Ldeg 0.56 nH --+
+ rf_in_n -- bondwire -- Lg 11.1 nH -- Cdc --+ M1n gate     vdd -- Lout 4.8 nH || Rload || Ctank -- M2n drain -- Cout -- rf_out_n
+                       lna_bias (shared): vbias through Rfeed to each gate, vcas to both cascodes
+```
+
 ## Results
 
 Every figure below comes from `signoff run signoff/lialna.toml` in a CI run on a clean clone,
@@ -64,6 +78,47 @@ are at 1 nH. The core alone, `signoff run signoff/lna_core.toml`, passes DRC in 
 deck and in Magic, LVS with netgen, extraction, a gain row on the drawn core, and its planted
 layout fault. The core measures 50,768 um2 (lna_core.area_um2).
 
+### lialna_diff
+
+Every figure in this table comes from `signoff run signoff/lialna_diff.toml` in the same CI run,
+which ends in SIGNOFF OPEN with only the model's two rows open. lna_core_diff is not drawn yet,
+so every row is on the schematic, which carries junction areas, the planned diffusion lengths
+and wire loads estimated from lna_core's extraction. Gain and noise are referred to the 100 ohm
+differential source, S-parameters are mixed-mode, and the package rows hold at every
+combination of 0.5, 1 and 2 nH of supply wire and 0, 0.25 and 1 nH on vss_cm, with two coupled
+0.25 nH wires on vss and one input bondwire 10% long.
+
+| Row | Limit | Typical (tt) | Worst | Bench |
+|---|---|---|---|---|
+| Differential gain at 2.44 GHz into the mixer loads | at least 12 dB | 15.58 dB | 15.12 dB (ss_cold) | gain |
+| Gain spread over the corners | at most 3 dB | | 0.45 dB | gain |
+| Gain with mismatch, 10 samples | at least 12 dB | | 15.35 dB (tt, sample 10) | gain |
+| Noise figure, 2.40 to 2.48 GHz | at most 5.0 dB (stretch 3.5 dB) | 2.30 dB | 3.08 dB (ss_hot) | noise |
+| Sdd11, 2.40 to 2.48 GHz | at most -7 dB (stretch -10 dB) | -16.7 dB | -15.5 dB (ss_hot) | sparam |
+| Differential-mode mu, 0.1 to 10 GHz | above 1 | 1.0002 | 1.0001 (ff_cold) | sparam |
+| Common-mode mu, 0.1 to 10 GHz (project row) | above 1 | 1.0002 | 1.0001 (ff_cold) | sparam |
+| Sdd21 at 2.44 GHz, 50 ohm loads (project figure) | | 9.41 dB | | sparam |
+| IIP3 and model gain | at least -12 dBm, within 0.5 dB | not measured | | model, open |
+| Power, enabled | at most 12 mW | 10.66 mW | | whole |
+| Standby at 125 C and 1.98 V | at most 1 uA | 0.0039 uA | 0.0095 uA (ff_cold) | startup |
+| Tone gain after enable, -40 dBm | at least 12 dB | 15.56 dB | 15.10 dB (ss_cold) | whole |
+| Start-up, enable to 5% of final current | at most 5 us | 1.01 us | 1.35 us (ss_cold) | startup |
+| Start-up with mismatch, tt and ss_cold | at most 5 us | 1.03 us | 1.36 us (ss_cold) | startup |
+| Current after a supply ramp and after an enable pulse (project rows) | at least 2 mA | 5.92 mA | 4.31 mA (ss_cold) | startup_modes |
+| Settling after the enable pulse (project row) | at most 5 us | 1.02 us | 1.36 us (ss_cold) | startup_modes |
+| Sdd11 in the package (project row) | at most -7 dB | -16.9 dB | -15.4 dB (ss_cold) | package |
+| Differential and common-mode mu in the package (project rows) | above 1 | 1.0002 | 1.0001 (ff_cold) | package |
+| Gain in the package (project row) | at least 12 dB | 15.56 dB | 14.68 dB (ss_cold, 1 nH on vss_cm) | package |
+| Gain change from 0 to 1 nH on vss_cm (project row) | at most 0.5 dB | 0.41 dB | 0.45 dB (ff_cold) | package |
+| Common-mode step, ringing after 20 ns over its peak (project row) | at most 0.1 | 0.038 | 0.065 (ss_hot, 1 nH on vss_cm) | package_step |
+
+The package figures at typical are at 1 nH of supply wire and no wire on vss_cm, except the gain
+change, which is at 1 nH on vss_cm. Most of that change comes from the testbench's Q 10 wires,
+which keep their 2.44 GHz loss at DC and so lower the bias current through 1.53 ohm under the
+sources. With low-loss wires the change is 0.04 to 0.05 dB. Against the ground wire, lialna
+falls from 14.81 to 10.13 dB of gain between 0 and 1 nH, and lialna_diff from 15.56 to 15.15 dB
+(sizing notes, section Differential version).
+
 ### What each run includes
 
 No run sees every effect of the drawn macro, so each figure is read against what its run leaves
@@ -76,6 +131,7 @@ out.
 | `signoff run signoff/lialna_lde.toml` | schematic, no wiring capacitance | drawn | none | ideal |
 | `make parasitics` (outside CI) | Magic extraction with 1.85 ohm at lg and 0.16 ohm at deg | none | estimated | ideal |
 | `signoff run signoff/lna_core.toml` | Magic extraction | none | none | ideal |
+| `signoff run signoff/lialna_diff.toml` | lna_core_diff's schematic with estimated wire loads | planned | none | ideal, or a bondwire on each pin in the package rows |
 
 The drawn diffusion lengths move the current at tt from 5.105 to 5.076 mA (lialna_lde.toml, which
 holds gain, start-up, power and this current on rows of the project's own). The resistance
@@ -84,11 +140,12 @@ estimates cost 0.24 dB of gain and up to 0.18 dB of noise figure, which leaves 1
 ground. The sizing notes (doc/sizing.rst) hold each of these runs with its figures, and
 signoff/pending names what the sign-off cannot see and what stands in for it.
 
-Both configurations carry planted faults, which their runs show caught: a decade slip in Ldeg
-fails S11, a model line that takes Ldeg's loss from Lg fails the model's gain agreement, and
-overlapped bias columns in the layout script fail LVS. The open items on signoff/pending are the
-differential version, which is not built, the model repairs of the design review (V1 to V5),
-and the 'tool:' row for the diffusion lengths. The datasheet (doc/datasheet.rst) gives every
+The configurations carry planted faults, which their runs show caught: a decade slip in Ldeg
+fails S11, a model line that takes Ldeg's loss from Lg fails the model's gain agreement,
+overlapped bias columns in the layout script fail LVS, and the n half of lialna_diff wired to
+the p half's drain fails the differential gain. The open items on signoff/pending are the model
+repairs of the design review (V1 to V5), the differential version's model rows and its drawn
+core, and the 'tool:' row for the diffusion lengths. The datasheet (doc/datasheet.rst) gives every
 figure at each corner with its curves.
 
 ![lna_core layout](doc/lna_core_layout.png)
@@ -106,6 +163,15 @@ The picture is generated from the GDS by `make picture` (doc/layout_png.py).
 | vss | ground | ground of the core, the tank, the pad and the mixer |
 | vss_deg | ground | return of Ldeg, bonded to the board on its own |
 
+lialna_diff has the same en and vdd, and these ports:
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_in_p, rf_in_n | input | differential RF input, 100 ohm, from the pads through the bondwires; DC-blocked on chip |
+| rf_out_p, rf_out_n | output | differential RF output to the mixer, each half DC-blocked by its Cout |
+| vss | ground | ground of the core, the tanks, the pads and the mixers, bonded with two pads |
+| vss_cm | ground | common node of the two Ldeg coils, bonded to the board on its own |
+
 ## Blocks
 
 | Block | File | Contents |
@@ -116,9 +182,14 @@ The picture is generated from the GDS by `make picture` (doc/layout_png.py).
 | lna_bias | ip/lna_bias.spice | beta multiplier with a 12-finger cascoded replica of M1, start-up, enable switches, vcas |
 | lna_tank | ip/lna_tank.spice | Rload, Ctank, Cout |
 | ind_q10 | ip/ind_q10.spice | lumped inductor with series loss for Q of 10 at 2.44 GHz |
+| lialna_diff | ip/lialna_diff.spice | differential top level: core, two of each inductor, two tanks |
+| lna_core_diff | ip/lna_core_diff.spice | two half stages, one lna_bias, grounded gates between the halves, bias and supply bypass (to be drawn) |
+| lna_half | ip/lna_half.spice | M1 and M2 of a half (56 fingers of 3 um), Cdc, Rfeed |
+| lna_core_diff_wires | ip/lna_core_diff_wires.spice | wire loads estimated from lna_core's extraction, until lna_core_diff is drawn |
 
 The devices of lna_stage and lna_bias carry the sa, sb and sd of their drawn diffusion, which
-`$PYTHON_EXE layout/diffusion.py` prints from the layout scripts.
+`$PYTHON_EXE layout/diffusion.py` prints from the layout scripts. The devices of lna_half and
+lna_core_diff carry those of the planned finger rows, which `make diff-plan` prints.
 
 The model, model/lialna.va, is a Verilog-A description for OpenVAF of the macro from rf_in to
 the mixer input, with the mixer load inside it. The model bench (benches/model.py) fits its
@@ -179,12 +250,15 @@ the CI command):
     make check
 
 The configurations are signoff/lialna.toml (every locked row and the project's own, on the
-extracted core), signoff/lna_core.toml (the drawn core alone) and signoff/lialna_lde.toml (the
-schematic with the drawn diffusion lengths). Both commands install the Python packages in
+extracted core), signoff/lna_core.toml (the drawn core alone), signoff/lialna_lde.toml (the
+schematic with the drawn diffusion lengths) and signoff/lialna_diff.toml (the differential
+version, on its schematic). Both commands install the Python packages in
 requirements.txt first. `make sizing` reruns the input-device sweep, `make blocks` the block
 decks at the corners, `make parasitics` the gain, noise and sparam benches with the estimated
-gate and source resistance, `make plots` the datasheet's curves and `make picture` the layout
-picture; none of them is part of CI. The crossings are run by the commands in the sizing notes.
+gate and source resistance, `make half` the differential half stage at the corners,
+`make diff-crossings` the differential version at the crossings, `make diff-plan` its finger
+plan, `make plots` the datasheet's curves and `make picture` the layout picture; none of them
+is part of CI. The crossings are run by the commands in the sizing notes.
 
 ## Scope
 
