@@ -599,20 +599,20 @@ in IIP3.
 
 The table gives the main parameters at tt, as the model bench printed them.
 
-==========  ==========  ========================================
-Parameter   tt          Meaning
-==========  ==========  ========================================
-cdc         9.50 pF     input coupling, from the netlist
-cgs         255 fF      gate to source
-c_gate_mid  35 fF       gate to cascode node
-gm          83.1 mS     transconductance
-g2          0.308 A/V2  second-order term
-g3          -0.173 A/V3 third-order term
-r_load      99.8 ohm    tank shunt
-c_tank      593 fF      tank capacitance
-r_mixer     625 ohm     mixer load, parallel R at 2.44 GHz
-c_mixer     298 fF      mixer load, parallel C at 2.44 GHz
-==========  ==========  ========================================
+==========  ===========  ==================================
+Parameter   tt           Meaning
+==========  ===========  ==================================
+cdc         9.50 pF      input coupling, from the netlist
+cgs         255 fF       gate to source
+c_gate_mid  35 fF        gate to cascode node
+gm          83.1 mS      transconductance
+g2          0.308 A/V2   second-order term
+g3          -0.173 A/V3  third-order term
+r_load      99.8 ohm     tank shunt
+c_tank      593 fF       tank capacitance
+r_mixer     625 ohm      mixer load, parallel R at 2.44 GHz
+c_mixer     298 fF       mixer load, parallel C at 2.44 GHz
+==========  ===========  ==================================
 
 Changes from the published 130 nm design
 ----------------------------------------
@@ -688,6 +688,72 @@ Package
   bondwires on every supply and ground pin, which made the degeneration's own ground pin and the
   damped bypass necessary.
 
+Differential version
+--------------------
+
+lialna_diff holds the rows of lialna with differential ports. Two half stages of 56 fingers
+share one bias, each half drives its own tank and mixer, and the two Ldeg coils join at vss_cm.
+That node is a virtual ground for the signal, so the inductance of its bondwire acts on the
+common mode only. You bond vss_cm to the board on its own pin, and vss with two pads. The
+pair draws 5.92 mA at typical.
+
+================  =========  ============================================================
+Pin               Type       Function
+================  =========  ============================================================
+rf_in_p, rf_in_n  input      differential RF input, 100 ohm, through the bondwires and pads
+rf_out_p,         output     differential RF output, each half DC-blocked by its Cout, to
+rf_out_n                     the mixer
+en                input      enable, high at vdd
+vdd               supply     1.62 to 1.98 V
+vss               ground     core, tanks, pads and mixers, two pads
+vss_cm            ground     common node of the Ldeg coils, its own pin
+================  =========  ============================================================
+
+=====  ================  =====  ============================================================
+Coil   Value             Q      Between
+=====  ================  =====  ============================================================
+Lg     11.1 nH, two      10     rf_in_p and lg_p, rf_in_n and lg_n
+Ldeg   0.56 nH, two      10     deg_p and vss_cm, deg_n and vss_cm
+Lout   4.8 nH, two       10     vdd and drain_p, vdd and drain_n
+=====  ================  =====  ============================================================
+
+The figures below come from ``signoff run signoff/lialna_diff.toml`` (signoff 1.6c) in the same
+CI run, which ends in SIGNOFF OPEN with the model's two rows open. lna_core_diff is not drawn
+yet, so every figure is from its schematic, which carries junction areas, the diffusion lengths
+of the planned finger rows and wire loads estimated from lna_core's extraction. It has no gate
+or source resistance and no wiring resistance. Gain is referred to the differential available
+voltage of the 100 ohm source, noise figure to that source at 290 K, and S11 and mu are those of
+the mixed-mode network.
+
+==========================================  ========  ========  ========  ========  ==================
+Figure                                      tt        ss_hot    ss_cold   ff_cold   Limit
+==========================================  ========  ========  ========  ========  ==================
+Gain at 2.44 GHz (dB)                       15.58     15.43     15.12     15.57     at least 12
+Noise figure, worst in band (dB)            2.30      3.08      1.97      1.76      at most 5
+Sdd11, worst in band (dB)                   -16.7     -15.5     -15.7     -17.9     at most -7
+Differential-mode mu, least                 1.0002    1.0002    1.0002    1.0001    above 1
+Common-mode mu, least (project row)         1.0002    1.0002    1.0002    1.0001    above 1
+Sdd21 at 2.44 GHz, 50 ohm loads (dB)        9.41      8.95      8.93      9.55
+Tone gain after enable (dB)                 15.56     15.41     15.10     15.56     at least 12
+Supply current (mA)                         5.92      5.88      4.31      6.31
+Start-up (us)                               1.01      1.26      1.35      0.79      at most 5
+Standby at 125 C and 1.98 V (uA)            0.0039    0.0025    0.0025    0.0095    at most 1
+==========================================  ========  ========  ========  ========  ==================
+
+Power at typical is 10.66 mW against the 12 mW limit. Over the corners the gain moves by 0.45 dB,
+and with 10 mismatch samples at typical it stays between 15.35 and 15.74 dB. The IIP3 and model
+rows are open, because the differential model, two half models joined at vss_cm, comes with
+the repaired model and the drawn core.
+
+The package testbench (benches/diff/package.spice) bonds vdd with 0.5, 1 or 2 nH, vss_cm with 0,
+0.25 or 1 nH and vss with two wires of 0.25 nH coupled by 0.5, and makes one input bondwire
+10% longer than the other. At every corner and every combination, Sdd11 is at most -15.4 dB, mu
+of both modes at least 1.0001, the gain at least 14.68 dB, and the gain moves by at most 0.45 dB
+from 0 to 1 nH on vss_cm. A 10 mV common-mode step on both inputs leaves at most 6.5% of its
+peak at the outputs after 20 ns. Because the halves do not reject the common mode (Scc21 is
+within 0.15 dB of Sdd21), keep the common-mode return short, and do not connect vss_cm to vss on
+the die.
+
 Limitations
 -----------
 
@@ -699,8 +765,9 @@ Limitations
 - The specification's testbenches return every node to an ideal ground. Inductance in the ground
   return adds to Ldeg and moves the match ("Low Noise Amplifier", section "The Issue of Package
   Parasitics"). The package testbench holds mu, S11 and gain with the bondwires given above; other
-  packages need their own run. A differential version for package-inductance immunity is not
-  built yet.
+  packages need their own run. The differential version (section Differential version) moves by
+  at most 0.45 dB of gain with 1 nH on its common node, but it is simulated on its schematic and
+  is not drawn yet.
 - The least mu over 0.1 to 10 GHz is set at 0.1 GHz, where S22 is close to 1, so the stability
   row prints 1.0001 to 1.0002 whatever happens at RF. The least mu over 1 to 10 GHz (1.032 at
   ff_cold, 1.012 in the package) is the more useful figure.
