@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from diffusion import equivalent, inverse_sum  # noqa: E402
+from diffusion import device_row  # noqa: E402
 from units import ISLAND  # noqa: E402
 
 # one period of the stage: two input fingers, two cascode fingers
@@ -72,15 +72,7 @@ def table():
     rows = []
     for name, (gate, nets) in DEVICES.items():
         chosen = [finger for finger in plan if finger["gate"] == gate and finger["nets"] == nets]
-        if not chosen:
-            raise SystemExit(f"no planned finger for {name}")
-        spread = [inverse_sum(finger["sa"], finger["sb"], finger["l"]) for finger in chosen]
-        target = sum(spread) / len(spread)
-        try:
-            sa = equivalent(chosen, target)
-        except ValueError as error:
-            raise SystemExit(f"{name}: {error}") from None
-        rows.append((name, len(chosen), target, min(spread), max(spread), sa))
+        rows.append(device_row(name, chosen))
 
     # every planned gate must belong to a device
     counted = sum(count for _, count, *_ in rows)

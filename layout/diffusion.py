@@ -68,19 +68,24 @@ def equivalent(fingers, target, sd=u.ISLAND):
     return (low * high) ** 0.5
 
 
+def device_row(name, fingers):
+    """Finger count, mean and range of 1/s, and the equivalent sa = sb of one device."""
+    if not fingers:
+        raise SystemExit(f"no finger for {name}")
+    spread = [inverse_sum(f["sa"], f["sb"], f["l"]) for f in fingers]
+    target = sum(spread) / len(spread)
+    try:
+        sa = equivalent(fingers, target)
+    except ValueError as error:
+        raise SystemExit(f"{name}: {error}") from None
+    return name, len(fingers), target, min(spread), max(spread), sa
+
+
 def table():
     rows = []
     for name, (kind, gate, nets) in DEVICES.items():
         fingers = [f for f in u.FINGERS if f["kind"] == kind and f["gate"] == gate and f["nets"] == nets]
-        if not fingers:
-            raise SystemExit(f"no drawn finger for {name}")
-        spread = [inverse_sum(f["sa"], f["sb"], f["l"]) for f in fingers]
-        target = sum(spread) / len(spread)
-        try:
-            sa = equivalent(fingers, target)
-        except ValueError as error:
-            raise SystemExit(f"{name}: {error}") from None
-        rows.append((name, len(fingers), target, min(spread), max(spread), sa))
+        rows.append(device_row(name, fingers))
     return rows
 
 
