@@ -405,12 +405,19 @@ def mixed_mode_figures(band, wide):
     wide_freq = wide.frequency.f
     mu_min, mu_freq = worst(*in_range(wide_freq, mu_factor(mode_two_port(wide, "d")), 0.1e9, 10e9), "min")
     mu_cm, mu_cm_freq = worst(*in_range(wide_freq, mu_factor(mode_two_port(wide, "c")), 0.1e9, 10e9), "min")
+
+    # from 1 GHz up, since the least mu from 0.1 GHz sits at 0.1 GHz, where abs(S22) is near 1
+    mu_rf, _ = worst(*in_range(wide_freq, mu_factor(mode_two_port(wide, "d")), 1e9, 10e9), "min")
+    mu_cm_rf, mu_cm_rf_freq = worst(*in_range(wide_freq, mu_factor(mode_two_port(wide, "c")), 1e9, 10e9), "min")
     return {
         "s11_db": s11_worst,
         "mu_min": mu_min,
         "mu_min_ghz": mu_freq / 1e9,
         "mu_cm_min": mu_cm,
         "mu_cm_min_ghz": mu_cm_freq / 1e9,
+        "mu_min_rf": mu_rf,
+        "mu_cm_min_rf": mu_cm_rf,
+        "mu_cm_min_rf_ghz": mu_cm_rf_freq / 1e9,
     }
 
 

@@ -19,7 +19,7 @@ xldeg_n deg_n vss_cm ind_q10 l=0.56n $ as xldeg_p
 xlout_p vdd drain_p ind_q10 l=4.8n $ peaks the gain at 2.44 GHz with Ctank and a 56-finger drain
 xlout_n vdd drain_n ind_q10 l=4.8n $ as xlout_p
 
-xcore lg_p lg_n deg_p deg_n drain_p drain_n en vdd vss lna_core_diff
+xcore lg_p lg_n deg_p deg_n drain_p drain_n en vdd vss vss_cm lna_core_diff
 xtank_p drain_p rf_out_p vdd vss lna_tank
 xtank_n drain_n rf_out_n vdd vss lna_tank
 .ends lialna_diff

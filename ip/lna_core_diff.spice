@@ -3,7 +3,7 @@
 .include lna_bias.spice
 .include lna_core_diff_wires.spice
 
-.subckt lna_core_diff lg_p lg_n deg_p deg_n drain_p drain_n en vdd vss
+.subckt lna_core_diff lg_p lg_n deg_p deg_n drain_p drain_n en vdd vss cm
 xhalf_p lg_p gate_p deg_p mid_p drain_p vbias vcas vss lna_half
 xhalf_n lg_n gate_n deg_n mid_n drain_n vbias vcas vss lna_half
 xbias vbias vcas en vdd vss lna_bias
@@ -29,17 +29,18 @@ xccas1 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
 xccas2 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
 xccas3 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit
 
-* supply bypass, eight 5 pF units behind 15 ohm
-* The tanks' signal currents cancel at vdd, so no undamped unit is needed at 2.44 GHz. The whole
-* bypass sits behind the damping resistors, which hold the common mode's supply resonance down.
-xdamp1 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit, eight give 40 pF
-xdamp2 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-xdamp3 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-xdamp4 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-xdamp5 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-xdamp6 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-xdamp7 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-xdamp8 damp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+* supply bypass, eight 5 pF units behind 15 ohm, to the common node
+* The tanks' signal currents cancel at vdd, so no undamped unit is needed at 2.44 GHz, and the
+* whole bypass sits behind the damping resistors. It returns to cm, the sources' own node, so that
+* the common mode's supply current closes on the die and leaves the vss wire quiet.
+xdamp1 damp cm sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit, eight give 40 pF
+xdamp2 damp cm sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xdamp3 damp cm sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xdamp4 damp cm sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xdamp5 damp cm sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xdamp6 damp cm sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xdamp7 damp cm sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+xdamp8 damp cm sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
 xrdamp1 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit, seven give 15 ohm
 xrdamp2 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit
 xrdamp3 vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm unit

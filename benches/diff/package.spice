@@ -13,10 +13,11 @@ lialna_diff in a package, with a bondwire on each supply and ground pin
 * wire inductance, set by a row's at
 .param lsupply=1n lground=0.25n lpin=0.25n
 
-* two wires on vss, coupled
-* Both halves' tank, bypass, pad and mixer currents return through vss, so it takes two pads. Side
-* by side their wires couple by about 0.5, which leaves 0.19 nH for the pair.
-.param kpin=0.5
+* one or two pads on vss, set by a row's at
+* Two wires side by side couple by about 0.5, which leaves 0.19 nH for the pair. One pad is taken
+* as two uncoupled wires of twice the inductance, which is the same wire in parallel.
+.param vss_pads=2 kpin=0.5
+.param lvss={lpin*(3-vss_pads)} kvss={kpin*(vss_pads-1)}
 
 * input bondwires, one 10% long
 * In a symmetric netlist the common mode never reaches the difference, so the gain change with
@@ -36,13 +37,13 @@ cpad pad chip 200f
 .ends input_pad
 
 * macro on the chip's ground, each pin bonded to the board
-* vss_cm returns through its own wire of lcm, vss through its pair of wires of lpin each.
+* vss_cm returns through its own wire of lcm, vss through the wires of its pads.
 .subckt packaged board_p board_n out_p out_n en vdd_board chip loss=0.15e9 lcm=0.25n
 xpad_p board_p pad_p chip input_pad l={lbond_p}
 xpad_n board_n pad_n chip input_pad l={lbond_n}
 xdut pad_p pad_n out_p out_n en vdd chip common lialna_diff
 xsupply vdd_board vdd bondwire l={lsupply} r={loss*lsupply}
-xground chip 0 bondwire_pair l={lpin} r={loss*lpin} k={kpin}
+xground chip 0 bondwire_pair l={lvss} r={loss*lvss} k={kvss}
 xground_cm common 0 bondwire l={lcm} r={loss*lcm}
 .ends packaged
 

@@ -13,10 +13,11 @@ lialna_diff in a package, common-mode step on both inputs
 * wire inductance, set by a row's at
 .param lsupply=1n lground=0.25n lpin=0.25n
 
-* two wires on vss, coupled
-* Both halves' tank, bypass, pad and mixer currents return through vss, so it takes two pads. Side
-* by side their wires couple by about 0.5, which leaves 0.19 nH for the pair.
-.param kpin=0.5
+* one or two pads on vss, set by a row's at
+* Two wires side by side couple by about 0.5, which leaves 0.19 nH for the pair. One pad is taken
+* as two uncoupled wires of twice the inductance, which is the same wire in parallel.
+.param vss_pads=2 kpin=0.5
+.param lvss={lpin*(3-vss_pads)} kvss={kpin*(vss_pads-1)}
 
 * input bondwires, one 10% long, as in the package bench
 .param lbond_p=1n lbond_n=1.1n
@@ -49,7 +50,7 @@ xpad_p p_in pad_p chip input_pad l={lbond_p}
 xpad_n n_in pad_n chip input_pad l={lbond_n}
 xdut pad_p pad_n mix_p mix_n en vdd chip common lialna_diff
 xsupply vdd_board vdd bondwire l={lsupply} r={low_loss*lsupply}
-xground chip 0 bondwire_pair l={lpin} r={low_loss*lpin} k={kpin}
+xground chip 0 bondwire_pair l={lvss} r={low_loss*lvss} k={kvss}
 xground_cm common 0 bondwire l={lground} r={low_loss*lground}
 xmixer_p mix_p lo_on lo_off chip mixer_load
 xmixer_n mix_n lo_on lo_off chip mixer_load
