@@ -694,8 +694,9 @@ Differential version
 lialna_diff holds the rows of lialna with differential ports. Two half stages of 56 fingers
 share one bias, each half drives its own tank and mixer, and the two Ldeg coils join at vss_cm.
 That node is a virtual ground for the signal, so the inductance of its bondwire acts on the
-common mode only. You bond vss_cm to the board on its own pin, and vss with two pads. The
-pair draws 5.92 mA at typical.
+common mode only. The damped supply bypass returns to vss_cm, and the bias bypass to vdd. You
+bond vss_cm to the board on its own pin, and vss preferably with two pads. The pair draws
+5.92 mA at typical.
 
 ================  =========  ============================================================
 Pin               Type       Function
@@ -705,7 +706,7 @@ rf_out_p,         output     differential RF output, each half DC-blocked by its
 rf_out_n                     the mixer
 en                input      enable, high at vdd
 vdd               supply     1.62 to 1.98 V
-vss               ground     core, tanks, pads and mixers, two pads
+vss               ground     core, tanks, pads and mixers, two pads recommended
 vss_cm            ground     common node of the Ldeg coils, its own pin
 ================  =========  ============================================================
 
@@ -746,11 +747,12 @@ rows are open, because the differential model, two half models joined at vss_cm,
 the repaired model and the drawn core.
 
 The package testbench (benches/diff/package.spice) bonds vdd with 0.5, 1 or 2 nH, vss_cm with 0,
-0.25 or 1 nH and vss with two wires of 0.25 nH coupled by 0.5, and makes one input bondwire
-10% longer than the other. At every corner and every combination, Sdd11 is at most -15.4 dB, mu
-of both modes at least 1.0001, the gain at least 14.68 dB, and the gain moves by at most 0.45 dB
-from 0 to 1 nH on vss_cm. A 10 mV common-mode step on both inputs leaves at most 6.5% of its
-peak at the outputs after 20 ns. Because the halves do not reject the common mode (Scc21 is
+0.25 or 1 nH and vss with one or two pads of 0.25 nH (two coupled by 0.5), and makes one input
+bondwire 10% longer than the other. At every corner and every combination, Sdd11 is at most
+-15.4 dB, mu of both modes at least 1.0001, the gain at least 14.68 dB, and the gain moves by at
+most 0.45 dB from 0 to 1 nH on vss_cm. A 10 mV common-mode step on both inputs leaves at most
+6.2% of its peak at the outputs after 20 ns. From 1 GHz up, the common mode's mu is 1.0013 with
+one vss pad and 1.023 with two (ff_cold), and it falls below 1 at about 0.27 nH on vss. Because the halves do not reject the common mode (Scc21 is
 within 0.15 dB of Sdd21), keep the common-mode return short, and do not connect vss_cm to vss on
 the die.
 

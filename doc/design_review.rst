@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading the specification, the architecture and
 the locked limits, working concrete cases by hand from the kit's model files. A second review
 of the plan added two cases, a review of the as-built circuit before layout added T1 to T5, and
-a review of the drawn core in a package added U1 to U7 and W1 to W5.
+a review of the drawn core in a package added U1 to U7 and W1 to W5, and a review of the
+differential version's common-mode fix added X1.
 Each finding is listed below with the fix and the test or run that covers it now. Figures quoted
 here are from ``signoff run signoff/lialna.toml`` on the extracted core, from
 ``signoff run signoff/lna_core.toml`` for the drawn core alone, and from
@@ -209,10 +210,19 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, from
      - serious
      - vss_cm returns through a pin of its own. The first core still oscillated in common mode
        (mu -0.68 with no wire on vss_cm), because both halves' returns share vss. The bias bypass
-       now returns to vdd, the whole supply bypass sits behind 15 ohm, and vss takes two pads.
+       now returns to vdd, and the whole supply bypass sits behind 15 ohm and returns to vss_cm.
        One input bondwire is 10% long in the package testbenches.
-     - rows cm_stability and package_cm_stability at every corner and 36 package cases (least
-       1.0001), package_gain_change (at most 0.45 dB) and package_ringing (at most 0.065)
+     - rows cm_stability and package_cm_stability at every corner and 72 package cases (least
+       1.0001), package_gain_change (at most 0.45 dB) and package_ringing (at most 0.062)
+   * - X1
+     - The first fix of W1 held the common mode only with two vss pads (0.19 nH); with one pad
+       of 0.25 nH mu fell to 0.983, and with 0.3 nH to 0.70.
+     - serious
+     - The supply bypass returns to vss_cm, which closes the common mode's supply current on the
+       die. The design now holds with one pad of 0.25 nH; its edge is near 0.27 nH, so two pads
+       are recommended.
+     - package rows at one and two vss pads; mu from 1 GHz printed by the package testbench
+       (1.0013 with one pad, 1.023 with two, ff_cold)
    * - W4
      - The differential noise and gain referral is off by a factor of two.
      - serious

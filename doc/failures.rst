@@ -191,9 +191,11 @@ With the core built as lna_core (bias bypass to vss, 5 pF of supply bypass undam
 wire of 0.25 nH, the common-mode mu of lialna_diff fell to -0.68 near 0.9 GHz with no wire on
 vss_cm, and to 0.58 with 0.25 nH, while the differential mode stayed stable. Both halves' return
 currents share the vss wire, and its bounce reached the cascode gates through the vcas bypass
-and the inputs through the pads. The bias bypass now returns to vdd, the whole supply bypass sits
-behind 15 ohm, and vss takes two pads. The least common-mode mu is 1.0001 over every package
-case.
+and the inputs through the pads. The bias bypass then went to vdd and the whole supply bypass
+behind 15 ohm, which held only with two vss pads (0.19 nH). A review showed mu 0.983 with one
+pad of 0.25 nH and 0.70 at 0.3 nH. The supply bypass now also returns to vss_cm, so that the
+common mode's supply current closes on the die. The least common-mode mu is 1.0001 over every
+package case with one or two vss pads.
 
 Package copies that disagreed
 -----------------------------

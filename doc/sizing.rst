@@ -684,8 +684,8 @@ Common mode in a package
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The package testbench of the differential version (benches/diff/package.spice) gives vdd a wire
-of 0.5, 1 or 2 nH, the common node's pin vss_cm a wire of 0, 0.25 or 1 nH, and vss its wires of
-0.25 nH. One input bondwire is 1.1 nH against 1.0 nH, because in a symmetric netlist no common
+of 0.5, 1 or 2 nH, the common node's pin vss_cm a wire of 0, 0.25 or 1 nH, and vss one or two
+pads with wires of 0.25 nH. One input bondwire is 1.1 nH against 1.0 nH, because in a symmetric netlist no common
 mode reaches the difference. The differential mode was stable at every case from the start.
 The common mode, which a pseudo-differential pair does not reject (Scc21 is within 0.15 dB of
 Sdd21 on the sparam testbench), was not. The table gives the least common-mode mu over lsupply
@@ -693,33 +693,38 @@ Sdd21 on the sparam testbench), was not. The table gives the least common-mode m
 signoff/lialna_diff.toml package`` on copies of the core with one vss wire of 0.25 nH, or with
 an uncoupled vss wire of the inductance named.
 
-=================================================  =====================  ======================  ===============
-Candidate                                          lground 0              lground 0.25 nH         lground 1 nH
-=================================================  =====================  ======================  ===============
-As lialna (bias bypass to vss, 5 pF undamped)      -0.68 (0.9 GHz)        0.58 (1.4 GHz)          1.0002
-Whole supply bypass behind 7.6 ohm                 -0.06 (1.4 GHz)        0.95                    1.0002
-The same, bias bypass to the common node           0.82                   1.0002                  -1.26 (4.8 GHz)
-The same, pads on the board's ground (diagnostic)  1.0002                 1.0002                  not run
-The same, bias bypass to vdd                       0.986 (1.1 GHz)        1.0002                  1.0002
-The same with 15 ohm of damping (chosen)           0.992 (0.983 ff_cold)  1.0002                  1.0002
-As lialna, vss on 0.125 nH                         1.0002                 1.0002                  1.0002
-As lialna, vss on 0.18 nH                          0.54 (0.37 ff_cold)    1.0002 (0.992 ff_cold)  1.0002
-Chosen, vss on 0.18 nH                             1.0002                 1.0002                  1.0002
-=================================================  =====================  ======================  ===============
+==  =============================================  =====================  ===============  ===============
+#   Candidate                                      lground 0              lground 0.25 nH  lground 1 nH
+==  =============================================  =====================  ===============  ===============
+1   As lialna (bias bypass to vss, 5 pF undamped)  -0.68 (0.9 GHz)        0.58 (1.4 GHz)   1.0002
+2   Whole supply bypass behind 7.6 ohm             -0.06 (1.4 GHz)        0.95             1.0002
+3   2, bias bypass to the common node              0.82                   1.0002           -1.26 (4.8 GHz)
+4   2, pads on the board's ground (diagnostic)     1.0002                 1.0002           not run
+5   2, bias bypass to vdd                          0.986 (1.1 GHz)        1.0002           1.0002
+6   5 with 15 ohm of damping                       0.992 (0.983 ff_cold)  1.0002           1.0002
+7   1, vss on 0.125 nH                             1.0002                 1.0002           1.0002
+8   1, vss on 0.18 nH                              0.54 (0.37 ff_cold)    0.992 (ff_cold)  1.0002
+9   6, vss on 0.18 nH                              1.0002                 1.0002           1.0002
+10  6, supply bypass to the common node (chosen)   1.0002                 1.0002           1.0002
+11  10, vss on 0.275 nH                            0.981 (ff_cold)        not run          not run
+==  =============================================  =====================  ===============  ===============
 
 Both halves' tank, bypass, bias and pad currents return through vss, so its wire carries twice
 lialna's common-mode current. The bounce on vss reached the cascode gates through the vcas
 bypass and the inputs through the pads' capacitance. With the cascode gates bypassed to vdd,
 where the tanks hang, their gate and drain move together and the loop loses most of its gain.
-Nothing of this reaches the differential mode, for which vdd, vbias and vcas are virtual
-grounds: the differential gain stayed at 15.576 dB through every candidate. The chosen core
-returns the vbias and vcas bypass to vdd and puts the whole 40 pF supply bypass behind 15 ohm
-(seven 107 ohm units), since no undamped part is needed where the tanks' signal currents cancel.
-With one vss wire this still left 0.97 to 0.99 at lground 0 and lsupply 0.5 nH (ff_cold), so
-vss takes two pads. Their wires, side by side, are held coupled by 0.5 in the testbench, which
-leaves 0.19 nH for the pair. With that, the least common-mode mu over all 36 package cases is
-1.0001, and the design holds the row down to a single-wire equivalent of 0.18 nH, where the
-first core fell to 0.37.
+The supply bypass then returns to cm, the sources' own node, so that the common mode's supply
+current closes on the die and no longer crosses the vss wire. Nothing of this reaches the
+differential mode, for which vdd, vbias, vcas and cm are virtual grounds: the differential gain
+stayed at 15.576 dB through every candidate. No undamped bypass is needed where the tanks'
+signal currents cancel, so the whole 40 pF sits behind 15 ohm (seven 107 ohm units).
+
+A review of the first fix (candidate 9, which rested on two vss pads) showed that it held only
+up to about 0.24 nH on vss. The package rows therefore run with one vss pad of 0.25 nH and with
+two, whose wires are held coupled by 0.5 (0.19 nH together). Over all 72 cases the least mu of
+both modes from 0.1 GHz is 1.0001, and from 1 GHz the common mode's is 1.0013 with one pad and
+1.023 with two (ff_cold, no wire on vss_cm, 0.5 nH of supply). The edge lies between 0.25 and
+0.275 nH on vss, so two pads are recommended.
 
 Ground sweep of both versions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -727,8 +732,8 @@ Ground sweep of both versions
 The table compares the two versions at tt with 1 nH of supply wire. For lialna,
 ``signoff sim signoff/lialna.toml package --at lground=...`` sets both the chip's ground wire
 and the vss_deg wire, on the extracted core. For lialna_diff, lground is the vss_cm wire alone,
-vss keeps its two wires, and the core is the schematic, so the two columns show the trend of
-each version and not a like-for-like comparison.
+vss keeps two pads, and the core is the schematic, so the two columns show the trend of each
+version and not a like-for-like comparison.
 
 ===========  ============  ============  ==============  ==============  ================
 Ground wire  lialna S11     lialna gain   lialna_diff     lialna_diff     lialna_diff gain

@@ -24,7 +24,9 @@ that the macro stays stable with supply and ground bondwires.
 The differential version, lialna_diff, holds the same rows with differential ports. Two half
 stages of 56 fingers share one bias, and their degeneration coils join at vss_cm, a virtual
 ground for the signal that returns to the board through a pin of its own. Ground inductance then
-acts on the common mode only. Each half drives its own tank and mixer.
+acts on the common mode only. Each half drives its own tank and mixer. The bias bypass returns
+to vdd and the damped supply bypass to vss_cm, so that the common mode stays stable in a
+package.
 
 ```
  rf_in_p -- bondwire -- Lg 11.1 nH -- Cdc --+ M1p gate     vdd -- Lout 4.8 nH || Rload || Ctank -- M2p drain -- Cout -- rf_out_p
@@ -85,8 +87,8 @@ which ends in SIGNOFF OPEN with only the model's two rows open. lna_core_diff is
 so every row is on the schematic, which carries junction areas, the planned diffusion lengths
 and wire loads estimated from lna_core's extraction. Gain and noise are referred to the 100 ohm
 differential source, S-parameters are mixed-mode, and the package rows hold at every
-combination of 0.5, 1 and 2 nH of supply wire and 0, 0.25 and 1 nH on vss_cm, with two coupled
-0.25 nH wires on vss and one input bondwire 10% long.
+combination of 0.5, 1 and 2 nH of supply wire, 0, 0.25 and 1 nH on vss_cm, and one or two
+vss pads with 0.25 nH wires (two coupled by 0.5), with one input bondwire 10% long.
 
 | Row | Limit | Typical (tt) | Worst | Bench |
 |---|---|---|---|---|
@@ -110,10 +112,12 @@ combination of 0.5, 1 and 2 nH of supply wire and 0, 0.25 and 1 nH on vss_cm, wi
 | Differential and common-mode mu in the package (project rows) | above 1 | 1.0002 | 1.0001 (ff_cold) | package |
 | Gain in the package (project row) | at least 12 dB | 15.56 dB | 14.68 dB (ss_cold, 1 nH on vss_cm) | package |
 | Gain change from 0 to 1 nH on vss_cm (project row) | at most 0.5 dB | 0.41 dB | 0.45 dB (ff_cold) | package |
-| Common-mode step, ringing after 20 ns over its peak (project row) | at most 0.1 | 0.038 | 0.065 (ss_hot, 1 nH on vss_cm) | package_step |
+| Common-mode step, ringing after 20 ns over its peak (project row) | at most 0.1 | 0.036 | 0.062 (ss_hot, 1 nH on vss_cm, one vss pad) | package_step |
 
-The package figures at typical are at 1 nH of supply wire and no wire on vss_cm, except the gain
-change, which is at 1 nH on vss_cm. Most of that change comes from the testbench's Q 10 wires,
+The package figures at typical are at 1 nH of supply wire, two vss pads and no wire on vss_cm,
+except the gain change, which is at 1 nH on vss_cm. The common mode holds with one vss pad of
+0.25 nH, but its mu from 1 GHz is then 1.0013 at ff_cold against 1.023 with two pads, so two
+pads are recommended. Most of that change comes from the testbench's Q 10 wires,
 which keep their 2.44 GHz loss at DC and so lower the bias current through 1.53 ohm under the
 sources. With low-loss wires the change is 0.04 to 0.05 dB. Against the ground wire, lialna
 falls from 14.81 to 10.13 dB of gain between 0 and 1 nH, and lialna_diff from 15.56 to 15.15 dB
@@ -169,7 +173,7 @@ lialna_diff has the same en and vdd, and these ports:
 |---|---|---|
 | rf_in_p, rf_in_n | input | differential RF input, 100 ohm, from the pads through the bondwires; DC-blocked on chip |
 | rf_out_p, rf_out_n | output | differential RF output to the mixer, each half DC-blocked by its Cout |
-| vss | ground | ground of the core, the tanks, the pads and the mixers, bonded with two pads |
+| vss | ground | ground of the core, the tanks, the pads and the mixers; two pads recommended |
 | vss_cm | ground | common node of the two Ldeg coils, bonded to the board on its own |
 
 ## Blocks
