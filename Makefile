@@ -25,9 +25,10 @@ model:
 	mkdir -p build/model
 	openvaf model/lialna.va -o build/model/lialna.osdi
 
-# draw the core from its script
+# draw the core and the tank from their scripts
 layout:
 	$(KLAYOUT_PYTHON) layout/lna_core.py build/gds/lna_core.gds
+	$(KLAYOUT_PYTHON) layout/tank.py build/gds/lna_tank.gds
 
 # render the layout picture of the README, outside CI
 picture: layout
