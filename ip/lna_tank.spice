@@ -8,8 +8,8 @@ xrload2 drain vdd vss sky130_fd_pr__res_high_po w=5.73 l=4 $ 300 ohm, the Rbias 
 xrload3 drain vdd vss sky130_fd_pr__res_high_po w=5.73 l=4 $ 300 ohm, the Rbias unit
 
 * tank capacitor, 0.58 pF for a 2.44 GHz peak with the 4 nH Lout
-* The value already counts the cascode's drain and the extracted core's 100 fF on drain. Trim it
-* when those change.
+* The value counts the extracted core's 232 fF on drain (cascode and wiring) and about 50 fF that
+* the drawn tank adds there, half of it Magic's met4 over Ctank's plate. Trim it when those change.
 xctank drain vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF
 
 * coupling capacitor, 0.80 pF
