@@ -22,9 +22,9 @@ CAPM_CLEAR = 1.4
 MIM_Y = 8.6
 STACK = 2.0
 
-# pins below the tap strip
-PIN_LOW, PIN_HIGH = -2.6, -1.4
+# vdd and vss pins under Cout
 PIN_WIDTH = 3.0
+PIN_GAP = 0.6
 
 
 def build():
@@ -68,16 +68,18 @@ def build():
     strap = u.via_stack(top, drain_bar, "met1", "met2")
     drain_pin = u.draw(top, "met2", u.box(ROW_START, strap.bottom, strap.left, strap.top))
 
-    # take vdd down from the middle unit past the tap strip
+    # take vdd out under Cout, right of the row
     middle = units[2][0].center().x
     feed = u.via_stack(top, u.box(middle - PIN_WIDTH / 2, vdd_bar.bottom, middle + PIN_WIDTH / 2, vdd_bar.top),
                        "met1", "met2")
-    u.draw(top, "met2", u.box(feed.left, PIN_LOW, feed.right, feed.top))
-    vdd_pin = u.box(feed.left, PIN_LOW, feed.right, PIN_HIGH)
+    pins_x = dummies[1][0].right + PIN_GAP
+    vdd_pin = u.draw(top, "met2", u.box(pins_x, TAP_Y, pins_x + PIN_WIDTH, feed.top))
+    u.draw(top, "met2", u.box(feed.left, feed.bottom, vdd_pin.right, feed.top))
 
-    # take vss down from the tap strip under the left dummy
-    u.draw(top, "met1", u.box(ROW_START, PIN_LOW, ROW_START + PIN_WIDTH, strip.top))
-    vss_pin = u.via_stack(top, u.box(ROW_START, PIN_LOW, ROW_START + PIN_WIDTH, PIN_HIGH), "met1", "met2")
+    # take vss out beside it from the right dummy
+    vss_x = vdd_pin.right + PIN_GAP
+    u.draw(top, "met1", u.box(dummies[1][0].left, strip.bottom, vss_x + PIN_WIDTH, vdd_pin.top))
+    vss_pin = u.via_stack(top, u.box(vss_x, TAP_Y, vss_x + PIN_WIDTH, vdd_pin.top), "met1", "met2")
 
     # label the ports
     u.pin(top, "met2", drain_pin, "drain")
