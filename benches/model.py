@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench of lialna."""
 
+import itertools
 import math
 import os
 import re
@@ -52,7 +53,20 @@ FUND_SLOPE = (1.0, 0.1)
 # largest relative misfit of the core's admittances
 FIT_TOLERANCE = 0.1
 
-UNIT_NOISE_V2 = 1e-18
+# noise sweep, as benches/noise.spice
+NOISE_POINTS = 9
+
+# reference resistor of the load noise run
+NOISE_REFERENCE_OHMS = 1e3
+
+# largest negative eigenvalue of a noise correlation matrix, as a share of its largest
+NOISE_TOLERANCE = 1e-6
+
+# The quadrature path is a current into an inductor of 1 ohm at F0.
+QUADRATURE_H = 1 / (2 * math.pi * F0)
+
+# model noise sources, in the order of the mapping
+NOISE_NODES = ("gate", "source", "drain")
 
 COIL_Q = 10.0
 COIL_F = 2.44e9
@@ -394,6 +408,131 @@ def third_order(product, first, second, transfer):
     return (product / (transfer * 0.75 * first**2 * np.conj(second))).real
 
 
+# port noise
+
+def noise_sense_lines(holds):
+    """Sensing of the short-circuit noise current at each port, alone, in pairs and in quadrature.
+
+    holds maps each port to its zero-volt holding source. Each port's current is copied onto a node
+    of 1 ohm, and into an inductor of 1 ohm at F0 for the quadrature path. Returns the lines and
+    the output nodes.
+    """
+    lines, outputs = [], []
+    for port, source in holds.items():
+        lines += [
+            f"hsense_{port} sense_{port} 0 {source} 1",
+            f"fquad_{port} 0 quad_{port} {source} 1",
+            f"lquad_{port} quad_{port} 0 {QUADRATURE_H:.8g}",
+        ]
+        outputs.append(f"sense_{port}")
+    for first, second in itertools.combinations(holds, 2):
+        lines += [
+            f"bsum_{first}_{second} sum_{first}_{second} 0 v=v(sense_{first})+v(sense_{second})",
+            f"bquad_{first}_{second} quad_{first}_{second} 0 v=v(sense_{first})+v(quad_{second})",
+        ]
+        outputs += [f"sum_{first}_{second}", f"quad_{first}_{second}"]
+    return lines, outputs
+
+
+def noise_sweep_control(runs, low, high, points):
+    """One .noise run per (output node, input source), each spectrum written to OUTPUT.txt."""
+    control = []
+    for number, (output, source) in enumerate(runs):
+        control += [
+            f"noise v({output}) {source} lin {points} {low:g} {high:g}",
+            f"setplot noise{2 * number + 1}",
+            f"wrdata {output}.txt onoise_spectrum",
+            "setplot const",
+        ]
+    return control
+
+
+def port_correlation(ports, spectra, freqs):
+    """Correlation E[i i^H] of the ports' short-circuit noise currents, [freq, port, port].
+
+    spectra maps each output node of noise_sense_lines to its PSD. A sum gives the real part of a
+    cross term and a quadrature sum, i_j + j (f/F0) i_k, its imaginary part.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    ratio = freqs / F0
+    matrix = np.zeros((len(freqs), len(ports), len(ports)), dtype=complex)
+    for index, port in enumerate(ports):
+        matrix[:, index, index] = spectra[f"sense_{port}"]
+    for (j, first), (k, second) in itertools.combinations(enumerate(ports), 2):
+        alone_j, alone_k = matrix[:, j, j].real, matrix[:, k, k].real
+        real = (spectra[f"sum_{first}_{second}"] - alone_j - alone_k) / 2
+        imaginary = (spectra[f"quad_{first}_{second}"] - alone_j - ratio**2 * alone_k) / (2 * ratio)
+        matrix[:, j, k] = real + 1j * imaginary
+        matrix[:, k, j] = real - 1j * imaginary
+    return matrix
+
+
+def check_correlation(matrix, name):
+    """Fail a correlation matrix that no set of noise sources can give."""
+    eigenvalues = np.linalg.eigvalsh(matrix)
+    if eigenvalues[-1] <= 0:
+        raise MeasureError(f"{name}: no noise")
+    if eigenvalues[0] < -NOISE_TOLERANCE * eigenvalues[-1]:
+        raise MeasureError(f"{name}: the noise correlation is not positive semidefinite")
+
+
+def injection_transfer(values, frequency):
+    """Port currents (lg, deg, drain) for 1 A drawn to vss at gate, source and drain, ports shorted.
+
+    A port current is the current into its holding source, i(vlg) in the core's noise run.
+    """
+    _, across, _, inner = split(nodal_matrix(values, frequency))
+    transfer = np.zeros((len(PORTS), len(NOISE_NODES)), dtype=complex)
+    injected = np.zeros(len(INNER), dtype=complex)
+    injected[INNER.index("gate")] = -1.0
+    transfer[:, 0] = -across @ np.linalg.solve(inner, injected)
+    transfer[PORTS.index("source"), 1] = -1.0
+    transfer[PORTS.index("drain"), 2] = -1.0
+    return transfer
+
+
+def core_noise_parameters(values, ports, frequency):
+    """Model parameters of the core's noise currents from the port correlation at one frequency."""
+    transfer = np.linalg.inv(injection_transfer(values, frequency))
+    sources = transfer @ ports @ transfer.conj().T
+    check_correlation(sources, "the core's noise sources")
+    power = np.maximum(np.diag(sources).real, 0.0)
+
+    def rho(first, second):
+        j, k = NOISE_NODES.index(first), NOISE_NODES.index(second)
+        scale = math.sqrt(power[j] * power[k])
+        value = sources[j, k] / scale if scale > 0 else 0j
+        return float(np.clip(value.real, -1, 1)), float(np.clip(value.imag, -1, 1))
+
+    parameters = {f"in2_{node}": float(power[index]) for index, node in enumerate(NOISE_NODES)}
+    for name, pair in (("gd", ("gate", "drain")), ("sd", ("source", "drain")), ("sg", ("source", "gate"))):
+        parameters[f"rho_{name}_re"], parameters[f"rho_{name}_im"] = rho(*pair)
+    parameters["f_noise"] = frequency
+    return parameters
+
+
+def noise_parts(table, gain, index):
+    """Noise factor that each source of the model deck adds at one point of its .noise run.
+
+    gain is the voltage gain from the source's open-circuit voltage to the output. The model's
+    three unit sources are summed as the core, and the only resistor is the bondwire's.
+    """
+    parts = {}
+    for name, values in table.items():
+        if name.startswith("onoise_nmodel_"):
+            part = name.removeprefix("onoise_nmodel_")
+            part = "core" if part.startswith("core_") else part
+        elif name.startswith("onoise_r.") and not name.endswith(("_thermal", "_1overf")):
+            part = "bondwire"
+        else:
+            continue
+        parts[part] = parts.get(part, 0.0) + float(values[index]) ** 2
+    if not parts:
+        raise MeasureError("the model's .noise run lists no noise sources")
+    source = 4 * measure.BOLTZMANN * measure.T0 * measure.Z0 * abs(gain) ** 2
+    return {part: power / source for part, power in parts.items()}
+
+
 # runs
 
 class Bench:
@@ -568,6 +707,87 @@ class Bench:
         upper = -third_order(out[UPPER_IM3], drain[1], drain[0], impedance[UPPER_IM3])
         self.values["gd3"] = (lower + upper) / 2
 
+    # compare the mixer's and the tank's noise with resistors at the circuit's temperature
+    def load_noise(self):
+        body = "\n".join(
+            [
+                supply_lines(self.vdd),
+                "vmixer mixer 0 dc 0 ac 1",
+                "xmixer mixer lo_on lo_off 0 mixer_load",
+                f"vtank drain 0 dc {self.vdd} ac 1",
+                "vtank_out out 0 dc 0",
+                "xtank drain out vdd 0 lna_tank",
+                "vreference reference 0 dc 0 ac 1",
+                f"rreference reference 0 {NOISE_REFERENCE_OHMS:g}",
+                fixtures(),
+                ".options sparse",
+            ]
+        )
+        holds = {"mixer": "vmixer", "tank": "vtank", "reference": "vreference"}
+        lines, _ = noise_sense_lines(holds)
+        outputs = [f"sense_{port}" for port in holds]
+        sweep = (*measure.BAND, NOISE_POINTS)
+        control = ["op", "ac lin {2} {0:g} {1:g}".format(*sweep), "wrdata load_ac.txt i(vmixer) i(vtank)"]
+        control += noise_sweep_control([(f"sense_{port}", source) for port, source in holds.items()], *sweep)
+        self.run("load_noise", "\n".join([body] + lines), "\n".join(control))
+
+        # noise over 4kT Re(Y), with kT taken from the reference resistor
+        admittance = self.table("load_ac.txt")
+        freqs = measure.column(admittance, "frequency")
+        spectra = {}
+        for output in outputs:
+            table = self.table(f"{output}.txt")
+            density = measure.column(table, "onoise_spectrum")
+            spectra[output] = measure.at_frequency(measure.column(table, "frequency"), density, F0) ** 2
+        thermal = spectra["sense_reference"] * NOISE_REFERENCE_OHMS
+        ratios = {}
+        for port, probe in (("mixer", "vmixer"), ("tank", "vtank")):
+            conductance = -measure.at_frequency(freqs, measure.column(admittance, f"i({probe})"), F0).real
+            if conductance <= 0:
+                raise MeasureError(f"the {port} shows no loss at {F0:g} Hz")
+            ratios[port] = spectra[f"sense_{port}"] / (thermal * conductance)
+        self.values["mixer_noise_ratio"] = float(ratios["mixer"])
+        measure.report("tank_noise_ratio", ratios["tank"])
+
+    # noise currents of the core at lg, deg and drain, on its own bias
+    def core_noise(self):
+        holds = {"lg": "vlg", "deg": "vdeg", "drain": "vdrain"}
+        lines, outputs = noise_sense_lines(holds)
+        body = "\n".join(
+            [
+                supply_lines(self.vdd),
+                "vlg lg 0 dc 0 ac 1",
+                "vdeg deg 0 dc 0",
+                f"vdrain drain 0 dc {self.vdd}",
+                "xcore lg deg drain en vdd 0 lna_core",
+                ".options sparse",
+            ]
+            + lines
+        )
+        control = noise_sweep_control([(output, "vlg") for output in outputs], *measure.BAND, NOISE_POINTS)
+        self.run("core_noise", body, "\n".join(control))
+
+        spectra = {}
+        for output in outputs:
+            table = self.table(f"{output}.txt")
+            freqs = measure.column(table, "frequency")
+            spectra[output] = measure.column(table, "onoise_spectrum") ** 2
+        correlation = port_correlation(list(holds), spectra, freqs)
+        for point, frequency in enumerate(freqs):
+            check_correlation(correlation[point], f"the core's port noise at {frequency:g} Hz")
+        ports = measure.at_frequency(freqs, correlation, F0)
+        self.values.update(core_noise_parameters(self.values, ports, F0))
+
+        # port noise at F0, and how far it moves over the band
+        for index, port in enumerate(holds):
+            power = correlation[:, index, index].real
+            measure.report(f"in_{port}_pa", math.sqrt(ports[index, index].real) * 1e12)
+            measure.report(f"in_{port}_band_pct", (power.max() / power.min() - 1) * 100)
+        for (j, first), (k, second) in itertools.combinations(enumerate(holds), 2):
+            value = ports[j, k] / math.sqrt(ports[j, j].real * ports[k, k].real)
+            measure.report(f"rho_{first}_{second}_re", value.real)
+            measure.report(f"rho_{first}_{second}_im", value.imag)
+
     # run the whole macro for gain and noise
     def macro_small_signal(self):
         body = "\n".join(
@@ -589,7 +809,7 @@ class Bench:
                 "wrdata macro_op.txt i(vsupply)",
                 f"ac lin 1 {F0:g} {F0:g}",
                 "wrdata macro_gain.txt v(src) v(mix)",
-                f"noise v(mix) vsrc lin 1 {F0:g} {F0:g}",
+                f"noise v(mix) vsrc lin {NOISE_POINTS} {measure.BAND[0]:g} {measure.BAND[1]:g}",
                 "setplot noise1",
                 "wrdata macro_noise.txt inoise_spectrum",
             ]
@@ -601,9 +821,9 @@ class Bench:
         self.gain_transistor = measure.gain_db(
             measure.column(gain, "v(mix)")[0], measure.column(gain, "v(src)")[0]
         )
-        density = measure.column(self.table("macro_noise.txt"), "inoise_spectrum")[0]
-        self.noise_density = float(density)
-        self.nf_transistor = float(measure.nf_db([density])[0])
+        noise = self.table("macro_noise.txt")
+        self.noise_freqs = measure.column(noise, "frequency")
+        self.nf_transistor = measure.nf_db(measure.column(noise, "inoise_spectrum"))
 
     # run the whole macro under two tones
     def macro_two_tone(self, levels):
@@ -652,20 +872,26 @@ class Bench:
                 self.model_line(values),
             ]
         )
+        # one summary a point, so that each source's share is written
         control = "\n".join(
             [
                 f"ac lin 1 {F0:g} {F0:g}",
                 f"wrdata {name}_gain.txt v(src) v(mix)",
-                f"noise v(mix) vsrc lin 1 {F0:g} {F0:g}",
+                f"noise v(mix) vsrc lin {NOISE_POINTS} {measure.BAND[0]:g} {measure.BAND[1]:g} 1",
                 "setplot noise1",
-                f"wrdata {name}_noise.txt inoise_spectrum",
+                f"wrdata {name}_noise.txt all",
             ]
         )
         self.run(name, body, control)
         gain = self.table(f"{name}_gain.txt")
-        gain_db = measure.gain_db(measure.column(gain, "v(mix)")[0], measure.column(gain, "v(src)")[0])
-        density = float(measure.column(self.table(f"{name}_noise.txt"), "inoise_spectrum")[0])
-        return gain_db, density
+        mixer, source = measure.column(gain, "v(mix)")[0], measure.column(gain, "v(src)")[0]
+        noise = self.table(f"{name}_noise.txt")
+        freqs = measure.column(noise, "frequency")
+        if freqs.shape != self.noise_freqs.shape or not np.allclose(freqs, self.noise_freqs, rtol=1e-9, atol=0):
+            raise MeasureError("the model's and the transistors' noise runs have different sweeps")
+        nf_model = measure.nf_db(measure.column(noise, "inoise_spectrum"))
+        parts = noise_parts(noise, mixer / source, int(np.argmin(np.abs(freqs - F0))))
+        return measure.gain_db(mixer, source), nf_model, parts
 
     def model_two_tone(self, values, levels):
         record = []
@@ -707,30 +933,30 @@ def run(folder):
     bench.core_two_tone()
     print("model: tank, mixer load and output term", flush=True)
     bench.tank()
+    print("model: mixer and tank noise", flush=True)
+    bench.load_noise()
+    print("model: core noise currents", flush=True)
+    bench.core_noise()
     print("model: macro gain and noise", flush=True)
     bench.macro_small_signal()
 
-    # size the noise source to the transistors' input-referred density
-    # The bondwire's loss is noisy in both runs, so the source is sized from two model runs.
-    values = dict(bench.values, noise_v2=0.0)
-    _, quiet = bench.model_small_signal(values, "model_quiet")
-    values["noise_v2"] = UNIT_NOISE_V2
-    _, unit = bench.model_small_signal(values, "model_unit_noise")
-    if unit**2 <= quiet**2 or bench.noise_density < quiet:
-        raise MeasureError("the model's noise source cannot match the transistors' noise")
-    values["noise_v2"] = UNIT_NOISE_V2 * (bench.noise_density**2 - quiet**2) / (unit**2 - quiet**2)
-
+    values = dict(bench.values)
     for name, value in sorted(values.items()):
         measure.report(name, value)
 
     # compare the model with the transistors
     print("model: model gain and noise", flush=True)
-    gain_model, density = bench.model_small_signal(values, "model")
+    gain_model, nf_model, parts = bench.model_small_signal(values, "model")
     measure.report("gain_model_db", gain_model)
     measure.report("gain_transistor_db", bench.gain_transistor)
     measure.report("gain_error_db", abs(gain_model - bench.gain_transistor))
-    measure.report("nf_model_db", float(measure.nf_db([density])[0]))
-    measure.report("nf_transistor_db", bench.nf_transistor)
+    measure.report("nf_model_db", float(np.max(nf_model)))
+    measure.report("nf_transistor_db", float(np.max(bench.nf_transistor)))
+    measure.report("nf_error_db", float(np.max(np.abs(nf_model - bench.nf_transistor))))
+
+    # noise factor that each source adds at F0
+    for part, share in sorted(parts.items()):
+        measure.report(f"noise_factor_{part}", share)
 
     print("model: model two-tone", flush=True)
     intercept, rows = iip3_dbm(bench.model_two_tone(values, MODEL_LEVELS_DBM))

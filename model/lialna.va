@@ -8,7 +8,8 @@
 module lialna(rf_in, rf_out, vss);
     inout rf_in, rf_out, vss;
     electrical rf_in, rf_out, vss;
-    electrical noisy, lg_end, lg, gate, source, deg_end, mid, drain, out_end;
+    electrical lg_end, lg, gate, source, deg_end, mid, drain, out_end;
+    electrical unit_drain, unit_gate, unit_source;
 
     // coils, as in the top level, each with series loss for Q at f_q
     (* type="instance" *) parameter real lg_h = 7.1e-9 from (0:inf);
@@ -45,19 +46,30 @@ module lialna(rf_in, rf_out, vss);
     (* type="instance" *) parameter real c_mixer = 0.3e-12 from [0:inf);
     (* type="instance" *) parameter real gd3 = 0;
 
-    // input-referred noise, V^2/Hz in series with rf_in
-    (* type="instance" *) parameter real noise_v2 = 0 from [0:inf);
+    // mixer's noise over the thermal noise of r_mixer
+    (* type="instance" *) parameter real mixer_noise_ratio = 1 from [0:inf);
 
-    real coil_rg, coil_rdeg, coil_rout, v;
+    // core noise currents from gate, source and drain to vss, A^2/Hz, and their correlations
+    // The correlations hold at f_noise. Their imaginary parts scale with frequency.
+    (* type="instance" *) parameter real in2_gate = 0 from [0:inf);
+    (* type="instance" *) parameter real in2_source = 0 from [0:inf);
+    (* type="instance" *) parameter real in2_drain = 0 from [0:inf);
+    (* type="instance" *) parameter real rho_gd_re = 0 from [-1:1];
+    (* type="instance" *) parameter real rho_gd_im = 0 from [-1:1];
+    (* type="instance" *) parameter real rho_sd_re = 0 from [-1:1];
+    (* type="instance" *) parameter real rho_sd_im = 0 from [-1:1];
+    (* type="instance" *) parameter real rho_sg_re = 0 from [-1:1];
+    (* type="instance" *) parameter real rho_sg_im = 0 from [-1:1];
+    (* type="instance" *) parameter real f_noise = 2.44e9 from (0:inf);
 
-    branch (noisy, lg_end) lg_coil;
+    real coil_rg, coil_rdeg, coil_rout, v, thermal;
+    real gate_rest, gate_free, source_re, source_im, source_free, quadrature;
+
+    branch (rf_in, lg_end) lg_coil;
     branch (source, deg_end) ldeg_coil;
     branch (drain, out_end) lout_coil;
 
     analog begin
-        // input-referred noise
-        V(rf_in, noisy) <+ white_noise(noise_v2, "input");
-
         // Lg, Ldeg and Lout with their series loss
         coil_rg = `M_TWO_PI * f_q * lg_h / q;
         coil_rdeg = `M_TWO_PI * f_q * ldeg_h / q;
@@ -95,5 +107,41 @@ module lialna(rf_in, rf_out, vss);
         // coupling capacitor and mixer input
         I(drain, rf_out) <+ c_out * ddt(V(drain, rf_out));
         I(rf_out, vss) <+ V(rf_out, vss) / r_mixer + c_mixer * ddt(V(rf_out, vss));
+
+        // thermal noise of the losses
+        thermal = 4 * `P_K * $temperature;
+        I(lg_end, lg) <+ white_noise(thermal / coil_rg, "lg_loss");
+        I(deg_end, vss) <+ white_noise(thermal / coil_rdeg, "ldeg_loss");
+        I(out_end, vss) <+ white_noise(thermal / coil_rout, "lout_loss");
+        I(drain, vss) <+ white_noise(thermal / r_load, "load");
+        I(rf_out, vss) <+ white_noise(mixer_noise_ratio * thermal / r_mixer, "mixer");
+
+        // three unit noise voltages, 1 V^2/Hz each, on 1 S to vss
+        I(unit_drain, vss) <+ V(unit_drain, vss) + white_noise(1, "core_drain");
+        I(unit_gate, vss) <+ V(unit_gate, vss) + white_noise(1, "core_gate");
+        I(unit_source, vss) <+ V(unit_source, vss) + white_noise(1, "core_source");
+
+        // factor the correlations, drain first
+        // A ddt term scaled by 1/(2 pi f_noise) gives each imaginary part.
+        gate_rest = 1 - rho_gd_re * rho_gd_re - rho_gd_im * rho_gd_im;
+        gate_free = sqrt(max(gate_rest, 0));
+        source_re = 0;
+        source_im = 0;
+        if (gate_free > 0) begin
+            source_re = (rho_sg_re - rho_sd_re * rho_gd_re - rho_sd_im * rho_gd_im) / gate_free;
+            source_im = (rho_sg_im - rho_sd_im * rho_gd_re + rho_sd_re * rho_gd_im) / gate_free;
+        end
+        source_free = sqrt(max(1 - rho_sd_re * rho_sd_re - rho_sd_im * rho_sd_im
+            - source_re * source_re - source_im * source_im, 0));
+        quadrature = 1 / (`M_TWO_PI * f_noise);
+
+        // core noise currents
+        I(drain, vss) <+ sqrt(in2_drain) * V(unit_drain, vss);
+        I(gate, vss) <+ sqrt(in2_gate) * (rho_gd_re * V(unit_drain, vss)
+            + rho_gd_im * quadrature * ddt(V(unit_drain, vss)) + gate_free * V(unit_gate, vss));
+        I(source, vss) <+ sqrt(in2_source) * (rho_sd_re * V(unit_drain, vss)
+            + rho_sd_im * quadrature * ddt(V(unit_drain, vss))
+            + source_re * V(unit_gate, vss) + source_im * quadrature * ddt(V(unit_gate, vss))
+            + source_free * V(unit_source, vss));
     end
 endmodule

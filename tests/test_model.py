@@ -265,3 +265,104 @@ def test_two_tone_csv(tmp_path):
     model.write_two_tone(tmp_path / "two_tone.csv", [("model", -30.0, -14.0, -72.5), ("transistor", -30.0, -14.1, -71.0)])
     lines = (tmp_path / "two_tone.csv").read_text().splitlines()
     assert lines == ["source,pin_dbm,pout_dbm,pim3_dbm", "model,-30.00,-14.000,-72.500", "transistor,-30.00,-14.100,-71.000"]
+
+
+# noise
+
+def run_deck(deck, folder):
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def resistor_port_noise(frequency, kelvin):
+    """Expected E[i i^H] of the short-circuit currents of port_resistors."""
+    thermal = 4 * measure.BOLTZMANN * kelvin
+    capacitive = 2j * math.pi * frequency * 65e-15
+    node = thermal / 1e3 / abs(1 / 1e3 + 1 / 500 + capacitive) ** 2
+    return np.array(
+        [
+            [thermal * (1 / 1e3 + 1 / 2e3), -thermal / 2e3, 0],
+            [-thermal / 2e3, thermal / 2e3 + node / 500**2, node * np.conj(capacitive) / 500],
+            [0, node * capacitive / 500, node * abs(capacitive) ** 2],
+        ]
+    )
+
+
+def test_port_noise_of_resistors(tmp_path):
+    need_ngspice()
+    holds = {"a": "va", "b": "vb", "c": "vc"}
+    lines, outputs = model.noise_sense_lines(holds)
+    control = model.noise_sweep_control([(output, "va") for output in outputs], 2.40e9, 2.48e9, 3)
+    deck = tmp_path / "port_noise.sp"
+    deck.write_text(
+        "\n".join(
+            ["port noise of resistors at 125 C", f".include {CASES / 'port_noise.spice'}", ".temp 125"]
+            + ["va a 0 dc 0 ac 1", "vb b 0 dc 0", "vc c 0 dc 0", "xresistors a b c port_resistors"]
+            + lines
+            + [".control", "set wr_vecnames", "set wr_singlescale"]
+            + control
+            + [".endc", ".end", ""]
+        )
+    )
+    print("running the port noise deck", flush=True)
+    run_deck(deck, tmp_path)
+
+    spectra = {}
+    for output in outputs:
+        table = measure.read_table(tmp_path / f"{output}.txt")
+        spectra[output] = table["onoise_spectrum"] ** 2
+    freqs = table["frequency"]
+    measured = model.port_correlation(list(holds), spectra, freqs)
+    for point, frequency in enumerate(freqs):
+        expected = resistor_port_noise(frequency, 398.15)
+        assert np.allclose(measured[point], expected, rtol=1e-4, atol=1e-5 * abs(expected).max())
+        model.check_correlation(measured[point], "resistors")
+
+
+def test_negative_correlation_is_refused():
+    matrix = np.array([[1.0, 2.0], [2.0, 1.0]], dtype=complex)
+    with pytest.raises(measure.MeasureError, match="semidefinite"):
+        model.check_correlation(matrix, "test")
+
+
+def test_core_noise_maps_back_onto_the_ports():
+    values = {name: value * (1.3 if index % 2 else 0.8) for index, (name, value) in enumerate(model.CORE_START.items())}
+    values["cdc"] = 9.5e-12
+    factor = np.array([[2e-12, 0, 0], [1e-12 + 3e-12j, 20e-12, 0], [-1e-12j, -30e-12, 10e-12]])
+    sources = factor @ factor.conj().T
+    transfer = model.injection_transfer(values, model.F0)
+    ports = transfer @ sources @ transfer.conj().T
+    parameters = model.core_noise_parameters(values, ports, model.F0)
+
+    # rebuild the sources as the model factors them, drain first
+    power = {node: parameters[f"in2_{node}"] for node in model.NOISE_NODES}
+    rho = {name: parameters[f"rho_{name}_re"] + 1j * parameters[f"rho_{name}_im"] for name in ("gd", "sd", "sg")}
+    gate_free = math.sqrt(1 - abs(rho["gd"]) ** 2)
+    source_rest = (rho["sg"] - rho["sd"] * np.conj(rho["gd"])) / gate_free
+    source_free = math.sqrt(1 - abs(rho["sd"]) ** 2 - abs(source_rest) ** 2)
+    rows = {
+        "drain": math.sqrt(power["drain"]) * np.array([1, 0, 0]),
+        "gate": math.sqrt(power["gate"]) * np.array([rho["gd"], gate_free, 0]),
+        "source": math.sqrt(power["source"]) * np.array([rho["sd"], source_rest, source_free]),
+    }
+    rebuilt = np.array([rows[node] for node in model.NOISE_NODES])
+    assert np.allclose(transfer @ rebuilt @ rebuilt.conj().T @ transfer.conj().T, ports, rtol=1e-9, atol=1e-30)
+
+
+def test_model_losses_give_their_thermal_noise(tmp_path):
+    need_ngspice()
+    osdi = ROOT / "build" / "model" / "lialna.osdi"
+    if not osdi.is_file():
+        pytest.fail(f"{osdi} is missing, run make model")
+    deck = tmp_path / "model_thermal.sp"
+    text = (CASES / "model_thermal.spice").read_text()
+    deck.write_text(text.replace(".control\n", f".control\npre_osdi {osdi}\n", 1))
+    print("running the model's losses alone", flush=True)
+    run_deck(deck, tmp_path)
+
+    impedance = measure.read_table(tmp_path / "thermal_ac.txt")["v(out)"]
+    noise = measure.read_table(tmp_path / "thermal_noise.txt")
+    expected = 4 * measure.BOLTZMANN * 398.15 * impedance.real
+    assert np.allclose(noise["onoise_spectrum"] ** 2, expected, rtol=1e-4)
+    for part in ("lg_loss", "ldeg_loss", "lout_loss", "load", "mixer"):
+        assert np.all(noise[f"onoise_nmodel_{part}"] > 0), part
