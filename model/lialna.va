@@ -70,6 +70,20 @@ module lialna(rf_in, rf_out, vss);
     branch (drain, out_end) lout_coil;
 
     analog begin
+        // factor the core's noise correlations, drain first
+        // A ddt term scaled by 1/(2 pi f_noise) gives each imaginary part.
+        gate_rest = 1 - rho_gd_re * rho_gd_re - rho_gd_im * rho_gd_im;
+        gate_free = sqrt(max(gate_rest, 0));
+        source_re = 0;
+        source_im = 0;
+        if (gate_free > 0) begin
+            source_re = (rho_sg_re - rho_sd_re * rho_gd_re - rho_sd_im * rho_gd_im) / gate_free;
+            source_im = (rho_sg_im - rho_sd_im * rho_gd_re + rho_sd_re * rho_gd_im) / gate_free;
+        end
+        source_free = sqrt(max(1 - rho_sd_re * rho_sd_re - rho_sd_im * rho_sd_im
+            - source_re * source_re - source_im * source_im, 0));
+        quadrature = 1 / (`M_TWO_PI * f_noise);
+
         // Lg, Ldeg and Lout with their series loss
         coil_rg = `M_TWO_PI * f_q * lg_h / q;
         coil_rdeg = `M_TWO_PI * f_q * ldeg_h / q;
@@ -120,20 +134,6 @@ module lialna(rf_in, rf_out, vss);
         I(unit_drain, vss) <+ V(unit_drain, vss) + white_noise(1, "core_drain");
         I(unit_gate, vss) <+ V(unit_gate, vss) + white_noise(1, "core_gate");
         I(unit_source, vss) <+ V(unit_source, vss) + white_noise(1, "core_source");
-
-        // factor the correlations, drain first
-        // A ddt term scaled by 1/(2 pi f_noise) gives each imaginary part.
-        gate_rest = 1 - rho_gd_re * rho_gd_re - rho_gd_im * rho_gd_im;
-        gate_free = sqrt(max(gate_rest, 0));
-        source_re = 0;
-        source_im = 0;
-        if (gate_free > 0) begin
-            source_re = (rho_sg_re - rho_sd_re * rho_gd_re - rho_sd_im * rho_gd_im) / gate_free;
-            source_im = (rho_sg_im - rho_sd_im * rho_gd_re + rho_sd_re * rho_gd_im) / gate_free;
-        end
-        source_free = sqrt(max(1 - rho_sd_re * rho_sd_re - rho_sd_im * rho_sd_im
-            - source_re * source_re - source_im * source_im, 0));
-        quadrature = 1 / (`M_TWO_PI * f_noise);
 
         // core noise currents
         I(drain, vss) <+ sqrt(in2_drain) * V(unit_drain, vss);

@@ -351,9 +351,16 @@ def test_core_noise_maps_back_onto_the_ports():
 
 def test_model_losses_give_their_thermal_noise(tmp_path):
     need_ngspice()
-    osdi = ROOT / "build" / "model" / "lialna.osdi"
-    if not osdi.is_file():
-        pytest.fail(f"{osdi} is missing, run make model")
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on PATH")
+
+    # compile the model as it stands
+    osdi = tmp_path / "lialna.osdi"
+    result = subprocess.run(
+        ["openvaf", str(ROOT / "model" / "lialna.va"), "-o", str(osdi)], capture_output=True, text=True, timeout=120
+    )
+    assert result.returncode == 0 and osdi.is_file(), result.stdout + result.stderr
+
     deck = tmp_path / "model_thermal.sp"
     text = (CASES / "model_thermal.spice").read_text()
     deck.write_text(text.replace(".control\n", f".control\npre_osdi {osdi}\n", 1))
