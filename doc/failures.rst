@@ -213,3 +213,13 @@ Probe of a net that became a port
 The half testbench first probed xhalf_p.mid, which stopped existing once mid became a port of
 lna_half for the wire loads, and the run failed under signoff sim. It now probes the core's net
 mid_p.
+
+Tank implant and wide-metal spacing
+-----------------------------------
+
+The first drawing of the tank failed two DRC rules. Its tap strip sat 0.7 um below the resistor
+row, as under Rbias, but without the psdm fill that the bias draws across that gap, so the two
+psdm shapes were 0.375 um apart where 0.38 um is needed. A psdm fill from the strip to the row
+fixed it. The met4 on Cout's drain ledge joins the strap from Ctank's top plate and so counts as
+wide metal, which needs 0.4 um to Cout's top plate, where it had 0.3 um. The ledge's met4 now
+ends 0.1 um short.

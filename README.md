@@ -237,6 +237,21 @@ and the PMOS mirror rows end in dummy fingers, so that the replica sees M1's str
 under Cdc's bottom plates and a closed tap ring around M1 and M2 return to vss on a rail of
 their own. A res_high_po body drawn at l extracts at exactly l.
 
+layout/tank.py draws lna_tank. Rload is three res_high_po units of 5.73 by 4 um in one row, in
+the orientation and pitch of Rbias, with a shorted dummy on vss at each end. Ctank (17 um) and
+Cout (19.85 um) are cap_mim_m3_1 units above the row. Cout's bottom plate sits on the drain bar
+and takes Ctank's top plate over in met4, so the drain and out nets stay short. `make layout`
+writes build/gds/lna_tank.gds as well. The tank measures 1,260 um2 (lna_tank.area_um2), and
+signoff/lna_tank.toml judges it alone: DRC, LVS, extraction, the peak of its drain impedance
+with a fixed coil, and a planted open drain ledge.
+
+| Port | Metal | Edge |
+|---|---|---|
+| drain | met2 | left, to the core's drain and Lout |
+| out | met4 | right, on Cout's top plate |
+| vdd | met2 | bottom, under Cout |
+| vss | met2 | bottom, beside vdd, the substrate tap |
+
 ## Usage
 
 The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3.11 with pip,
