@@ -223,3 +223,13 @@ psdm shapes were 0.375 um apart where 0.38 um is needed. A psdm fill from the st
 fixed it. The met4 on Cout's drain ledge joins the strap from Ctank's top plate and so counts as
 wide metal, which needs 0.4 um to Cout's top plate, where it had 0.3 um. The ledge's met4 now
 ends 0.1 um short.
+
+Model noise sized to the answer
+-------------------------------
+
+The model's noise was one white voltage source in series with rf_in, scaled until the model's
+noise figure equalled the transistors' at 2.44 GHz. The comparison was therefore circular, and
+the source ignored the source reactance. The model now gives every loss its thermal noise and
+takes the core's gate, source and drain noise currents, with their correlations, from a .noise
+run of the extracted core at its pins, and the row model_nf holds the model's noise figure
+within 0.3 dB of the noise bench over the band.

@@ -147,6 +147,26 @@ Z_T/R_unit moves by 0.96 dB over the corners, and about 0.6 dB of that is the mi
 loaded Q is 1.16 to 1.38, so the MIM corners shift the peak by up to 130 MHz but move the gain at
 2.44 GHz by less than 1%.
 
+The drawn tank (layout/tank.py) adds about 50 fF at drain: 46 fF to vss and 36 fF across Cout,
+about half of it Magic's met4 over the MIM plates, which the top plate probably shields in
+silicon, so the extraction errs on the heavy side. With the core's drain represented by 232 fF
+and 1.97 kohm (read from the extracted core at tt), the netlist tank peaked at 2.494 GHz, and the
+drawn one peaks at 2.438 GHz with Ctank kept at 17 um. A sweep of Ctank on the drawn tank at tt
+(``signoff sim signoff/lialna.toml gain``) gave the table below, so Ctank was not changed.
+
+==========  ==========  =========
+Ctank (um)  Peak (GHz)  Gain (dB)
+==========  ==========  =========
+16.0        2.515       15.931
+16.5        2.476       15.934
+17.0        2.438       15.923
+17.5        2.400       15.897
+18.0        2.363       15.853
+==========  ==========  =========
+
+The macro's gain curve itself peaks near 2.27 GHz at tt, with the netlist tank or the drawn one,
+because the input network sets it and the loaded tank's Q is near 1.3.
+
 Bias
 ----
 
