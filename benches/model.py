@@ -20,6 +20,10 @@ from measure import MeasureError  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 COMMON = ROOT / "benches" / "common"
 TOP = ROOT / "ip" / "lialna.spice"
+VERILOG_A = ROOT / "model" / "lialna.va"
+
+# model card of the parameter files
+CARD = "lialna_model"
 
 F0 = measure.F0
 TONES = (2.40e9, 2.44e9)
@@ -49,10 +53,22 @@ FLOOR_MARGIN_DB = 20.0
 IM3_SLOPE = (3.0, 0.3)
 FUND_SLOPE = (1.0, 0.1)
 
+# voltage across Rfeed for its resistance
+FEED_TEST_V = 0.01
+
 # largest relative misfit of the core's admittances
 FIT_TOLERANCE = 0.1
 
 UNIT_NOISE_V2 = 1e-18
+
+# ngspice's messages for an operating point that it did not find
+OP_FAILURES = (
+    "singular matrix",
+    "gmin stepping failed",
+    "source stepping failed",
+    "transient op started",
+    "operating point not found",
+)
 
 COIL_Q = 10.0
 COIL_F = 2.44e9
@@ -81,6 +97,7 @@ SIGNED = ("c_trans",)
 
 NODES = ("lg", "gate", "mid", "source", "drain")
 PORTS = ("lg", "source", "drain")
+PORTS_DC = ("lg", "deg", "drain")
 INNER = ("gate", "mid")
 
 
@@ -114,16 +131,15 @@ def top_level():
     return "\n".join(lines), coils
 
 
-def coupling_lines(netlist):
-    """Netlist lines between lg and the gate net, renamed onto the nodes lg and gate.
-
-    Cdc is read from the netlist because 9.5 pF in series with the gate barely shows at lg, and
-    the port runs cannot tell it from the gate's other capacitance.
-    """
+def netlist_rows(netlist):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise MeasureError(f"{netlist}: missing")
-    rows = [line.split() for line in netlist.read_text().splitlines()]
+    return [line.split() for line in netlist.read_text().splitlines()]
+
+
+def gate_net(rows, netlist):
+    """The net that the MIMs on lg share, which is M1's gate."""
     gates = {
         fields[2] if fields[1] == "lg" else fields[1]
         for fields in rows
@@ -131,14 +147,112 @@ def coupling_lines(netlist):
     }
     if len(gates) != 1:
         raise MeasureError(f"{netlist}: expected the MIMs on lg to share one other net, found {sorted(gates)}")
-    gate = gates.pop()
+    return gates.pop()
 
+
+def coupling_lines(netlist):
+    """Netlist lines between lg and the gate net, renamed onto the nodes lg and gate.
+
+    Cdc is read from the netlist because 9.5 pF in series with the gate barely shows at lg, and
+    the port runs cannot tell it from the gate's other capacitance.
+    """
+    rows = netlist_rows(netlist)
+    gate = gate_net(rows, netlist)
     found = []
     for fields in rows:
         if len(fields) > 3 and fields[0][:1] in "xXcC" and {fields[1], fields[2]} == {"lg", gate}:
             nodes = ["lg" if node == "lg" else "gate" for node in fields[1:3]]
             found.append(" ".join([f"{fields[0]}_cdc"] + nodes + fields[3:]))
     return found
+
+
+def feed_lines(netlist):
+    """Poly resistor lines from the gate net to the bias, renamed onto gate, bias and 0.
+
+    Rfeed is read from the netlist for the same reason as Cdc. The bias side is an inner net of
+    the core, and its bypass makes it AC ground.
+    """
+    rows = netlist_rows(netlist)
+    gate = gate_net(rows, netlist)
+    resistors = [
+        fields
+        for fields in rows
+        if len(fields) > 4 and fields[0][:1] in "xX" and "__res_" in fields[4] and gate in fields[1:3]
+    ]
+    biases = {fields[2] if fields[1] == gate else fields[1] for fields in resistors}
+    if len(biases) != 1 or "lg" in biases:
+        raise MeasureError(f"{netlist}: expected the resistors on the gate to reach one bias net, found {sorted(biases)}")
+    bias = biases.pop()
+    found = []
+    for fields in resistors:
+        names = {gate: "gate", bias: "bias", "vss": "0"}
+        if fields[3] not in names:
+            raise MeasureError(f"{netlist}: {fields[0]} has its body on {fields[3]}, not vss")
+        nodes = [names[node] for node in fields[1:4]]
+        found.append(" ".join([f"{fields[0]}_feed"] + nodes + fields[4:]))
+    return found
+
+
+def va_parameters(path=VERILOG_A):
+    """Names and defaults of the model's parameters, in the order of its source."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    pattern = r"^\s*(?:\(\*[^*]*\*\)\s*)?parameter\s+(?:real|integer)\s+(\w+)\s*=\s*([^\s;]+)"
+    found = re.findall(pattern, path.read_text(), re.MULTILINE)
+    if not found:
+        raise MeasureError(f"{path}: no parameters found")
+    return {name: float(default) for name, default in found}
+
+
+def parameter_card(values, corner):
+    """Text of model/lialna_CORNER.inc: a .model card with every parameter of the model."""
+    names = list(va_parameters())
+    values = dict(values, mixer=1)
+    missing = [name for name in names if name not in values]
+    unknown = sorted(set(values) - set(names))
+    if missing or unknown:
+        raise MeasureError(f"the fit and {VERILOG_A.name} differ: missing {missing}, unknown {unknown}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise MeasureError(f"parameters not finite: {bad}")
+    command = f"signoff sim signoff/lialna.toml model --corner {corner} --samples 0"
+    lines = [f"* lialna model at {corner}, written by the model bench: {command}", f".model {CARD} lialna"]
+    lines += [f"+ {name}={values[name]:.8g}" for name in names]
+    return "\n".join(lines) + "\n"
+
+
+def read_parameter_card(path):
+    """Parameters of a model/lialna_CORNER.inc, checked against the Verilog-A source."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines or not re.match(r"\* lialna model at \w+, written by the model bench: signoff sim ", lines[0]):
+        raise MeasureError(f"{path}: the first line does not name the model bench and its command")
+    if len(lines) < 2 or lines[1].split() != [".model", CARD, "lialna"]:
+        raise MeasureError(f"{path}: the second line is not '.model {CARD} lialna'")
+
+    values = {}
+    for number, line in enumerate(lines[2:], start=3):
+        match = re.fullmatch(r"\+ (\w+)=(\S+)", line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: not a parameter line: {line!r}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {name} is not a number: {text}") from None
+        if not math.isfinite(value) or name in values:
+            raise MeasureError(f"{path}:{number}: {name} is not finite or given twice")
+        values[name] = value
+
+    names = list(va_parameters())
+    if list(values) != names:
+        missing = [name for name in names if name not in values]
+        unknown = [name for name in values if name not in names]
+        raise MeasureError(f"{path}: parameters differ from {VERILOG_A.name}: missing {missing}, unknown {unknown}")
+    return values
 
 
 # simulation
@@ -178,11 +292,21 @@ def simulate(folder, name, body, control):
         raise MeasureError(f"{name}: ngspice timed out") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|.*fatal)", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise MeasureError(f"{name}: ngspice failed ({detail.strip()}), see {name}.log")
+    check_log(name, log, result.returncode)
     return child_cpu() - started
+
+
+def check_log(name, log, status=0):
+    """Fail on an error, or on an operating point that ngspice did not find directly."""
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|.*fatal)", line, re.IGNORECASE)]
+    if status != 0 or errors:
+        detail = errors[0] if errors else f"exit status {status}"
+        raise MeasureError(f"{name}: ngspice failed ({detail.strip()}), see {name}.log")
+
+    # A failed operating point falls back on a transient one, which can leave the bias loop at zero.
+    missed = [line for line in log.splitlines() if any(text in line.lower() for text in OP_FAILURES)]
+    if missed:
+        raise MeasureError(f"{name}: no operating point ({missed[0].strip()}), see {name}.log")
 
 
 def child_cpu():
@@ -259,7 +383,7 @@ def nodal_matrix(values, frequency):
     branch("gate", "source", 1j * omega * values["cgs"])
     branch("gate", "drain", 1j * omega * values["cgd"])
     branch("gate", "mid", 1j * omega * values["c_gate_mid"])
-    branch("gate", None, 1j * omega * values["c_gate"])
+    branch("gate", None, 1j * omega * values["c_gate"] + 1 / values["r_feed"])
     source("mid", "source", "gate", "source", values["gm"] + 1j * omega * values["c_trans"])
     branch("mid", "source", values["gds"])
     branch("mid", None, 1j * omega * values["c_mid"])
@@ -303,8 +427,11 @@ def device_to_drain(values, frequency):
     return (across @ inner_voltages)[PORTS.index("drain")]
 
 
-def fit_core(admittances, freqs, cdc):
-    """Fit the core's elements to measured port admittances (array [freq, 3, 3])."""
+def fit_core(admittances, freqs, known):
+    """Fit the core's elements to measured port admittances (array [freq, 3, 3]).
+
+    known holds the elements read from the netlist (cdc and r_feed).
+    """
     names = list(CORE_START)
     start = np.array([CORE_START[name] for name in names])
     weight = np.abs(admittances) + 1e-3
@@ -315,7 +442,7 @@ def fit_core(admittances, freqs, cdc):
 
     def values_of(exponents):
         values = dict(zip(names, start * np.where(signed, exponents, np.exp(exponents))))
-        values["cdc"] = cdc
+        values.update(known)
         return values
 
     def residual(exponents):
@@ -385,6 +512,15 @@ def iip3_dbm(record):
     return intercept, rows
 
 
+def second_order(product, first, second, transfer):
+    """Real coefficient of a square term from its sum-frequency phasor.
+
+    product is the response at f(first) + f(second), transfer that response per unit of the
+    square term's current at that frequency.
+    """
+    return (product / (transfer * first * second)).real
+
+
 def third_order(product, first, second, transfer):
     """Real coefficient of a cubic term from one IM3 phasor.
 
@@ -408,6 +544,7 @@ class Bench:
         self.top, self.coils = top_level()
         self.cpu = 0.0
         self.values = dict(self.coils, q=COIL_Q, f_q=COIL_F)
+        self.bias = None
 
     def run(self, name, body, control):
         self.cpu += simulate(self.folder, name, body, control)
@@ -415,7 +552,7 @@ class Bench:
     def table(self, name):
         return measure.read_table(self.folder / name)
 
-    # measure Cdc from its netlist lines
+    # measure Cdc and Rfeed from their netlist lines
     def coupling(self):
         lines = coupling_lines(self.netlist)
         body = "\n".join(["vlg lg 0 dc 0 ac 1", "vgate gate 0 dc 0"] + lines)
@@ -423,16 +560,50 @@ class Bench:
         current = measure.column(self.table("coupling.txt"), "i(vgate)")[0]
         self.values["cdc"] = abs(current.imag) / (2 * math.pi * F0)
 
-    # fit the core alone at lg, deg and drain, on its own bias
-    def core_ports(self):
+        lines = feed_lines(self.netlist)
+        body = "\n".join([f"vgate gate 0 dc {FEED_TEST_V:g}", "vbias bias 0 dc 0"] + lines)
+        self.run("feed", body, "op\nwrdata feed.txt i(vbias)")
+        current = abs(measure.column(self.table("feed.txt"), "i(vbias)")[0])
+        if not current > 0:
+            raise MeasureError("no current through Rfeed")
+        self.values["r_feed"] = FEED_TEST_V / current
+
+    # take the macro's DC voltages at the core's ports
+    def operating_point(self):
         body = "\n".join(
             [
+                self.top,
+                fixtures(),
                 supply_lines(self.vdd),
-                "vlg lg 0 dc 0 ac 1",
-                "vdeg deg 0 dc 0 ac 0",
-                f"vdrain drain 0 dc {self.vdd} ac 0",
-                "xcore lg deg drain en vdd 0 lna_core",
+                "vsrc src 0 dc 0",
+                "xport src p1 port",
+                "xpackage p1 pad 0 package",
+                "xdut pad mix en vdd 0 0 lialna",
+                "xmixer mix lo_on lo_off 0 mixer_load",
             ]
+        )
+        probes = " ".join(f"v(xdut.{port})" for port in PORTS_DC)
+        self.run("macro_op", body, f"op\nwrdata macro_bias.txt {probes} i(vsupply)")
+        table = self.table("macro_bias.txt")
+        measure.require_alive(-measure.column(table, "i(vsupply)")[0], "the macro's operating point")
+        self.bias = {port: float(measure.column(table, f"v(xdut.{port})")[0].real) for port in PORTS_DC}
+        measure.report("bias_deg_mv", self.bias["deg"] * 1e3)
+        measure.report("bias_drain_v", self.bias["drain"])
+
+    def port_sources(self, lg_signal="", deg_signal="", drain_signal=""):
+        """Sources that hold lg, deg and drain at the macro's DC voltages."""
+        return [
+            f"vlg lg 0 dc {self.bias['lg']:.9g} {lg_signal}".rstrip(),
+            f"vdeg deg 0 dc {self.bias['deg']:.9g} {deg_signal}".rstrip(),
+            f"vdrain drain 0 dc {self.bias['drain']:.9g} {drain_signal}".rstrip(),
+        ]
+
+    # fit the core alone at lg, deg and drain, on its own bias and at the macro's port voltages
+    def core_ports(self):
+        body = "\n".join(
+            [supply_lines(self.vdd)]
+            + self.port_sources("ac 1", "ac 0", "ac 0")
+            + ["xcore lg deg drain en vdd 0 lna_core"]
         )
         sweep = f"ac lin {len(FIT_FREQS)} {FIT_FREQS[0]:g} {FIT_FREQS[-1]:g}"
         control = [
@@ -463,7 +634,7 @@ class Bench:
                 admittances = np.zeros((len(freqs), 3, 3), dtype=complex)
             for row, probe in enumerate(("vlg", "vdeg", "vdrain")):
                 admittances[:, row, column] = -measure.column(table, f"i({probe})")
-        values, misfit = fit_core(admittances, freqs, self.values["cdc"])
+        values, misfit = fit_core(admittances, freqs, {name: self.values[name] for name in ("cdc", "r_feed")})
         if misfit > FIT_TOLERANCE:
             raise MeasureError(f"the core's admittances miss the model by {misfit:.1%}")
         self.values.update(values)
@@ -471,15 +642,15 @@ class Bench:
 
     # fit g2 and g3 from two tones at lg, with deg and drain at AC ground
     def core_two_tone(self):
+        sources = self.port_sources()
         body = "\n".join(
             [
                 supply_lines(self.vdd),
-                f"vlg1 lg1 0 dc 0 sin(0 {CORE_LG_V:g} {TONES[0]:g})",
+                f"vlg1 lg1 0 dc {self.bias['lg']:.9g} sin(0 {CORE_LG_V:g} {TONES[0]:g})",
                 f"vlg2 lg lg1 dc 0 sin(0 {CORE_LG_V:g} {TONES[1]:g})",
-                "vdeg deg 0 dc 0",
-                f"vdrain drain 0 dc {self.vdd}",
-                "xcore lg deg drain en vdd 0 lna_core",
             ]
+            + sources[1:]
+            + ["xcore lg deg drain en vdd 0 lna_core"]
         )
         self.run("core_two_tone", body, tran_control("v(lg) i(vdrain)", "core_two_tone.txt"))
         table = self.table("core_two_tone.txt")
@@ -492,7 +663,7 @@ class Bench:
         gate = [phasor("v(lg)", tone) * gate_transfer(self.values, tone) for tone in TONES]
         drain = {frequency: -phasor("i(vdrain)", frequency) for frequency in (SUM, LOWER_IM3, UPPER_IM3)}
         values = self.values
-        values["g2"] = (drain[SUM] / (device_to_drain(values, SUM) * gate[0] * gate[1])).real
+        values["g2"] = second_order(drain[SUM], gate[0], gate[1], device_to_drain(values, SUM))
         lower = third_order(drain[LOWER_IM3], gate[0], gate[1], device_to_drain(values, LOWER_IM3))
         upper = third_order(drain[UPPER_IM3], gate[1], gate[0], device_to_drain(values, UPPER_IM3))
         values["g3"] = (lower + upper) / 2
@@ -639,7 +810,7 @@ class Bench:
     # instance line of the model
     def model_line(self, values):
         text = " ".join(f"{name}={value:.8g}" for name, value in sorted(values.items()))
-        return f".model lialna_va lialna\nnmodel pad mix 0 lialna_va {text}"
+        return f".model lialna_va lialna\nnmodel pad mix 0 0 lialna_va {text}"
 
     def model_small_signal(self, values, name):
         body = "\n".join(
@@ -699,8 +870,10 @@ def run(folder):
     bench = Bench(folder)
 
     # fit the model at this corner
-    print("model: coupling capacitor", flush=True)
+    print("model: coupling capacitor and bias feed", flush=True)
     bench.coupling()
+    print("model: macro operating point", flush=True)
+    bench.operating_point()
     print("model: core admittances", flush=True)
     bench.core_ports()
     print("model: core under two tones", flush=True)
@@ -722,6 +895,15 @@ def run(folder):
 
     for name, value in sorted(values.items()):
         measure.report(name, value)
+
+    # write this corner's parameter file
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasureError("SIGNOFF_CORNER is not set")
+    card = bench.folder / f"lialna_{corner}.inc"
+    card.write_text(parameter_card(values, corner))
+    read_parameter_card(card)
+    print(f"model: wrote {card}", flush=True)
 
     # compare the model with the transistors
     print("model: model gain and noise", flush=True)

@@ -1,6 +1,7 @@
 """Model bench reduction."""
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -17,9 +18,28 @@ import measure  # noqa: E402
 import model  # noqa: E402
 
 
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+
 def need_ngspice():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
+
+
+@pytest.fixture(scope="module")
+def compiled_model(tmp_path_factory):
+    """The model compiled from its current source."""
+    need_ngspice()
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on PATH")
+    osdi = tmp_path_factory.mktemp("osdi") / "lialna.osdi"
+    print(f"compiling {model.VERILOG_A.name}")
+    result = subprocess.run(
+        ["openvaf", str(model.VERILOG_A), "-o", str(osdi)], capture_output=True, text=True, timeout=300
+    )
+    if result.returncode != 0 or not osdi.is_file():
+        pytest.fail(f"openvaf failed:\n{result.stdout}{result.stderr}")
+    return osdi
 
 
 def two_tones(amplitude):
@@ -154,6 +174,23 @@ def test_cubic_shunt_conductance_is_recovered(tmp_path):
         assert -model.third_order(phasor, one, two, impedance) == pytest.approx(0.05, rel=0.03)
 
 
+def test_square_term_is_recovered_from_the_sum_frequency(tmp_path):
+    need_ngspice()
+    result = subprocess.run(
+        ["ngspice", "-b", str(CASES / "square_load.spice")], cwd=tmp_path, capture_output=True, text=True, timeout=120
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    response = measure.read_table(tmp_path / "square_ac.txt")
+    table = measure.read_table(tmp_path / "square_tran.txt")
+    time = table["time"]
+    start, stop = model.SETTLE_S, model.SETTLE_S + model.WINDOW_S
+    first, second = (measure.tone_phasor(time, table["v(g)"], tone, start, stop) for tone in model.TONES)
+    assert abs(first) == pytest.approx(0.02, rel=1e-3)
+    impedance = measure.at_frequency(response["frequency"], response["v(n)"], model.SUM)
+    product = measure.tone_phasor(time, table["v(n)"], model.SUM, start, stop)
+    assert model.second_order(product, first, second, impedance) == pytest.approx(0.3, rel=0.01)
+
+
 def test_tone_phasor_keeps_the_phase():
     time = np.linspace(0, 40e-9, 40001)
     wave = 1.5e-3 * np.cos(2 * math.pi * measure.F0 * time + 0.7)
@@ -167,9 +204,9 @@ def test_tone_phasor_keeps_the_phase():
 def test_fit_returns_the_elements_of_a_model_core():
     known = {name: value * (1.3 if index % 2 else 0.8) for index, (name, value) in enumerate(model.CORE_START.items())}
     known["c_trans"] = -60e-15
-    known["cdc"] = 9.5e-12
+    known.update(cdc=9.5e-12, r_feed=15e3)
     measured = np.array([model.port_admittances(known, frequency) for frequency in model.FIT_FREQS])
-    values, misfit = model.fit_core(measured, model.FIT_FREQS, known["cdc"])
+    values, misfit = model.fit_core(measured, model.FIT_FREQS, {"cdc": 9.5e-12, "r_feed": 15e3})
     assert misfit < 1e-4
     fitted = np.array([model.port_admittances(values, frequency) for frequency in model.FIT_FREQS])
     assert np.allclose(fitted, measured, rtol=1e-3, atol=1e-7)
@@ -177,8 +214,35 @@ def test_fit_returns_the_elements_of_a_model_core():
 
 def test_gate_transfer_of_a_bare_divider():
     values = dict.fromkeys(list(model.CORE_START) + ["cdc"], 0.0)
-    values.update(cdc=3e-12, cgs=1e-12, gm_cascode=0.1)
+    values.update(cdc=3e-12, cgs=1e-12, gm_cascode=0.1, r_feed=math.inf)
     assert model.gate_transfer(values, 2.44e9) == pytest.approx(0.75)
+
+
+def test_gate_transfer_with_the_feed_resistor():
+    # Rfeed across Cgs: 1 / (1 + (1/R + jwCgs) / jwCdc)
+    values = dict.fromkeys(list(model.CORE_START) + ["cdc"], 0.0)
+    values.update(cdc=3e-12, cgs=1e-12, gm_cascode=0.1, r_feed=50.0)
+    omega = 2 * math.pi * 2.44e9
+    expected = 1 / (1 + (1 / 50.0 + 1j * omega * 1e-12) / (1j * omega * 3e-12))
+    assert model.gate_transfer(values, 2.44e9) == pytest.approx(expected)
+
+
+def test_device_current_reaches_the_drain_through_the_cascode():
+    # With the gate decoupled, the cascode node splits the device current between the cascode
+    # (gm_cascode + g_cascode + jwC_cascode) and gds with c_mid.
+    values = dict.fromkeys(list(model.CORE_START) + ["cdc"], 0.0)
+    values.update(cdc=9.5e-12, r_feed=15e3, gm_cascode=0.03, g_cascode=3e-4, c_cascode=55e-15, gds=0.022, c_mid=230e-15)
+    frequency = 2.44e9
+    omega = 2 * math.pi * frequency
+    cascode = 0.03 + 3e-4 + 1j * omega * 55e-15
+    expected = cascode / (cascode + 0.022 + 1j * omega * 230e-15)
+    assert model.device_to_drain(values, frequency) == pytest.approx(expected, rel=1e-9)
+
+
+def test_ideal_cascode_passes_the_whole_device_current():
+    values = dict.fromkeys(list(model.CORE_START) + ["cdc"], 0.0)
+    values.update(cdc=9.5e-12, r_feed=15e3, gm_cascode=0.1)
+    assert model.device_to_drain(values, 4.84e9) == pytest.approx(1.0)
 
 
 # netlist and top level
@@ -195,6 +259,16 @@ def test_coupling_lines_take_every_element_between_lg_and_the_gate():
 def test_coupling_to_two_nets_fails():
     with pytest.raises(measure.MeasureError, match="one other net"):
         model.coupling_lines(CASES / "coupling_split.spice")
+
+
+def test_feed_lines_take_the_resistor_from_the_gate_to_the_bias():
+    lines = model.feed_lines(CASES / "coupling_netlist.spice")
+    assert lines == ["X5_feed bias gate 0 sky130_fd_pr__res_high_po_1p41 l=64"]
+
+
+def test_feed_to_two_nets_fails():
+    with pytest.raises(measure.MeasureError, match="one bias net"):
+        model.feed_lines(CASES / "feed_split.spice")
 
 
 def test_top_level_coils_are_read():
@@ -239,6 +313,38 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize(
+    "line",
+    [
+        "Warning: singular matrix:  check node gate",
+        "Warning: Dynamic gmin stepping failed",
+        "Warning: True gmin stepping failed",
+        "Warning: source stepping failed",
+        "Note: Transient op started",
+        "Error: operating point not found",
+    ],
+)
+def test_log_without_an_operating_point_fails(line):
+    log = f"Circuit: lialna model bench\n{line}\nNote: Transient op finished successfully\n"
+    with pytest.raises(measure.MeasureError, match="model_run"):
+        model.check_log("model_run", log)
+
+
+def test_log_of_a_clean_run_passes():
+    model.check_log("model_run", "Note: Starting dynamic gmin stepping\nNote: Simulation executed from .control section\n")
+
+
+def test_floating_gate_fails_the_run(tmp_path, monkeypatch):
+    need_ngspice()
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "coupling_netlist.spice"))
+    body = "vin in 0 dc 0 ac 1\ncin in gate 1p\ncgate gate out 1p\nrout out 0 1k"
+    with pytest.raises(measure.MeasureError, match="no operating point"):
+        model.simulate(tmp_path, "floating", body, f"op\nac lin 1 {measure.F0:g} {measure.F0:g}")
+
+
+@pytest.mark.parametrize(
     "text",
     ["", " time v(mix)\n", " time v(mix)\n 0 abc\n", " time v(mix)\n 0 0\n 1e-9 nan\n", " time v(out)\n 0 0\n 40e-9 0\n"],
 )
@@ -265,3 +371,216 @@ def test_two_tone_csv(tmp_path):
     model.write_two_tone(tmp_path / "two_tone.csv", [("model", -30.0, -14.0, -72.5), ("transistor", -30.0, -14.1, -71.0)])
     lines = (tmp_path / "two_tone.csv").read_text().splitlines()
     assert lines == ["source,pin_dbm,pout_dbm,pim3_dbm", "model,-30.00,-14.000,-72.500", "transistor,-30.00,-14.100,-71.000"]
+
+
+# the compiled model against the fit's description
+
+KNOWN = {
+    "lg_h": 6.9e-9,
+    "ldeg_h": 0.56e-9,
+    "lout_h": 4e-9,
+    "q": 10.0,
+    "f_q": 2.44e9,
+    "cdc": 9.5e-12,
+    "r_feed": 15e3,
+    "clg": 260e-15,
+    "cgs": 255e-15,
+    "cgd": 5.7e-15,
+    "c_gate_mid": 35e-15,
+    "c_gate": 12e-15,
+    "gm": 83e-3,
+    "c_trans": -520e-15,
+    "g2": 0.31,
+    "g3": -0.17,
+    "gds": 22e-3,
+    "c_mid": 230e-15,
+    "gm_cascode": 31e-3,
+    "g_cascode": 3.3e-4,
+    "c_cascode": 55e-15,
+    "c_source": 220e-15,
+    "c_drain": 180e-15,
+    "g_drain": 2e-5,
+    "r_load": 99.8,
+    "c_tank": 593e-15,
+    "c_out": 801e-15,
+    "r_mixer": 625.0,
+    "c_mixer": 298e-15,
+    "gd3": -5e-5,
+}
+
+THREE_PORT = ("rf_in", "rf_out", "vss_deg")
+CHECK_FREQS = (1e9, 2e9, 3e9, 4e9, 5e9)
+
+
+def described_three_port(values, frequency, mixer):
+    """Admittances at rf_in, rf_out and vss_deg: the fit's core with the coils and tank around it."""
+    omega = 2 * math.pi * frequency
+    nodes = THREE_PORT + ("lg", "source", "drain")
+    index = {node: number for number, node in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
+
+    def branch(a, b, admittance):
+        matrix[index[a], index[a]] += admittance
+        if b is not None:
+            matrix[index[b], index[b]] += admittance
+            matrix[index[a], index[b]] -= admittance
+            matrix[index[b], index[a]] -= admittance
+
+    def coil(name):
+        inductance = values[name]
+        return 1 / (2 * math.pi * values["f_q"] * inductance / values["q"] + 1j * omega * inductance)
+
+    core = [index[node] for node in ("lg", "source", "drain")]
+    matrix[np.ix_(core, core)] += model.port_admittances(values, frequency)
+    branch("rf_in", "lg", coil("lg_h"))
+    branch("source", "vss_deg", coil("ldeg_h"))
+    branch("drain", None, coil("lout_h") + 1 / values["r_load"] + 1j * omega * values["c_tank"])
+    branch("drain", "rf_out", 1j * omega * values["c_out"])
+    branch("rf_out", None, mixer * (1 / values["r_mixer"] + 1j * omega * values["c_mixer"]))
+
+    outer, inner = [index[node] for node in THREE_PORT], core
+    return matrix[np.ix_(outer, outer)] - matrix[np.ix_(outer, inner)] @ np.linalg.solve(
+        matrix[np.ix_(inner, inner)], matrix[np.ix_(inner, outer)]
+    )
+
+
+def simulated_three_port(osdi, folder, values, mixer):
+    """Admittances of the compiled model at rf_in, rf_out and vss_deg from ngspice, [freq, 3, 3]."""
+    parameters = " ".join(f"{name}={value:.12g}" for name, value in values.items())
+    sweep = f"ac lin {len(CHECK_FREQS)} {CHECK_FREQS[0]:g} {CHECK_FREQS[-1]:g}"
+    control = ["set num_threads=1", "set wr_vecnames", "set wr_singlescale", f"pre_osdi {osdi}"]
+    for column, port in enumerate(THREE_PORT):
+        if column:
+            control += [f"alter v{THREE_PORT[column - 1]} acmag=0", f"alter v{port} acmag=1"]
+        control += [sweep, f"wrdata port_{port}.txt " + " ".join(f"i(v{node})" for node in THREE_PORT)]
+    deck = "\n".join(
+        [
+            "lialna model, three-port admittances",
+            f".model lialna_check lialna {parameters}",
+            "vrf_in rf_in 0 dc 0 ac 1",
+            "vrf_out rf_out 0 dc 0 ac 0",
+            "vvss_deg vss_deg 0 dc 0 ac 0",
+            f"nlna rf_in rf_out 0 vss_deg lialna_check mixer={mixer}",
+            ".control",
+            *control,
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+    (folder / "three_port.sp").write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", "three_port.sp"], cwd=folder, capture_output=True, text=True, timeout=120
+    )
+    log = result.stdout + result.stderr
+    model.check_log("three_port", log, result.returncode)
+    admittances = np.zeros((len(CHECK_FREQS), 3, 3), dtype=complex)
+    for column, port in enumerate(THREE_PORT):
+        table = measure.read_table(folder / f"port_{port}.txt")
+        assert np.allclose(measure.column(table, "frequency").real, CHECK_FREQS)
+        for row, node in enumerate(THREE_PORT):
+            admittances[:, row, column] = -measure.column(table, f"i(v{node})")
+    return admittances
+
+
+@pytest.mark.parametrize("mixer", [1, 0])
+def test_compiled_model_matches_the_fit_description(compiled_model, tmp_path, mixer):
+    simulated = simulated_three_port(compiled_model, tmp_path, KNOWN, mixer)
+    for number, frequency in enumerate(CHECK_FREQS):
+        described = described_three_port(KNOWN, frequency, mixer)
+        scale = np.max(np.abs(described))
+        print(f"{frequency / 1e9:g} GHz: largest difference {np.max(np.abs(simulated[number] - described)) / scale:.2e}")
+        assert np.allclose(simulated[number], described, rtol=0, atol=1e-7 * scale)
+
+
+def test_described_three_port_sees_the_mixer_load():
+    loaded = described_three_port(KNOWN, measure.F0, 1)
+    bare = described_three_port(KNOWN, measure.F0, 0)
+    assert abs(loaded[1, 1] - bare[1, 1] - (1 / 625.0 + 2j * math.pi * measure.F0 * 298e-15)) < 1e-12
+
+
+# committed parameter files
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_parameter_file_holds_every_parameter(corner):
+    path = ROOT / "model" / f"lialna_{corner}.inc"
+    print(f"reading {path.name}")
+    values = model.read_parameter_card(path)
+    assert f"--corner {corner} " in path.read_text().splitlines()[0]
+    assert values["mixer"] == 1
+    assert values["r_feed"] > 1e3 and values["cdc"] > 1e-12 and values["g3"] != 0
+
+
+def test_parameter_list_of_the_source():
+    names = list(model.va_parameters())
+    assert len(names) == len(set(names))
+    assert {"cdc", "r_feed", "gm", "g2", "g3", "gd3", "r_mixer", "mixer"} <= set(names)
+
+
+def garbled_card(case):
+    """The committed tt card with one kind of damage."""
+    lines = (ROOT / "model" / "lialna_tt.inc").read_text().splitlines()
+    parameters = [number for number, line in enumerate(lines) if line.startswith("+ ")]
+    first, last = parameters[0], parameters[-1]
+    changed = re.sub(r"=.*", "=seven", lines[first]), re.sub(r"=.*", "=nan", lines[first]), lines[first][2:]
+    cases = {
+        "no header": lines[1:],
+        "other writer": ["* lialna model at tt"] + lines[1:],
+        "other card": lines[:1] + [".model other lialna"] + lines[2:],
+        "missing": lines[:last] + lines[last + 1 :],
+        "unknown": lines + ["+ gm_extra=1"],
+        "twice": lines + [lines[first]],
+        "not a number": lines[:first] + [changed[0]] + lines[first + 1 :],
+        "not finite": lines[:first] + [changed[1]] + lines[first + 1 :],
+        "no plus": lines[:first] + [changed[2]] + lines[first + 1 :],
+        "empty": [],
+    }
+    return cases[case]
+
+
+GARBLED = ("no header", "other writer", "other card", "missing", "unknown", "twice", "not a number", "not finite", "no plus", "empty")
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_parameter_file_fails(tmp_path, case):
+    path = tmp_path / "lialna_tt.inc"
+    path.write_text("\n".join(garbled_card(case)) + "\n")
+    with pytest.raises(measure.MeasureError):
+        model.read_parameter_card(path)
+
+
+def test_bench_card_reads_back(tmp_path):
+    values = {name: value * 1.1 for name, value in model.va_parameters().items() if name != "mixer"}
+    path = tmp_path / "lialna_tt.inc"
+    path.write_text(model.parameter_card(values, "tt"))
+    read = model.read_parameter_card(path)
+    assert all(read[name] == pytest.approx(value, rel=1e-7) for name, value in values.items())
+
+
+def test_bench_card_without_a_parameter_fails():
+    values = {name: 1.0 for name in model.va_parameters() if name not in ("mixer", "r_feed")}
+    with pytest.raises(measure.MeasureError, match="r_feed"):
+        model.parameter_card(values, "tt")
+
+
+def test_defaults_are_the_tt_set():
+    # noise_v2 keeps its default of 0 until the noise fit is replaced
+    tt = model.read_parameter_card(ROOT / "model" / "lialna_tt.inc")
+    for name, default in model.va_parameters().items():
+        if name != "noise_v2":
+            assert default == pytest.approx(tt[name], rel=1e-3), name
+
+
+def test_example_deck_runs(compiled_model, tmp_path):
+    deck = (CASES / "model_example.spice").read_text()
+    deck = deck.replace("build/model/lialna.osdi", str(compiled_model))
+    deck = deck.replace(".include model/", f".include {ROOT / 'model'}/")
+    (tmp_path / "example.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "example.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    print(log[-400:])
+    model.check_log("example", log, result.returncode)
+    gains = {name: float(value) for name, value in re.findall(r"^(gain\w*_db) = (\S+)", log, re.MULTILINE)}
+    assert set(gains) == {"gain_db", "gain_own_mixer_db"}
+    assert 12 < gains["gain_db"] < 20
+    assert gains["gain_own_mixer_db"] == pytest.approx(gains["gain_db"], abs=0.05)
