@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = sparam gain noise startup startup_modes whole package
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim check test model layout picture plots signoff sizing blocks parasitics half diff-crossings diff-plan clean
+.PHONY: deps sim check test model model-params layout picture plots signoff sizing blocks parasitics half diff-crossings diff-plan clean
 
 # install the Python packages that the post scripts and tests import
 deps:
@@ -24,6 +24,16 @@ test: deps
 model:
 	mkdir -p build/model
 	openvaf model/lialna.va -o build/model/lialna.osdi
+
+# per-corner parameter files of the model, from the model bench at each corner, outside CI
+MODEL_CORNERS = tt ss_hot ss_cold ff_cold
+MODEL_RUNS = build/signoff/lialna.sim.model/spec/model
+
+model-params: deps layout model
+	@for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/lialna.toml model --corner $$corner --samples 0 || exit 1; \
+		cp $(MODEL_RUNS)/$$corner/lialna_$$corner.inc model/ || exit 1; \
+	done
 
 # draw the core from its script
 layout:
