@@ -451,7 +451,10 @@ def fit_core(admittances, freqs, known):
         error = (model - admittances) / weight
         return np.concatenate([error.real.ravel(), error.imag.ravel()])
 
-    solution = least_squares(residual, np.zeros(len(names)), xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=20000)
+    # Trial steps can overflow exp(), and the solver then refuses the step. Silence the warning,
+    # whose source line the sign-off command would read as a figure.
+    with np.errstate(over="ignore", invalid="ignore"):
+        solution = least_squares(residual, np.zeros(len(names)), xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=20000)
     values = values_of(solution.x)
     misfit = float(np.max(np.hypot(*np.split(residual(solution.x), 2))))
     return values, misfit
