@@ -3,7 +3,7 @@ model losses alone, at 125 C
 * the noise at rf_out must be 4kT Re(Z).
 .temp 125
 .model lialna_va lialna
-nmodel 0 out 0 lialna_va gm=0 cgd=50f gds=0 g_cascode=0 r_load=100 r_mixer=625 c_mixer=0.3p
+nmodel 0 out 0 0 lialna_va gm=0 cgd=50f gds=0 g_cascode=0 r_load=100 r_mixer=625 c_mixer=0.3p
 iprobe 0 out dc 0 ac 1
 
 .control
