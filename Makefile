@@ -27,11 +27,13 @@ model:
 
 # per-corner parameter files of the model, from the model bench at each corner, outside CI
 MODEL_CORNERS = tt ss_hot ss_cold ff_cold
+comma = ,
+space = $(empty) $(empty)
 MODEL_RUNS = build/signoff/lialna.sim.model/spec/model
 
 model-params: deps layout model
+	signoff sim signoff/lialna.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 0
 	@for corner in $(MODEL_CORNERS); do \
-		signoff sim signoff/lialna.toml model --corner $$corner --samples 0 || exit 1; \
 		cp $(MODEL_RUNS)/$$corner/lialna_$$corner.inc model/ || exit 1; \
 	done
 

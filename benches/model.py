@@ -630,15 +630,14 @@ def injection_transfer(values, frequency):
     return transfer
 
 
-def core_noise_parameters(values, ports, frequency, thermal):
+def core_noise_parameters(values, ports, frequency):
     """Model parameters of the core's noise currents from the port correlation at one frequency.
 
-    thermal is 4kT at the circuit's temperature. Rfeed's noise is part of the measured gate term,
-    and the model gives Rfeed its own source, so it is taken out of the gate's power.
+    Rfeed's thermal noise is part of the gate's term, since the core is measured with Rfeed in
+    place.
     """
     transfer = np.linalg.inv(injection_transfer(values, frequency))
     sources = transfer @ ports @ transfer.conj().T
-    sources[0, 0] -= thermal / values["r_feed"]
     check_correlation(sources, "the core's noise sources")
     power = np.maximum(np.diag(sources).real, 0.0)
 
@@ -919,7 +918,6 @@ class Bench:
             density = measure.column(table, "onoise_spectrum")
             spectra[output] = measure.at_frequency(measure.column(table, "frequency"), density, F0) ** 2
         thermal = spectra["sense_reference"] * NOISE_REFERENCE_OHMS
-        self.thermal = float(thermal)
         ratios = {}
         for port, probe in (("mixer", "vmixer"), ("tank", "vtank")):
             conductance = -measure.at_frequency(freqs, measure.column(admittance, f"i({probe})"), F0).real
@@ -954,7 +952,7 @@ class Bench:
         for point, frequency in enumerate(freqs):
             check_correlation(correlation[point], f"the core's port noise at {frequency:g} Hz")
         ports = measure.at_frequency(freqs, correlation, F0)
-        self.values.update(core_noise_parameters(self.values, ports, F0, self.thermal))
+        self.values.update(core_noise_parameters(self.values, ports, F0))
 
         # port noise at F0, and how far it moves over the band
         for index, port in enumerate(holds):

@@ -43,28 +43,28 @@ module lialna(rf_in, rf_out, vss, vss_deg);
     (* type="instance" *) parameter real g_drain = 3.383e-15 from [0:inf);
 
     // tank and mixer load
-    (* type="instance" *) parameter real r_load = 99.77 from (0:inf);
-    (* type="instance" *) parameter real c_tank = 5.935e-13 from [0:inf);
-    (* type="instance" *) parameter real c_out = 8.01e-13 from (0:inf);
+    (* type="instance" *) parameter real r_load = 99.79 from (0:inf);
+    (* type="instance" *) parameter real c_tank = 6.418e-13 from [0:inf);
+    (* type="instance" *) parameter real c_out = 8.314e-13 from (0:inf);
     (* type="instance" *) parameter real r_mixer = 624.7 from (0:inf);
     (* type="instance" *) parameter real c_mixer = 2.983e-13 from [0:inf);
-    (* type="instance" *) parameter real gd3 = -5.042e-5;
+    (* type="instance" *) parameter real gd3 = -1.055e-5;
     (* type="instance" *) parameter integer mixer = 1 from [0:1];
 
     // mixer's noise over the thermal noise of r_mixer
-    (* type="instance" *) parameter real mixer_noise_ratio = 1 from [0:inf);
+    (* type="instance" *) parameter real mixer_noise_ratio = 0.785 from [0:inf);
 
     // core noise currents from gate, source and drain to vss, A^2/Hz, and their correlations
     // The correlations hold at f_noise. Their imaginary parts scale with frequency.
-    (* type="instance" *) parameter real in2_gate = 0 from [0:inf);
-    (* type="instance" *) parameter real in2_source = 0 from [0:inf);
-    (* type="instance" *) parameter real in2_drain = 0 from [0:inf);
-    (* type="instance" *) parameter real rho_gd_re = 0 from [-1:1];
-    (* type="instance" *) parameter real rho_gd_im = 0 from [-1:1];
-    (* type="instance" *) parameter real rho_sd_re = 0 from [-1:1];
-    (* type="instance" *) parameter real rho_sd_im = 0 from [-1:1];
-    (* type="instance" *) parameter real rho_sg_re = 0 from [-1:1];
-    (* type="instance" *) parameter real rho_sg_im = 0 from [-1:1];
+    (* type="instance" *) parameter real in2_gate = 1.872e-24 from [0:inf);
+    (* type="instance" *) parameter real in2_source = 1.251e-21 from [0:inf);
+    (* type="instance" *) parameter real in2_drain = 1.254e-21 from [0:inf);
+    (* type="instance" *) parameter real rho_gd_re = -0.06049 from [-1:1];
+    (* type="instance" *) parameter real rho_gd_im = 0.4396 from [-1:1];
+    (* type="instance" *) parameter real rho_sd_re = -0.9844 from [-1:1];
+    (* type="instance" *) parameter real rho_sd_im = -0.1207 from [-1:1];
+    (* type="instance" *) parameter real rho_sg_re = -0.05445 from [-1:1];
+    (* type="instance" *) parameter real rho_sg_im = 0.4399 from [-1:1];
     (* type="instance" *) parameter real f_noise = 2.44e9 from (0:inf);
 
     real coil_rg, coil_rdeg, coil_rout, v, thermal;
@@ -109,6 +109,8 @@ module lialna(rf_in, rf_out, vss, vss_deg);
         I(gate, vss) <+ c_gate * ddt(V(gate, vss));
 
         // Rfeed to vbias, which is AC ground
+        // Its thermal noise is part of the core's gate noise current below, which the bench reads
+        // from the core with Rfeed in place, so it gets no source of its own here.
         I(gate, vss) <+ V(gate, vss) / r_feed;
 
         // input device
@@ -136,7 +138,6 @@ module lialna(rf_in, rf_out, vss, vss_deg);
         // thermal noise of the losses
         thermal = 4 * `P_K * $temperature;
         I(lg_end, lg) <+ white_noise(thermal / coil_rg, "lg_loss");
-        I(gate, vss) <+ white_noise(thermal / r_feed, "rfeed");
         I(deg_end, vss_deg) <+ white_noise(thermal / coil_rdeg, "ldeg_loss");
         I(out_end, vss) <+ white_noise(thermal / coil_rout, "lout_loss");
         I(drain, vss) <+ white_noise(thermal / r_load, "load");

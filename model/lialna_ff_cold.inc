@@ -24,11 +24,21 @@
 + c_source=2.1714473e-13
 + c_drain=1.6520408e-13
 + g_drain=3.2389958e-05
-+ r_load=83.694451
-+ c_tank=5.2217792e-13
-+ c_out=7.0543164e-13
++ r_load=83.704088
++ c_tank=5.7047092e-13
++ c_out=7.3586939e-13
 + r_mixer=1133.469
 + c_mixer=2.8447819e-13
-+ gd3=2.2991088e-05
++ gd3=4.2297063e-05
 + mixer=1
-+ noise_v2=3.1119482e-19
++ mixer_noise_ratio=0.59196031
++ in2_gate=1.4845008e-24
++ in2_source=1.07377e-21
++ in2_drain=1.0766886e-21
++ rho_gd_re=-0.043152453
++ rho_gd_im=0.36797853
++ rho_sd_re=-0.99094719
++ rho_sd_im=-0.088110579
++ rho_sg_re=-0.033439455
++ rho_sg_im=0.36833771
++ f_noise=2.44e+09

@@ -24,11 +24,21 @@
 + c_source=2.4786729e-13
 + c_drain=1.9109827e-13
 + g_drain=1.994046e-05
-+ r_load=110.51321
-+ c_tank=6.6982419e-13
-+ c_out=9.0035814e-13
++ r_load=110.54408
++ c_tank=7.1815035e-13
++ c_out=9.3079348e-13
 + r_mixer=510.97542
 + c_mixer=3.2540492e-13
-+ gd3=-0.00010549784
++ gd3=-5.3960621e-05
 + mixer=1
-+ noise_v2=3.8138481e-19
++ mixer_noise_ratio=0.76029058
++ in2_gate=1.3868674e-24
++ in2_source=8.2821071e-22
++ in2_drain=8.3004661e-22
++ rho_gd_re=-0.074035137
++ rho_gd_im=0.45215125
++ rho_sd_re=-0.97722165
++ rho_sd_im=-0.14605223
++ rho_sg_re=-0.068318152
++ rho_sg_im=0.45250718
++ f_noise=2.44e+09

@@ -24,11 +24,21 @@
 + c_source=2.5083227e-13
 + c_drain=1.9528051e-13
 + g_drain=3.0167112e-14
-+ r_load=118.7109
-+ c_tank=6.6978303e-13
-+ c_out=9.0049413e-13
++ r_load=118.75965
++ c_tank=7.1816035e-13
++ c_out=9.3089076e-13
 + r_mixer=400.65641
 + c_mixer=2.7749429e-13
-+ gd3=-0.0005152165
++ gd3=-0.00047853518
 + mixer=1
-+ noise_v2=6.9999502e-19
++ mixer_noise_ratio=0.83243828
++ in2_gate=2.5214989e-24
++ in2_source=1.5159229e-21
++ in2_drain=1.5206827e-21
++ rho_gd_re=-0.086153769
++ rho_gd_im=0.4894333
++ rho_sd_re=-0.97447013
++ rho_sd_im=-0.1541865
++ rho_sg_re=-0.077209368
++ rho_sg_im=0.49006242
++ f_noise=2.44e+09

@@ -24,11 +24,21 @@
 + c_source=2.2447598e-13
 + c_drain=1.8099986e-13
 + g_drain=3.3831374e-15
-+ r_load=99.771242
-+ c_tank=5.9349525e-13
-+ c_out=8.0095516e-13
++ r_load=99.794141
++ c_tank=6.4180994e-13
++ c_out=8.3142446e-13
 + r_mixer=624.70671
 + c_mixer=2.9828034e-13
-+ gd3=-5.0420435e-05
++ gd3=-1.0552846e-05
 + mixer=1
-+ noise_v2=4.5446951e-19
++ mixer_noise_ratio=0.78500156
++ in2_gate=1.8721341e-24
++ in2_source=1.251195e-21
++ in2_drain=1.2535843e-21
++ rho_gd_re=-0.060489474
++ rho_gd_im=0.43956004
++ rho_sd_re=-0.98435948
++ rho_sd_im=-0.12073815
++ rho_sg_re=-0.054448058
++ rho_sg_im=0.4398957
++ f_noise=2.44e+09

@@ -436,14 +436,9 @@ def test_core_noise_maps_back_onto_the_ports():
     values.update(cdc=9.5e-12, r_feed=15e3)
     factor = np.array([[2e-12, 0, 0], [1e-12 + 3e-12j, 20e-12, 0], [-1e-12j, -30e-12, 10e-12]])
     sources = factor @ factor.conj().T
-
-    # the measured ports carry Rfeed's noise at the gate as well, which the reduction removes
-    thermal = 4 * measure.BOLTZMANN * 300.0
-    measured = sources.copy()
-    measured[0, 0] += thermal / values["r_feed"]
     transfer = model.injection_transfer(values, model.F0)
-    ports = transfer @ measured @ transfer.conj().T
-    parameters = model.core_noise_parameters(values, ports, model.F0, thermal)
+    ports = transfer @ sources @ transfer.conj().T
+    parameters = model.core_noise_parameters(values, ports, model.F0)
 
     # rebuild the sources as the model factors them, drain first
     power = {node: parameters[f"in2_{node}"] for node in model.NOISE_NODES}
@@ -457,8 +452,7 @@ def test_core_noise_maps_back_onto_the_ports():
         "source": math.sqrt(power["source"]) * np.array([rho["sd"], source_rest, source_free]),
     }
     rebuilt = np.array([rows[node] for node in model.NOISE_NODES])
-    feed = np.diag([thermal / values["r_feed"], 0, 0])
-    assert np.allclose(transfer @ (rebuilt @ rebuilt.conj().T + feed) @ transfer.conj().T, ports, rtol=1e-9, atol=1e-30)
+    assert np.allclose(transfer @ rebuilt @ rebuilt.conj().T @ transfer.conj().T, ports, rtol=1e-9, atol=1e-30)
 
 
 def test_model_losses_give_their_thermal_noise(tmp_path):
@@ -677,11 +671,9 @@ def test_bench_card_without_a_parameter_fails():
 
 
 def test_defaults_are_the_tt_set():
-    # noise_v2 keeps its default of 0 until the noise fit is replaced
     tt = model.read_parameter_card(ROOT / "model" / "lialna_tt.inc")
     for name, default in model.va_parameters().items():
-        if name != "noise_v2":
-            assert default == pytest.approx(tt[name], rel=1e-3), name
+        assert default == pytest.approx(tt[name], rel=1e-3, abs=1e-30), name
 
 
 def test_example_deck_runs(compiled_model, tmp_path):
