@@ -567,52 +567,140 @@ Model
 -----
 
 model/lialna.va is a Verilog-A description of the macro for OpenVAF, from rf_in (after the
-package) to the mixer input, with the mixer load inside it. ``make model`` compiles it into
-build/model/lialna.osdi. You load it in ngspice with ``osdi build/model/lialna.osdi`` in the
-start-up file, or in a signoff configuration through the osdi key of [spice], and you
-instantiate it with its three pins (rf_in, rf_out, vss) and the parameters of one corner. It
+package) to the mixer input. ``make model`` compiles it into build/model/lialna.osdi, which you
+load in ngspice with ``pre_osdi`` or through the osdi key of a signoff configuration's [spice]. It
 serves the records that are too long for the transistor testbenches, such as full linearity
-sweeps and long spectra. It carries no bias, so every node sits at 0 V DC.
+sweeps and long spectra. It carries no bias, so every node sits at 0 V DC, and its gate reaches
+AC ground through Rfeed, so a plain operating point solves.
+
+========  ======  ===============================================================
+Pin       Type    Function
+========  ======  ===============================================================
+rf_in     input   RF input after the bondwire and pad
+rf_out    output  mixer input, behind Cout
+vss       ground  ground of the core, the tank and the mixer load
+vss_deg   ground  return of Ldeg, tied to vss for lialna
+========  ======  ===============================================================
 
 The model contains:
 
-- Lg, Ldeg and Lout with series loss for Q 10 at 2.44 GHz, as in the top level,
-- Cdc from lg to a gate node, with Cgs, Cgd, a gate-to-cascode capacitance and the lg and gate
-  capacitances to ground,
+- Lg, Ldeg and Lout with series loss for Q 10 at 2.44 GHz, as in the top level, with Ldeg
+  returned to vss_deg, so that two instances can join at a common node,
+- Cdc from lg to a gate node, Rfeed from the gate to AC ground, Cgs, Cgd, a gate-to-cascode
+  capacitance and the lg and gate capacitances to ground,
 - a transconductance gm*v + g2*v^2 + g3*v^3 of the gate-source voltage, acting over Ldeg, with a
   transcapacitance term,
 - the cascode as a node of its own, with its transconductance, conductance and capacitance,
-- the tank (Rload, Ctank, Cout) with the mixer load as a parallel R and C, and an output
-  third-order term,
-- an input-referred noise source, set so that the model's noise figure at 2.44 GHz equals the
-  transistors'. Its noise therefore agrees with the transistors by construction and is no check
-  of them (review V2, open).
+- the tank (Rload, Ctank, Cout) and an output third-order term,
+- the mixer load as a parallel R and C, which you switch off with mixer=0 when your own mixer
+  loads rf_out,
+- the thermal noise of each loss at the circuit's temperature (the coils' series loss, Rload and
+  the mixer shunt, whose noise is scaled by mixer_noise_ratio), and the core's noise as three
+  currents from the gate, source and drain nodes with their complex correlations at f_noise.
+  Rfeed's thermal noise is part of the gate current.
 
-The model bench (``signoff sim signoff/lialna.toml model --corner CORNER``) fits these at each
-corner from runs of the extracted core at its pins lg, deg and drain on its own bias, of the
-tank with the mixer load, and of core, tank and switch pair at large signal. It prints every
-parameter it fitted. Cdc is read from the extracted netlist, since the pin runs cannot
-separate it. The model's gain is compared at 2.44 GHz with a separate transistor .ac of the
-whole macro, so the comparison is not circular. At tt the model gives 16.04 dB against 15.86 dB
-of the transistors, and it reads 0.14 to 0.22 dB high at every corner and 0.40 to 0.93 dB high
-in IIP3.
+The model bench (``signoff sim signoff/lialna.toml model --corner CORNER``) first solves the
+whole macro's operating point. It then holds lg, deg and drain at their DC voltages there (3.7 mV
+on deg and 1.775 V on drain at tt) while it fits the extracted core at those pins on its own
+bias, from admittances and from a two-tone run. Cdc and Rfeed are read from the extracted
+netlist, since the pin runs cannot separate them. The tank and the mixer load are fitted from
+the drawn tank's extraction and the switch pair, and the output third-order term from core,
+tank and switch pair at large signal. The noise comes from block runs too. The bench compares
+the mixer load's noise with 4kT Re(Y) (0.79 at tt, because the switches' channel noise is lower
+than a resistor's of the same conductance), and reads the core's short-circuit noise currents at
+lg, deg and drain from a .noise run of the core, with their correlations, which it maps onto the
+model's gate, source and drain. Nothing is scaled to the whole macro's answer. The bench fails
+any run whose log shows that ngspice did not find the operating point directly.
 
-The table gives the main parameters at tt, as the model bench printed them.
+The model's gain and noise figure are compared with separate transistor runs of the whole macro,
+so the comparison is not circular. The figures below come from ``make model-params``, which runs
+the bench at the four corners and gives the same figures as the sign-off run.
 
-==========  ===========  ==================================
-Parameter   tt           Meaning
-==========  ===========  ==================================
-cdc         9.50 pF      input coupling, from the netlist
-cgs         255 fF       gate to source
-c_gate_mid  35 fF        gate to cascode node
-gm          83.1 mS      transconductance
-g2          0.308 A/V2   second-order term
-g3          -0.173 A/V3  third-order term
-r_load      99.8 ohm     tank shunt
-c_tank      593 fF       tank capacitance
-r_mixer     625 ohm      mixer load, parallel R at 2.44 GHz
-c_mixer     298 fF       mixer load, parallel C at 2.44 GHz
-==========  ===========  ==================================
+==========  ===========  ===========  ==========  ==========  ===========
+Corner      Gain error   NF error     NF, model   IIP3,       IIP3 error
+            (dB)         (dB)         (dB)        model       (dB)
+                                                  (dBm)
+==========  ===========  ===========  ==========  ==========  ===========
+tt          0.09         0.017        2.03        -1.03       0.56
+ss_hot      0.09         0.028        2.80        0.07        0.47
+ss_cold     0.07         0.016        1.75        -1.71       0.28
+ff_cold     0.08         0.011        1.51        -1.31       0.99
+==========  ===========  ===========  ==========  ==========  ===========
+
+The model reads 0.07 to 0.09 dB of gain low at every corner, and its noise figure is within
+0.03 dB of the noise testbench over 2.40 to 2.48 GHz. At tt, most of the added noise factor
+comes from the core (0.24) and the loss of Lg (0.20), followed by Rload and the bondwire. A test
+compiles the model, runs it in ngspice from 1 to 5 GHz, and compares its admittances at rf_in,
+rf_out and vss_deg with the fit's own description within 1e-7 of the largest entry.
+
+The bench writes one parameter file a corner, model/lialna_tt.inc, lialna_ss_hot.inc,
+lialna_ss_cold.inc and lialna_ff_cold.inc. Each holds a .model card named lialna_model with
+every parameter, and its first line names the command that wrote it. You switch corners by
+including another file. The Verilog-A defaults are the tt set. ``make model-params`` renews the
+files, which must be committed with any change of the model, its bench or the blocks it is
+fitted on, and a test fails on a missing, unknown or garbled parameter.
+
+The deck below (tests/cases/model_example.spice) runs the model at tt in plain ngspice from the
+project's root after ``make model``, once with its mixer load and once with mixer=0 into a load
+of your own. It prints 15.84 dB and 15.83 dB.
+
+.. code-block:: none
+
+   lialna model at tt, gain at 2.44 GHz with and without its mixer load
+   * Run from the project's root after make model: ngspice -b tests/cases/model_example.spice
+   .include model/lialna_tt.inc
+
+   * 50 ohm source, 1 nH bondwire of Q 10 and 200 fF pad
+   vsrc src 0 dc 0 ac 1
+   rsrc src board 50
+   lbond board bond 1n
+   rbond bond pad 1.533
+   cpad pad 0 200f
+
+   * the model with the mixer load inside it
+   nlna pad rf_out 0 0 lialna_model
+
+   * a second copy with mixer=0 drives the receiver's own mixer, here 625 ohm and 0.3 pF
+   vsrc2 src2 0 dc 0 ac 1
+   rsrc2 src2 board2 50
+   lbond2 board2 bond2 1n
+   rbond2 bond2 pad2 1.533
+   cpad2 pad2 0 200f
+   nlna2 pad2 rf_out2 0 0 lialna_model mixer=0
+   rmixer rf_out2 0 625
+   cmixer rf_out2 0 0.3p
+
+   .control
+   pre_osdi build/model/lialna.osdi
+   ac lin 1 2.44g 2.44g
+   * gain to the mixer input over the source's available voltage, half its open-circuit voltage
+   let gain_db = db(v(rf_out) / 0.5)
+   let gain_own_mixer_db = db(v(rf_out2) / 0.5)
+   print gain_db gain_own_mixer_db
+   .endc
+   .end
+
+The table gives the main parameters at tt (model/lialna_tt.inc).
+
+==================  ============  ==========================================
+Parameter           tt            Meaning
+==================  ============  ==========================================
+cdc                 9.50 pF       input coupling, from the netlist
+r_feed              15.0 kohm     gate bias feed, from the netlist
+cgs                 259 fF        gate to source
+c_gate_mid          32.6 fF       gate to cascode node
+gm                  80.0 mS       transconductance
+g2                  0.309 A/V2    second-order term
+g3                  -0.135 A/V3   third-order term
+r_load              99.8 ohm      tank shunt
+c_tank              642 fF        tank capacitance, with the drawn tank's wiring
+r_mixer             625 ohm       mixer load, parallel R at 2.44 GHz
+c_mixer             298 fF        mixer load, parallel C at 2.44 GHz
+mixer               1             0 leaves the mixer load out
+mixer_noise_ratio   0.785         mixer's noise over 4kT/r_mixer
+in2_gate            1.87e-24      gate noise current, A2/Hz
+in2_drain           1.25e-21      drain noise current, A2/Hz
+==================  ============  ==========================================
 
 Changes from the published 130 nm design
 ----------------------------------------
