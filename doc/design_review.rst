@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading the specification, the architecture and
 the locked limits, working concrete cases by hand from the kit's model files. A second review
 of the plan added two cases, a review of the as-built circuit before layout added T1 to T5, and
-a review of the drawn core in a package added U1 to U7 and W1 to W5, and a review of the
-differential version's common-mode fix added X1.
+a review of the drawn core, the model and the package added U1 to U7, V1 to V5 and W1 to W5, and a review
+of the differential version's common-mode fix added X1.
 Each finding is listed below with the fix and the test or run that covers it now. Figures quoted
 here are from ``signoff run signoff/lialna.toml`` on the extracted core, from
 ``signoff run signoff/lna_core.toml`` for the drawn core alone, and from
@@ -238,36 +238,41 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, from
        them, in ABBA order, and the schematic carries the planned sa and sb.
      - layout/diff_plan.py; the drawn core's LVS and its diffusion-length rows, which come with
        its layout (signoff/pending)
-
-The same review found faults in the model, whose fixes are not built yet. They stand on
-signoff/pending (row model_repairs).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 40 8 47
-
-   * - #
-     - Failing case
-     - Severity
-     - State
    * - V1
      - The model's gate has no DC path, so every model deck logs a singular matrix at the gate.
      - serious
-     - open: Rfeed in the model, read from the netlist like Cdc
+     - Rfeed is in the model, read from the extracted netlist as Cdc is (15.0 kohm at tt), and
+       the model bench fails any run whose log reports a singular matrix, failed stepping or a
+       transient operating point. Rfeed's thermal noise is part of the core's gate noise
+       current, which is measured with Rfeed in place.
+     - tests of the log check and of reading Rfeed; every model run at every corner
    * - V2
      - The model's noise source is scaled until its noise figure equals the transistors' at
        2.44 GHz, so the two agree by construction.
      - serious
-     - open: thermal noise of each loss and a drain noise current from a .noise run of the core
+     - Each loss makes its thermal noise, the mixer's scaled by its measured ratio to 4kT Re(Y),
+       and the core gets gate, source and drain noise currents with their correlations from a
+       .noise run of the extracted core at its pins.
+     - row model_nf at every corner (at most 0.028 dB over 2.40 to 2.48 GHz); tests of the
+       port-noise reduction and of the compiled model's thermal noise
    * - V3
      - The core is fitted with deg at 0 V and drain at vdd, not at the macro's operating point.
      - serious
-     - open: hold deg and drain at the macro's operating point
+     - The bench solves the macro's operating point first and holds lg, deg and drain there.
+       model_gain at tt went from 0.18 dB (model high) to 0.09 dB (model low).
+     - row model_gain (0.09 dB)
    * - V4
      - No test runs the compiled model.
      - serious
-     - open: a test of the compiled model's admittances, and a planted slip in the fit
+     - A test compiles the model and compares its three-port admittances with the fit's
+       description within 1e-7 of the largest entry. It found that OpenVAF dropped c_cascode
+       written after the other terms. Tests with known answers cover g2 and the drain transfer.
+     - tests/test_model.py; the planted slip in the g2 inversion, caught by model_iip3
+       (3.1 to 4.1 dB)
    * - V5
      - An integrator gets no parameter set for any corner.
      - serious
-     - open: per-corner parameter files written by the model bench
+     - model/lialna_CORNER.inc from the model bench (``make model-params``), the Verilog-A
+       defaults at tt, the parameter mixer to leave the mixer load out, and an example deck in
+       plain ngspice.
+     - tests that read each committed file and run the example deck

@@ -233,3 +233,57 @@ the source ignored the source reactance. The model now gives every loss its ther
 takes the core's gate, source and drain noise currents, with their correlations, from a .noise
 run of the extracted core at its pins, and the row model_nf holds the model's noise figure
 within 0.3 dB of the noise bench over the band.
+
+Singular gate in the model
+--------------------------
+
+The model's gate reached the rest of the circuit only through capacitors. Every model deck
+logged a singular matrix there, gmin and source stepping failed, and only ngspice's transient
+operating point found the solution. The model now holds Rfeed from the gate to AC ground, read
+from the extracted netlist like Cdc (15.0 kohm at tt), and the model bench fails any run whose
+log reports a singular matrix, failed stepping or a transient operating point.
+
+Model fitted off the macro's bias
+---------------------------------
+
+The core was fitted with deg at 0 V and drain at vdd, while the macro holds deg at 3.7 mV and
+drain 25 mV under vdd at tt, through the coils' series loss. The core then drew 4.49 mA against
+4.26 mA, gm read 82.8 against 80.0 mS, and the model's gain read 0.18 dB high at tt. The bench
+now solves the whole macro's operating point first and holds the core's pins there, and the
+model reads 0.07 to 0.09 dB low at every corner.
+
+Cascode capacitance dropped by the compiler
+-------------------------------------------
+
+The first test of the compiled model against the fit's admittances missed by up to 2%. The
+cascode's capacitance, written as c_cascode * ddt(V(drain, mid)) after the other terms of its
+contribution, had no effect in ngspice, even at 1 nF. It is now written as
+ddt(c_cascode * V(drain, mid)), as are the noise correlations' quadrature terms, and the
+compiled model agrees with the fit within 2e-9.
+
+Solver warning read as a figure
+-------------------------------
+
+At ss_cold a trial step of the core fit overflowed exp(). NumPy's warning printed the source
+line "values = dict(...)", and the sign-off command recorded a figure named values with no
+number. The fit now silences overflow inside the solver, which refuses such steps anyway, and
+its results are unchanged.
+
+Rfeed's noise counted twice
+---------------------------
+
+With Rfeed in the model carrying its own thermal noise, the core's measured gate noise current,
+which already holds Rfeed's noise, counted it a second time (about 0.06 dB of noise figure at
+tt). Taking 4kT/Rfeed out of the mapped gate term left a correlation matrix that no set of
+sources can give, because the gate's cross terms, read from sums of much larger port spectra,
+are not precise enough. Rfeed's noise therefore stays in the core's gate current, and Rfeed is
+noiseless in the model.
+
+Planted slip that stopped the measurement
+-----------------------------------------
+
+The first planted slip in the model bench doubled g2. It failed model_iip3 by 4.5 dB at three
+corners, but at ss_cold the model's IM3 then moved 3.36 dB/dB between -30 and -25 dBm, the
+two-tone reduction refused the record, and the sign-off run counted the fault as not caught.
+The slip is now a second-order inversion that leaves out the drain transfer, which fails
+model_iip3 by 3.1 to 4.1 dB at every corner with valid records.

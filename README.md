@@ -42,43 +42,47 @@ package.
 Every figure below comes from `signoff run signoff/lialna.toml` in a CI run on a clean clone,
 which ends in SIGNOFF PASS; the project figures that are no row (S21, mu from 1 to 10 GHz, the
 transistor two-tone) are printed by the same benches under `signoff sim`. The benches simulate the
-drawn core as Magic extracts it (capacitance only), with the tank and the lumped coils as
-netlists. The sign-off command labels these rows "met on the schematic", because lna_tank and
-ind_q10 are listed cells with no layout, and its note "simulated from the SPICE netlist" names
-those two and not lna_core. The worst case is over the corners tt, ss_hot, ss_cold and ff_cold,
+drawn core and the drawn tank as Magic extracts them (capacitance only), with the lumped coils as
+netlists. The sign-off command labels these rows "met on the schematic", because ind_q10 is a
+listed cell with no layout: it is a lumped model of the specification's Q 10 coils, and no
+layout draws it. Its note "simulated from the SPICE netlist" names ind_q10 alone. The worst case is over the corners tt, ss_hot, ss_cold and ff_cold,
 and the mismatch rows use fixed-seed samples (10, or 30 for the supply spread).
 
 | Row | Limit | Typical (tt) | Worst | Bench | Source |
 |---|---|---|---|---|---|
-| Gain at 2.44 GHz into the mixer load | at least 12 dB | 15.86 dB | 15.57 dB (ss_cold) | gain | extracted core |
-| Gain spread over the corners | at most 3 dB | | 0.33 dB | gain | extracted core |
-| Gain with mismatch | at least 12 dB | | 15.72 dB (tt, sample 4) | gain | extracted core |
-| Noise figure, 2.40 to 2.48 GHz | at most 5.0 dB (stretch 3.5 dB) | 2.02 dB | 2.78 dB (ss_hot) | noise | extracted core |
-| S11, 2.40 to 2.48 GHz | at most -7 dB (stretch -10 dB) | -14.0 dB | -13.0 dB (ss_hot) | sparam | extracted core |
-| Stability factor mu, 0.1 to 10 GHz | above 1 | 1.0002 | 1.0001 (ff_cold) | sparam | extracted core |
-| S21 at 2.44 GHz, 50 ohm load (project figure) | | 9.99 dB | | sparam | extracted core |
-| mu from 1 to 10 GHz (project figure) | | 1.041 at 1 GHz | 1.0315 at 1 GHz (ff_cold) | sparam | extracted core |
-| IIP3, tones at 2.40 and 2.44 GHz | at least -12 dBm | -1.08 dBm | -1.81 dBm (ss_cold) | model | model fitted on the extracted core |
-| IIP3, transistor two-tone of the whole macro (project figure) | | -1.57 dBm | -2.30 dBm (ff_cold) | model | extracted core |
-| Model gain against transistors | within 0.5 dB | 0.18 dB | | model | model against extracted core |
-| Model IIP3 against a transistor two-tone (project row) | at most 1.5 dB | 0.50 dB | 0.93 dB (ff_cold) | model | model against extracted core |
-| Power, enabled | at most 12 mW | 9.19 mW | | whole | extracted core |
-| Standby at 125 C and 1.98 V | at most 1 uA | 0.0039 uA | 0.0084 uA (ff_cold) | startup | extracted core |
-| Tone gain after enable, -40 dBm | at least 12 dB | 15.84 dB | 15.55 dB (ss_cold) | whole | extracted core |
-| Start-up, enable to 5% of final current | at most 5 us | 0.44 us | 0.69 us (ss_cold) | startup | extracted core |
-| Start-up with mismatch, tt and ss_cold | at most 5 us | 0.48 us | 0.81 us (ss_cold) | startup | extracted core |
-| Current after a 100 us ramp with en tied to vdd (project row) | at least 2 mA | 5.10 mA | 3.70 mA (ss_cold) | startup_modes | extracted core |
-| Current after en pulsed low for 2 us (project row) | at least 2 mA | 5.10 mA | 3.70 mA (ss_cold) | startup_modes | extracted core |
-| Settling after the enable pulse (project row) | at most 5 us | 0.47 us | 0.69 us (ss_cold) | startup_modes | extracted core |
-| Supply current's sigma over mean, 30 samples (project row) | at most 6% | 5.12% | | gain | extracted core |
-| mu in the package, 0.1 to 10 GHz (project row) | above 1 | 1.0002 | 1.0001 (ff_cold) | package | extracted core, bondwires |
-| S11 in the package (project row) | at most -7 dB | -11.1 dB | -10.6 dB (ff_cold, 0.5 nH) | package | extracted core, bondwires |
-| Gain in the package (project row) | at least 12 dB | 13.77 dB | 13.10 dB (ss_cold, 1 nH) | package | extracted core, bondwires |
+| Gain at 2.44 GHz into the mixer load | at least 12 dB | 15.92 dB | 15.54 dB (ss_cold) | gain | extracted core and tank |
+| Gain spread over the corners | at most 3 dB | | 0.38 dB | gain | extracted core and tank |
+| Gain with mismatch | at least 12 dB | | 15.79 dB (tt, sample 5) | gain | extracted core and tank |
+| Noise figure, 2.40 to 2.48 GHz | at most 5.0 dB (stretch 3.5 dB) | 2.02 dB | 2.78 dB (ss_hot) | noise | extracted core and tank |
+| S11, 2.40 to 2.48 GHz | at most -7 dB (stretch -10 dB) | -14.1 dB | -13.0 dB (ss_hot) | sparam | extracted core and tank |
+| Stability factor mu, 0.1 to 10 GHz | above 1 | 1.0002 | 1.0001 (ff_cold) | sparam | extracted core and tank |
+| S21 at 2.44 GHz, 50 ohm load (project figure) | | 9.98 dB | | sparam | extracted core and tank |
+| mu from 1 to 10 GHz (project figure) | | 1.046 at 1 GHz | 1.035 at 1 GHz (ff_cold) | sparam | extracted core and tank |
+| IIP3, tones at 2.40 and 2.44 GHz | at least -12 dBm | -1.03 dBm | -1.71 dBm (ss_cold) | model | model fitted on the extracted core and tank |
+| IIP3, transistor two-tone of the whole macro (project figure) | | -1.59 dBm | -2.30 dBm (ff_cold) | model | extracted core and tank |
+| Model gain against transistors | within 0.5 dB | 0.09 dB | | model | model against extracted core and tank |
+| Model IIP3 against a transistor two-tone (project row) | at most 1.5 dB | 0.56 dB | 0.99 dB (ff_cold) | model | model against extracted core and tank |
+| Model noise figure against the noise bench, 2.40 to 2.48 GHz (project row) | at most 0.3 dB | 0.017 dB | 0.028 dB (ss_hot) | model | model against extracted core and tank |
+| Power, enabled | at most 12 mW | 9.19 mW | | whole | extracted core and tank |
+| Standby at 125 C and 1.98 V | at most 1 uA | 0.0039 uA | 0.0084 uA (ff_cold) | startup | extracted core and tank |
+| Tone gain after enable, -40 dBm | at least 12 dB | 15.91 dB | 15.53 dB (ss_cold) | whole | extracted core and tank |
+| Start-up, enable to 5% of final current | at most 5 us | 0.44 us | 0.69 us (ss_cold) | startup | extracted core and tank |
+| Start-up with mismatch, tt and ss_cold | at most 5 us | 0.48 us | 0.82 us (ss_cold) | startup | extracted core and tank |
+| Current after a 100 us ramp with en tied to vdd (project row) | at least 2 mA | 5.10 mA | 3.70 mA (ss_cold) | startup_modes | extracted core and tank |
+| Current after en pulsed low for 2 us (project row) | at least 2 mA | 5.10 mA | 3.70 mA (ss_cold) | startup_modes | extracted core and tank |
+| Settling after the enable pulse (project row) | at most 5 us | 0.45 us | 0.70 us (ss_cold) | startup_modes | extracted core and tank |
+| Supply current's sigma over mean, 30 samples (project row) | at most 6% | 5.12% | | gain | extracted core and tank |
+| mu in the package, 0.1 to 10 GHz (project row) | above 1 | 1.0002 | 1.0001 (ff_cold) | package | extracted core and tank, bondwires |
+| S11 in the package (project row) | at most -7 dB | -11.2 dB | -10.7 dB (ff_cold, 0.5 nH) | package | extracted core and tank, bondwires |
+| Gain in the package (project row) | at least 12 dB | 13.75 dB | 13.02 dB (ss_cold, 1 nH) | package | extracted core and tank, bondwires |
 
 The package rows hold at every corner with 0.5, 1 and 2 nH of supply wire; their typical figures
 are at 1 nH. The core alone, `signoff run signoff/lna_core.toml`, passes DRC in the kit's KLayout
 deck and in Magic, LVS with netgen, extraction, a gain row on the drawn core, and its planted
-layout fault. The core measures 50,768 um2 (lna_core.area_um2).
+layout fault. The core measures 50,768 um2 (lna_core.area_um2). The tank alone,
+`signoff run signoff/lna_tank.toml`, passes the same checks with a row on the peak of its drain
+impedance (2.33 to 2.57 GHz over the corners) and its planted open drain ledge, and measures
+1,260 um2.
 
 ### lialna_diff
 
@@ -128,28 +132,29 @@ falls from 14.81 to 10.13 dB of gain between 0 and 1 nH, and lialna_diff from 15
 No run sees every effect of the drawn macro, so each figure is read against what its run leaves
 out.
 
-| Run | lna_core | Diffusion lengths | Gate and source resistance | Supply and ground |
+| Run | lna_core and lna_tank | Diffusion lengths | Gate and source resistance | Supply and ground |
 |---|---|---|---|---|
 | `signoff run signoff/lialna.toml`, locked rows | Magic extraction, capacitance only | none (reference stress) | none | ideal |
 | the same run, package rows | Magic extraction | none | none | a bondwire on each pin |
-| `signoff run signoff/lialna_lde.toml` | schematic, no wiring capacitance | drawn | none | ideal |
-| `make parasitics` (outside CI) | Magic extraction with 1.85 ohm at lg and 0.16 ohm at deg | none | estimated | ideal |
-| `signoff run signoff/lna_core.toml` | Magic extraction | none | none | ideal |
-| `signoff run signoff/lialna_diff.toml` | lna_core_diff's schematic with estimated wire loads | planned | none | ideal, or a bondwire on each pin in the package rows |
+| `signoff run signoff/lialna_lde.toml` | schematics, no wiring capacitance | drawn | none | ideal |
+| `make parasitics` (outside CI) | Magic extractions, with 1.85 ohm at lg and 0.16 ohm at deg | none | estimated | ideal |
+| `signoff run signoff/lna_core.toml` and `lna_tank.toml` | Magic extraction of each alone | none | none | ideal |
+| `signoff run signoff/lialna_diff.toml` | lna_core_diff's schematic with estimated wire loads, lna_tank's schematic | planned | none | ideal, or a bondwire on each pin in the package rows |
 
 The drawn diffusion lengths move the current at tt from 5.105 to 5.076 mA (lialna_lde.toml, which
 holds gain, start-up, power and this current on rows of the project's own). The resistance
-estimates cost 0.24 dB of gain and up to 0.18 dB of noise figure, which leaves 15.33 dB and
-2.96 dB at the worst corners. The package costs 1.4 to 2.5 dB of gain against the ideal
+estimates cost 0.24 dB of gain and up to 0.18 dB of noise figure, which leaves 15.31 dB and
+2.97 dB at the worst corners (`make parasitics`, with the drawn tank). The package costs 1.4 to 2.5 dB of gain against the ideal
 ground. The sizing notes (doc/sizing.rst) hold each of these runs with its figures, and
 signoff/pending names what the sign-off cannot see and what stands in for it.
 
 The configurations carry planted faults, which their runs show caught: a decade slip in Ldeg
-fails S11, a model line that takes Ldeg's loss from Lg fails the model's gain agreement,
-overlapped bias columns in the layout script fail LVS, and the n half of lialna_diff wired to
-the p half's drain fails the differential gain. The open items on signoff/pending are the model
-repairs of the design review (V1 to V5), the differential version's model rows and its drawn
-core, and the 'tool:' row for the diffusion lengths. The datasheet (doc/datasheet.rst) gives every
+fails S11, a model line that takes Ldeg's loss from Lg fails the model's gain agreement, a
+second-order inversion in the model bench that leaves out the drain transfer fails the model's
+IIP3 agreement, overlapped bias columns in the core's layout script and an open drain ledge in
+the tank's fail LVS, and the n half of lialna_diff wired to the p half's drain fails the
+differential gain. The open items on signoff/pending are the differential version's model rows
+and its drawn core, and the 'tool:' row for the diffusion lengths. The datasheet (doc/datasheet.rst) gives every
 figure at each corner with its curves.
 
 ![lna_core layout](doc/lna_core_layout.png)
@@ -184,7 +189,7 @@ lialna_diff has the same en and vdd, and these ports:
 | lna_core | ip/lna_core.spice | stage, bias and the damped supply bypass (the drawn cell) |
 | lna_stage | ip/lna_stage.spice | M1 and M2 (96 fingers of 3 um, L 0.15 um), Cdc, Cex, Rfeed, bias bypasses |
 | lna_bias | ip/lna_bias.spice | beta multiplier with a 12-finger cascoded replica of M1, start-up, enable switches, vcas |
-| lna_tank | ip/lna_tank.spice | Rload, Ctank, Cout |
+| lna_tank | ip/lna_tank.spice | Rload, Ctank, Cout (drawn by layout/tank.py) |
 | ind_q10 | ip/ind_q10.spice | lumped inductor with series loss for Q of 10 at 2.44 GHz |
 | lialna_diff | ip/lialna_diff.spice | differential top level: core, two of each inductor, two tanks |
 | lna_core_diff | ip/lna_core_diff.spice | two half stages, one lna_bias, grounded gates between the halves, bias and supply bypass (to be drawn) |
@@ -196,11 +201,14 @@ The devices of lna_stage and lna_bias carry the sa, sb and sd of their drawn dif
 lna_core_diff carry those of the planned finger rows, which `make diff-plan` prints.
 
 The model, model/lialna.va, is a Verilog-A description for OpenVAF of the macro from rf_in to
-the mixer input, with the mixer load inside it. The model bench (benches/model.py) fits its
-parameters at each corner from runs of the extracted core at its ports, the tank and the switch
-pair, then compares its gain and two-tone IIP3 with transistor runs of the whole macro.
-`make model` compiles it into build/model/lialna.osdi, which every simulation of
-signoff/lialna.toml loads.
+the mixer input, with a mixer load inside it that the parameter mixer=0 leaves out, and a pin
+vss_deg for the degeneration's return. The model bench (benches/model.py) takes the macro's
+operating point, fits the model's parameters at each corner from runs of the extracted core at
+its ports on that bias, of the extracted tank and of the switch pair, takes the noise of each
+loss and the core's noise currents from block .noise runs, then compares its gain, noise figure
+and two-tone IIP3 with transistor runs of the whole macro. It writes a parameter file a corner,
+which `make model-params` copies to model/lialna_CORNER.inc. `make model` compiles the model into
+build/model/lialna.osdi, which every simulation of signoff/lialna.toml loads.
 
 The testbenches are plain ngspice decks in benches/, with the port, package, bondwire and mixer
 load fixtures in benches/common/. The package bench (benches/package.spice) gives every supply
@@ -269,10 +277,11 @@ the CI command):
     make check
 
 The configurations are signoff/lialna.toml (every locked row and the project's own, on the
-extracted core), signoff/lna_core.toml (the drawn core alone), signoff/lialna_lde.toml (the
-schematic with the drawn diffusion lengths) and signoff/lialna_diff.toml (the differential
-version, on its schematic). Both commands install the Python packages in
-requirements.txt first. `make sizing` reruns the input-device sweep, `make blocks` the block
+extracted core and tank), signoff/lna_core.toml and signoff/lna_tank.toml (the drawn core and
+tank alone), signoff/lialna_lde.toml (the schematic with the drawn diffusion lengths) and
+signoff/lialna_diff.toml (the differential version, on its schematic). Both commands install
+the Python packages in requirements.txt first. `make model-params` renews the model's parameter
+files. `make sizing` reruns the input-device sweep, `make blocks` the block
 decks at the corners, `make parasitics` the gain, noise and sparam benches with the estimated
 gate and source resistance, `make half` the differential half stage at the corners,
 `make diff-crossings` the differential version at the crossings, `make diff-plan` its finger
