@@ -9,11 +9,11 @@ start-up biases the input device, and an enable pin powers the macro down.
 The gain is set by a resistor ratio. The bias makes gm of the input device follow 1/Rbias, and a
 shunt of the same poly resistor unit sets most of the tank load, so the voltage gain follows
 Rload/Rbias over process and temperature. Over the four sign-off corners the gain moves by
-0.33 dB.
+0.38 dB.
 
-The drawn part is the core, lna_core, which contains the input and cascode devices, the bias and
-the supply bypass. The three coils are lumped models and the output tank is a netlist of kit
-devices. Neither is drawn, so you place them at chip level as described in Integration below.
+The drawn parts are the core, lna_core, which contains the input and cascode devices, the bias
+and the supply bypass, and the output tank, lna_tank. The three coils are lumped models and are
+not drawn, so you place them at chip level as described in Integration below.
 Ldeg returns through a ground pin of its own (vss_deg), and the core's supply bypass is damped,
 so the macro stays stable with the supply and ground bondwires of a package.
 
@@ -133,12 +133,12 @@ ff_cold    ff       1.98        -40 C        low
 Electrical characteristics
 --------------------------
 
-The figures come from the runs below. In the sign-off run the benches simulate lna_core as Magic
-extracts it from the drawn layout (capacitance only), with the coils and the tank from their
-netlists. The sign-off command prints "met on the schematic" against every row of
-signoff/lialna.toml, because lna_tank and ind_q10 are listed cells with no layout. Its note
-"simulated from the SPICE netlist" names those two cells and not lna_core, so every figure of
-that run is from the extracted core. The extraction has no diffusion lengths and no gate or
+The figures come from the runs below. In the sign-off run the benches simulate lna_core and
+lna_tank as Magic extracts them from their layouts (capacitance only), with the coils from their
+netlist. The sign-off command prints "met on the schematic" against every row of
+signoff/lialna.toml, because ind_q10 is a listed cell with no layout: it is a lumped model of the
+specification's Q 10 coils, and no layout draws it. Its note "simulated from the SPICE netlist"
+names ind_q10 alone, so every other figure of that run is from the extracted core and tank. The extraction has no diffusion lengths and no gate or
 source resistance, and only the package bench has bondwires on the supply and ground, so read
 each figure with its run's omissions (Device sizing, sections Diffusion lengths, Gate and source
 resistance and Package).
@@ -152,8 +152,10 @@ resistance and Package).
      - What it simulates
    * - Sign-off
      - ``signoff run signoff/lialna.toml`` (signoff 1.6c), in a CI run on a clean clone. It ends
-       in SIGNOFF PASS. The package rows run at 0.5, 1 and 2 nH of supply wire.
-     - extracted lna_core, with lna_tank and ind_q10 from their netlists
+       in SIGNOFF PASS. The package rows run at 0.5, 1 and 2 nH of supply wire. The figures that
+       are no row (S21, supply current, mu from 1 GHz, the transistor two-tone) are printed by
+       the same run's benches.
+     - extracted lna_core and lna_tank, with ind_q10 from its netlist
    * - Plots
      - ``signoff sim signoff/lialna.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --samples 0``
        for the sparam, gain, noise and startup benches, as run by ``make plots``
@@ -185,12 +187,12 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      - Source
    * - Voltage gain at 2.44 GHz (dB)
      - at least 12
-     - 15.86
-     - 15.89
-     - 15.57
-     - 15.67
+     - 15.92
+     - 15.87
+     - 15.54
+     - 15.81
      - Sign-off
-     - extracted core
+     - extracted core and tank
    * - Noise figure, worst in 2.40 to 2.48 GHz (dB)
      - at most 5.0, stretch 3.5 at tt
      - 2.02
@@ -198,23 +200,23 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      - 1.74
      - 1.50
      - Sign-off
-     - extracted core
+     - extracted core and tank
    * - S11, worst in 2.40 to 2.48 GHz (dB)
      - at most -7, stretch -10 at tt
-     - -14.0
+     - -14.1
      - -13.0
      - -13.0
-     - -14.9
+     - -15.0
      - Sign-off
-     - extracted core
+     - extracted core and tank
    * - S21 at 2.44 GHz, 50 ohm load (dB)
      -
-     - 9.99
-     - 9.66
-     - 9.59
-     - 9.94
-     - Plots
-     - extracted core
+     - 9.98
+     - 9.58
+     - 9.52
+     - 10.03
+     - Sign-off
+     - extracted core and tank
    * - Least mu, 0.1 to 10 GHz
      - above 1
      - 1.0002
@@ -222,31 +224,31 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      - 1.0002
      - 1.0001
      - Sign-off
-     - extracted core
+     - extracted core and tank
    * - Least mu, 1 to 10 GHz (at 1 GHz)
      -
-     - 1.041
-     - 1.052
-     - 1.053
-     - 1.032
-     - Plots
-     - extracted core
+     - 1.046
+     - 1.058
+     - 1.058
+     - 1.035
+     - Sign-off
+     - extracted core and tank
    * - Tone gain of the whole macro after enable, -40 dBm (dB)
      - at least 12
-     - 15.84
-     - 15.87
-     - 15.55
-     - 15.66
+     - 15.91
+     - 15.85
+     - 15.53
+     - 15.79
      - Sign-off
-     - extracted core
+     - extracted core and tank
    * - Supply current, enabled (mA)
      -
      - 5.10
      - 5.08
      - 3.70
      - 5.47
-     - Plots
-     - extracted core
+     - Sign-off
+     - extracted core and tank
    * - Supply power, enabled (mW)
      - at most 12 at tt
      - 9.19
@@ -254,7 +256,7 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      -
      -
      - Sign-off
-     - extracted core
+     - extracted core and tank
    * - Supply current's sigma over mean with mismatch, 30 samples (%), project row
      - at most 6 at tt
      - 5.12
@@ -262,7 +264,7 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      -
      -
      - Sign-off
-     - extracted core
+     - extracted core and tank
    * - Standby current with en low, at 125 C and 1.98 V (uA)
      - at most 1
      - 0.0039
@@ -270,15 +272,15 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      - 0.0027
      - 0.0084
      - Sign-off
-     - extracted core
+     - extracted core and tank
    * - Start-up, en high to supply current within 5% of final (us)
      - at most 5
      - 0.44
      - 0.66
      - 0.69
-     - 0.48
+     - 0.47
      - Sign-off
-     - extracted core
+     - extracted core and tank
    * - Current after a 100 us supply ramp with en tied to vdd (mA), project row
      - at least 2
      - 5.10
@@ -286,7 +288,7 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      - 3.70
      - 5.47
      - Sign-off
-     - extracted core
+     - extracted core and tank
    * - Current after en is pulsed low for 2 us (mA), project row
      - at least 2
      - 5.10
@@ -294,47 +296,55 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      - 3.70
      - 5.47
      - Sign-off
-     - extracted core
+     - extracted core and tank
    * - Start-up after the enable pulse (us), project row
      - at most 5
-     - 0.47
-     - 0.66
-     - 0.69
+     - 0.45
+     - 0.67
+     - 0.70
      - 0.48
      - Sign-off
-     - extracted core
+     - extracted core and tank
    * - IIP3, tones at 2.40 and 2.44 GHz (dBm)
      - at least -12
-     - -1.08
-     - 0.13
-     - -1.81
-     - -1.37
+     - -1.03
+     - 0.07
+     - -1.71
+     - -1.31
      - Sign-off
-     - model fitted on the extracted core
+     - model fitted on the extracted core and tank
    * - IIP3 of a transistor two-tone at the same tones (dBm)
      -
-     - -1.57
-     - -0.42
-     - -1.40
+     - -1.59
+     - -0.40
+     - -1.43
      - -2.30
      - Sign-off
-     - extracted core
+     - extracted core and tank
    * - Model IIP3 against the transistor two-tone (dB), project row
      - at most 1.5
-     - 0.50
      - 0.56
-     - 0.40
-     - 0.93
+     - 0.47
+     - 0.28
+     - 0.99
      - Sign-off
-     - model and extracted core
+     - model and extracted core and tank
    * - Model gain against the transistors at 2.44 GHz (dB)
      - at most 0.5 at tt
-     - 0.18
-     -
-     -
-     -
+     - 0.09
+     - 0.09
+     - 0.07
+     - 0.08
      - Sign-off
-     - model and extracted core
+     - model and extracted core and tank
+   * - Model noise figure against the noise bench, 2.40 to 2.48 GHz (dB), project row
+     - at most 0.3
+     - 0.017
+     - 0.028
+     - 0.016
+     - 0.011
+     - Sign-off
+     - model and extracted core and tank
    * - Least mu in the package, 0.1 to 10 GHz, worst supply wire, project row
      - above 1
      - 1.0002
@@ -342,31 +352,31 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      - 1.0002
      - 1.0001
      - Sign-off
-     - extracted core, bondwires
+     - extracted core and tank, bondwires
    * - Least mu in the package, 1 to 10 GHz, worst supply wire
      -
-     - 1.019
-     - 1.027
-     - 1.029
-     - 1.012
+     - 1.022
+     - 1.031
+     - 1.032
+     - 1.013
      - Sign-off
-     - extracted core, bondwires
+     - extracted core and tank, bondwires
    * - S11 in the package, worst supply wire (dB), project row
      - at most -7
-     - -10.8
-     - -10.8
      - -10.9
-     - -10.6
+     - -10.9
+     - -11.0
+     - -10.7
      - Sign-off
-     - extracted core, bondwires
+     - extracted core and tank, bondwires
    * - Gain in the package, worst supply wire (dB), project row
      - at least 12
-     - 13.69
-     - 13.43
-     - 13.10
-     - 13.79
+     - 13.70
+     - 13.35
+     - 13.02
+     - 13.86
      - Sign-off
-     - extracted core, bondwires
+     - extracted core and tank, bondwires
    * - Voltage gain with the drawn diffusion lengths (dB), project row
      - at least 12
      - 16.30
@@ -402,12 +412,12 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
 
 The standby row replaces each corner's supply and temperature with 1.98 V and 125 C, where
 leakage is highest, so ss_hot and ss_cold give the same figure. The supply current is the
-operating point of the sparam bench.
+operating point of the gain bench.
 
-The gain spread over the four corners is 0.33 dB against the specification's limit of at most
+The gain spread over the four corners is 0.38 dB against the specification's limit of at most
 3 dB (the goal gain_spread_db of the sign-off run).
 
-The mismatch rows of the sign-off run use 10 fixed-seed samples on the extracted core, and the
+The mismatch rows of the sign-off run use 10 fixed-seed samples on the extracted core and tank, and the
 supply spread row 30.
 
 .. list-table::
@@ -422,8 +432,8 @@ supply spread row 30.
    * - Voltage gain at 2.44 GHz (dB)
      - at least 12
      - tt
-     - 15.72 (sample 4)
-     - 15.72 to 16.20
+     - 15.79 (sample 5)
+     - 15.79 to 16.24
    * - Start-up (us)
      - at most 5
      - tt
@@ -432,8 +442,8 @@ supply spread row 30.
    * - Start-up (us), project row
      - at most 5
      - ss_cold
-     - 0.81 (sample 1)
-     - 0.63 to 0.81
+     - 0.82 (sample 1)
+     - 0.63 to 0.82
    * - Supply current's sigma over mean (%), project row, 30 samples
      - at most 6
      - tt
@@ -480,8 +490,8 @@ print are the same as those of the sign-off run.
 Integration
 -----------
 
-You must place the coils and the tank beside the core at chip level. Their values below are the
-ones that every figure in this datasheet was simulated with.
+You must place the coils beside the core and the tank at chip level. Their values, and the
+tank's, are below, as every figure in this datasheet was simulated with them.
 
 .. list-table::
    :header-rows: 1
@@ -503,15 +513,17 @@ ones that every figure in this datasheet was simulated with.
      - three res_high_po units of 5.73 by 4 um in parallel (100 ohm at tt)
      - drain and vdd
    * - Ctank
-     - cap_mim_m3_1, 17 by 17 um (0.58 pF)
+     - cap_mim_m3_1, 17 by 17 um (0.58 pF), top plate on drain
      - drain and vss
    * - Cout
      - cap_mim_m3_1, 19.85 by 19.85 um (0.80 pF), bottom plate on drain
      - drain and rf_out
 
 Rload must be built from the same res_high_po unit as Rbias inside the core, because the gain
-follows their ratio. Ctank is tuned against the drain capacitance of the extracted core, so a
-change of the drain wiring or of Lout must be followed by a new value of Ctank. Lg is tuned
+follows their ratio. The tank is drawn (layout/tank.py) with Rload in the Rbias unit's
+orientation and pitch between dummies. Ctank is tuned against the drain capacitance of the
+extracted core and tank, so a change of the drain wiring or of Lout must be followed by a new
+value of Ctank. Lg is tuned
 against the bondwire, the pad and the Cdc bottom plates on lg, so a different package or pad
 needs a new Lg.
 
@@ -533,9 +545,10 @@ Layout
 .. image:: lna_core_layout.png
 
 The picture is generated from the GDS by ``make picture`` (doc/layout_png.py). The core measures
-50,768 um2 (lna_core.area_um2 of the core run). It is drawn by the klayout.db scripts in layout/
-and passes DRC in the kit's KLayout deck and in Magic, LVS with netgen, and extraction in the
-core run. The GDS is written by ``make layout`` and is not kept in the repository.
+50,768 um2 (lna_core.area_um2 of the core run) and the tank 1,260 um2 (lna_tank.area_um2 of
+``signoff run signoff/lna_tank.toml``). Both are drawn by the klayout.db scripts in layout/ and
+pass DRC in the kit's KLayout deck and in Magic, LVS with netgen, and extraction in their own
+runs. The GDS is written by ``make layout`` and is not kept in the repository.
 
 .. list-table::
    :header-rows: 1
@@ -562,6 +575,26 @@ core run. The GDS is written by ``make layout`` and is not kept in the repositor
    * - vss
      - met2
      - bus below the blocks, the one substrate tap net
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Tank pin
+     - Metal
+     - Edge
+   * - drain
+     - met2
+     - left, to the core's drain and Lout
+   * - out
+     - met4
+     - right, on Cout's top plate
+   * - vdd
+     - met2
+     - bottom, under Cout
+   * - vss
+     - met2
+     - bottom, beside vdd, the substrate tap
 
 Model
 -----
@@ -738,8 +771,8 @@ at 1.8 V, and the reasons follow it.
      - 1 nH bondwire of Q 10 and 200 fF pad
    * - Simulated results
      - gain 19.04 dB, NF 0.73 dB, S11 -24.24 dB, S21 17.03 dB, IIP3 -0.44 dBm, 3.8 mW
-     - gain 15.86 dB into the mixer load, NF 2.02 dB, S11 -14.0 dB, S21 9.99 dB, IIP3
-       -1.08 dBm (model) and -1.57 dBm (transistors), 9.19 mW, all at tt
+     - gain 15.92 dB into the mixer load, NF 2.02 dB, S11 -14.1 dB, S21 9.98 dB, IIP3
+       -1.03 dBm (model) and -1.59 dBm (transistors), 9.19 mW, all at tt
 
 Supply
   SKY130's thin-oxide devices (nfet_01v8, pfet_01v8) are 1.8 V devices, and the specification
@@ -765,7 +798,7 @@ Input device
 Bias
   A mirror from a reference resistor holds the current but not gm, and the load resistance moves
   with the poly corners. The beta multiplier makes gm of M1 follow 1/Rbias, and Rload is built
-  from the same poly unit, so the gain follows Rload/Rbias. The gain moves by 0.33 dB over the
+  from the same poly unit, so the gain follows Rload/Rbias. The gain moves by 0.38 dB over the
   corners. The loop has a zero-current state, so it carries its own start-up, and the enable pin
   pulls every bias node to a rail for standby.
 
@@ -850,8 +883,7 @@ Limitations
 - The coils are lumped models of Q 10 at 2.44 GHz outside the core, as the specification sets.
   The kit has three fixed spiral models (sky130_fd_pr__ind_03_90, _05_125 and _05_220), none with
   the specified value and Q, so Lg, Ldeg and Lout are not drawn, and their coupling, substrate
-  loss and self-resonance are not simulated. The tank is simulated from its netlist and is not
-  drawn either.
+  loss and self-resonance are not simulated.
 - The specification's testbenches return every node to an ideal ground. Inductance in the ground
   return adds to Ldeg and moves the match ("Low Noise Amplifier", section "The Issue of Package
   Parasitics"). The package testbench holds mu, S11 and gain with the bondwires given above; other
@@ -859,19 +891,20 @@ Limitations
   at most 0.45 dB of gain with 1 nH on its common node, but it is simulated on its schematic and
   is not drawn yet.
 - The least mu over 0.1 to 10 GHz is set at 0.1 GHz, where S22 is close to 1, so the stability
-  row prints 1.0001 to 1.0002 whatever happens at RF. The least mu over 1 to 10 GHz (1.032 at
-  ff_cold, 1.012 in the package) is the more useful figure.
+  row prints 1.0001 to 1.0002 whatever happens at RF. The least mu over 1 to 10 GHz (1.035 at
+  ff_cold, 1.013 in the package) is the more useful figure.
 - There is no ESD device at the pad. The 200 fF pad is a plain capacitance in the testbenches,
   and a protection device added at chip level brings capacitance and noise that the match and
   the noise figure do not account for. Lg must then be tuned again.
-- The sign-off run labels every row "met on the schematic", because lna_tank and ind_q10 have no
-  layout. lna_core is simulated from its extraction in every row.
+- The sign-off run labels every row "met on the schematic", because ind_q10 has no layout.
+  lna_core and lna_tank are simulated from their extractions in every row.
 - The kit's nfet_01v8 model has no gate resistance and the extraction no wire resistance, so the
   sign-off's gain and noise figures are optimistic. With the estimated 1.85 ohm at the gate and
-  0.16 ohm at the source, the worst gain is 15.33 dB and the worst NF 2.96 dB (``make
-  parasitics``).
+  0.16 ohm at the source, the worst gain is 15.31 dB and the worst NF 2.97 dB (``make
+  parasitics``, with the drawn tank).
 - The extraction has no diffusion lengths. The schematic with the drawn lengths draws 0.6% less
   current at tt than the extraction (signoff/lialna_lde.toml), and its gain is within 1 dB of the
   extraction's at every corner, with no wiring capacitance.
-- The model is fitted at 2.44 GHz and the two tones. It reads 0.1 to 0.2 dB of gain and up to
-  1 dB of IIP3 above the transistors, and it is not meant for frequencies far from the band.
+- The model is fitted at 2.44 GHz and the two tones. It reads 0.07 to 0.09 dB of gain below and
+  up to 1 dB of IIP3 above the transistors, and its noise currents are white with correlations
+  exact at 2.44 GHz, so it is not meant for frequencies far from the band.
