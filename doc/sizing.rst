@@ -471,7 +471,9 @@ and benches/parasitics/parasitics.toml runs the gain, noise and sparam benches o
 
 The columns without resistance are ``signoff sim signoff/lialna.toml BENCH --corner CORNER
 --samples 0`` on the same core. The first drawing's row used the same method with its own
-estimates (6.60 and 1.66 ohm) on its extraction, with Lg at 7.1 nH.
+estimates (6.60 and 1.66 ohm) on its extraction, with Lg at 7.1 nH. These rows were run with
+the tank's netlist. The two rows marked "drawn tank" were run again once the tank was drawn:
+without resistance they are the sign-off run's figures, and with it ``make parasitics``.
 
 ==================================  ==========  ==========  ==========  ==========
 Run                                 tt          ss_hot      ss_cold     ff_cold
@@ -479,15 +481,24 @@ Run                                 tt          ss_hot      ss_cold     ff_cold
 Gain (dB), no resistance            15.86       15.89       15.57       15.67
 Gain (dB), 1.85 and 0.16 ohm        15.62       15.65       15.33       15.43
 Gain (dB), 1.85 and 0.62 ohm        15.45       15.50       15.16       15.25
+Gain (dB), drawn tank, none         15.92       15.87       15.54       15.81
+Gain (dB), drawn tank, 1.85 and     15.69       15.63       15.31       15.57
+0.16 ohm
 Gain (dB), first drawing, 6.60      14.90       14.96       14.57       14.69
 and 1.66 ohm
 NF (dB), no resistance              2.02        2.78        1.74        1.50
 NF (dB), 1.85 and 0.16 ohm          2.17        2.96        1.87        1.62
 NF (dB), 1.85 and 0.62 ohm          2.20        3.01        1.90        1.65
+NF (dB), drawn tank, none           2.02        2.78        1.74        1.50
+NF (dB), drawn tank, 1.85 and 0.16  2.17        2.97        1.87        1.62
+ohm
 NF (dB), first drawing, 6.60 and    2.54        3.39        2.20        1.94
 1.66 ohm
 S11 (dB), no resistance             -14.0       -13.0       -13.0       -14.9
 S11 (dB), 1.85 and 0.16 ohm         -15.0       -13.9       -13.9       -15.8
+S11 (dB), drawn tank, none          -14.1       -13.0       -13.0       -15.0
+S11 (dB), drawn tank, 1.85 and      -15.0       -13.9       -13.9       -15.8
+0.16 ohm
 ==================================  ==========  ==========  ==========  ==========
 
 Note that the resistances raise the real part of the input impedance, so S11 improves while
