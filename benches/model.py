@@ -370,11 +370,8 @@ def level_dbm(amplitude):
 
 # linear network of the core
 
-def nodal_matrix(values, frequency):
-    """Nodal admittance of the core's model, nodes in NODES, ground eliminated."""
-    omega = 2 * math.pi * frequency
-    index = {node: number for number, node in enumerate(NODES)}
-    matrix = np.zeros((len(NODES), len(NODES)), dtype=complex)
+def branch_stamper(matrix, index):
+    """Function that adds a two-terminal admittance between nodes a and b (None is ground)."""
 
     def branch(a, b, admittance):
         matrix[index[a], index[a]] += admittance
@@ -382,6 +379,16 @@ def nodal_matrix(values, frequency):
             matrix[index[b], index[b]] += admittance
             matrix[index[a], index[b]] -= admittance
             matrix[index[b], index[a]] -= admittance
+
+    return branch
+
+
+def nodal_matrix(values, frequency):
+    """Nodal admittance of the core's model, nodes in NODES, ground eliminated."""
+    omega = 2 * math.pi * frequency
+    index = {node: number for number, node in enumerate(NODES)}
+    matrix = np.zeros((len(NODES), len(NODES)), dtype=complex)
+    branch = branch_stamper(matrix, index)
 
     def source(leaves, enters, plus, minus, gain):
         # current gain * V(plus, minus) out of node leaves and into node enters

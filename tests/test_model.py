@@ -525,13 +525,7 @@ def described_three_port(values, frequency, mixer):
     nodes = THREE_PORT + ("lg", "source", "drain")
     index = {node: number for number, node in enumerate(nodes)}
     matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
-
-    def branch(a, b, admittance):
-        matrix[index[a], index[a]] += admittance
-        if b is not None:
-            matrix[index[b], index[b]] += admittance
-            matrix[index[a], index[b]] -= admittance
-            matrix[index[b], index[a]] -= admittance
+    branch = model.branch_stamper(matrix, index)
 
     def coil(name):
         inductance = values[name]
