@@ -705,6 +705,14 @@ class Bench:
     def table(self, name):
         return measure.read_table(self.folder / name)
 
+    def macro_deck(self, source, *options):
+        """The whole macro behind its port and package into the mixer load, driven by source."""
+        return "\n".join(
+            [self.top, fixtures(), *options, supply_lines(self.vdd), source]
+            + ["xport src p1 port", "xpackage p1 pad 0 package", "xdut pad mix en vdd 0 0 lialna"]
+            + ["xmixer mix lo_on lo_off 0 mixer_load"]
+        )
+
     # measure Cdc and Rfeed from their netlist lines
     def coupling(self):
         lines = coupling_lines(self.netlist)
@@ -723,18 +731,7 @@ class Bench:
 
     # take the macro's DC voltages at the core's ports
     def operating_point(self):
-        body = "\n".join(
-            [
-                self.top,
-                fixtures(),
-                supply_lines(self.vdd),
-                "vsrc src 0 dc 0",
-                "xport src p1 port",
-                "xpackage p1 pad 0 package",
-                "xdut pad mix en vdd 0 0 lialna",
-                "xmixer mix lo_on lo_off 0 mixer_load",
-            ]
-        )
+        body = self.macro_deck("vsrc src 0 dc 0")
         probes = " ".join(f"v(xdut.{port})" for port in PORTS_DC)
         self.run("macro_op", body, f"op\nwrdata macro_bias.txt {probes} i(vsupply)")
         table = self.table("macro_bias.txt")
@@ -973,19 +970,7 @@ class Bench:
 
     # run the whole macro for gain and noise
     def macro_small_signal(self):
-        body = "\n".join(
-            [
-                self.top,
-                fixtures(),
-                ".options sparse",
-                supply_lines(self.vdd),
-                "vsrc src 0 dc 0 ac 1",
-                "xport src p1 port",
-                "xpackage p1 pad 0 package",
-                "xdut pad mix en vdd 0 0 lialna",
-                "xmixer mix lo_on lo_off 0 mixer_load",
-            ]
-        )
+        body = self.macro_deck("vsrc src 0 dc 0 ac 1", ".options sparse")
         control = "\n".join(
             [
                 "op",
@@ -1012,18 +997,7 @@ class Bench:
     def macro_two_tone(self, levels):
         record = []
         for pin in levels:
-            body = "\n".join(
-                [
-                    self.top,
-                    fixtures(),
-                    supply_lines(self.vdd),
-                    two_tone_source(open_amplitude(pin)),
-                    "xport src p1 port",
-                    "xpackage p1 pad 0 package",
-                    "xdut pad mix en vdd 0 0 lialna",
-                    "xmixer mix lo_on lo_off 0 mixer_load",
-                ]
-            )
+            body = self.macro_deck(two_tone_source(open_amplitude(pin)))
             name = f"macro_two_tone_{level_name(pin)}"
             self.run(name, body, tran_control("v(mix) i(vsupply)", f"{name}.txt"))
             table = self.table(f"{name}.txt")
