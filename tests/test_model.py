@@ -26,6 +26,12 @@ def need_ngspice():
         pytest.fail("ngspice is not on PATH")
 
 
+def run_deck(deck, folder):
+    need_ngspice()
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
 @pytest.fixture(scope="module")
 def compiled_model(tmp_path_factory):
     """The model compiled from its current source."""
@@ -157,11 +163,7 @@ def test_third_order_inverts_its_own_product():
 
 
 def test_cubic_shunt_conductance_is_recovered(tmp_path):
-    need_ngspice()
-    result = subprocess.run(
-        ["ngspice", "-b", str(CASES / "cubic_load.spice")], cwd=tmp_path, capture_output=True, text=True, timeout=120
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
+    run_deck(CASES / "cubic_load.spice", tmp_path)
     response = measure.read_table(tmp_path / "cubic_ac.txt")
     table = measure.read_table(tmp_path / "cubic_tran.txt")
     time, node = table["time"], table["v(n)"]
@@ -175,11 +177,7 @@ def test_cubic_shunt_conductance_is_recovered(tmp_path):
 
 
 def test_square_term_is_recovered_from_the_sum_frequency(tmp_path):
-    need_ngspice()
-    result = subprocess.run(
-        ["ngspice", "-b", str(CASES / "square_load.spice")], cwd=tmp_path, capture_output=True, text=True, timeout=120
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
+    run_deck(CASES / "square_load.spice", tmp_path)
     response = measure.read_table(tmp_path / "square_ac.txt")
     table = measure.read_table(tmp_path / "square_tran.txt")
     time = table["time"]
@@ -375,11 +373,6 @@ def test_two_tone_csv(tmp_path):
 
 # noise
 
-def run_deck(deck, folder):
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-
-
 def resistor_port_noise(frequency, kelvin):
     """Expected E[i i^H] of the short-circuit currents of port_resistors."""
     thermal = 4 * measure.BOLTZMANN * kelvin
@@ -455,21 +448,10 @@ def test_core_noise_maps_back_onto_the_ports():
     assert np.allclose(transfer @ rebuilt @ rebuilt.conj().T @ transfer.conj().T, ports, rtol=1e-9, atol=1e-30)
 
 
-def test_model_losses_give_their_thermal_noise(tmp_path):
-    need_ngspice()
-    if shutil.which("openvaf") is None:
-        pytest.fail("openvaf is not on PATH")
-
-    # compile the model as it stands
-    osdi = tmp_path / "lialna.osdi"
-    result = subprocess.run(
-        ["openvaf", str(ROOT / "model" / "lialna.va"), "-o", str(osdi)], capture_output=True, text=True, timeout=120
-    )
-    assert result.returncode == 0 and osdi.is_file(), result.stdout + result.stderr
-
+def test_model_losses_give_their_thermal_noise(compiled_model, tmp_path):
     deck = tmp_path / "model_thermal.sp"
     text = (CASES / "model_thermal.spice").read_text()
-    deck.write_text(text.replace(".control\n", f".control\npre_osdi {osdi}\n", 1))
+    deck.write_text(text.replace(".control\n", f".control\npre_osdi {compiled_model}\n", 1))
     print("running the model's losses alone", flush=True)
     run_deck(deck, tmp_path)
 
