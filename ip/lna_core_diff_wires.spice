@@ -1,16 +1,21 @@
 * Differential core wire loads, estimated
-.subckt lna_core_diff_wires lg_p lg_n gate_p gate_n deg_p deg_n mid_p mid_n drain_p drain_n vbias vcas vdd vss
+.subckt lna_core_diff_wires lg_p lg_n gate_p gate_n deg_p deg_n mid_p mid_n drain_p drain_n vbias vcas vdd vss cm
 
-* Wire-load estimates for the undrawn core, dropped once it is extracted. Each value comes from
-* the Magic extraction of lna_core (signoff extract signoff/lna_core.toml lna_core, capacitance
-* only). The finger array's loads are scaled by 56/96 fingers a half. lg keeps the lead to the
-* coil (19.5 fF) and 14.4 fF for each Cdc bottom plate over its tap shield, four a half. The bias
-* lines and the supply keep the single-ended values, since one bias and one bypass serve both
-* halves as they served the one stage there.
+* Wire-load estimates for the undrawn core, dropped once it is extracted. Except at the input,
+* each value comes from the Magic extraction of lna_core (signoff extract signoff/lna_core.toml
+* lna_core, capacitance only). The finger array's loads are scaled by 56/96 fingers a half. The
+* bias lines and the supply keep the single-ended values, since one bias and one bypass serve
+* both halves as they served the one stage there.
 
-* input, 77 fF = 4 x 14.4 fF + 19.5 fF (lna_core: 91.3 fF for five plates)
-cwire_lg_p lg_p vss 77f $ wire-load estimate
-cwire_lg_n lg_n vss 77f $ wire-load estimate
+* input, over a shield on cm
+* The Cdc plates (cap_mim_m3_2, met4 bottom plate on lg) and the lg lead in met4 sit over an li1
+* sheet on cm, ringed outside by the vss tap, so that their capacitance returns to the sources'
+* node and not to the chip's ground. From Magic's met4-over-li1 values: 4 x 15.7 fF for the
+* plates and 13 fF for the lead. The sheet itself faces the substrate with about 4,400 um2.
+cwire_lg_p lg_p cm 76f $ wire-load estimate, plates and lead over the shield
+cwire_lg_n lg_n cm 76f $ wire-load estimate, plates and lead over the shield
+cwire_shield_p cm vss 185f $ wire-load estimate, li1 sheet to the substrate
+cwire_shield_n cm vss 185f $ wire-load estimate, li1 sheet to the substrate
 
 * gate bars and spine (lna_core: 48.5 fF to vss, 27.4 to vcas, 12.9 to deg, 4.3 to mid, 1.9 to drain)
 cwire_gate_p gate_p vss 28.3f $ wire-load estimate
