@@ -318,6 +318,10 @@ CONVERSION_FLOOR_DB = -200.0
 # start of the ringing window after a common-mode step
 RING_DELAY_S = 20e-9
 
+# Width of the moving mean that splits a step response into its slow settling and its ringing.
+# A mean over 2 ns removes the settling and keeps resonances from about 0.5 GHz up.
+RING_SMOOTH_S = 2e-9
+
 
 def differential_drive(table, suffix=""):
     """Open-circuit voltage of the 100 ohm differential source, v(src_p) - v(src_n).
@@ -398,27 +402,52 @@ def mixed_runs(folder, sweep, returns=None):
 
 
 def mixed_mode_figures(band, wide):
-    """Sdd11 over the band and the least mu of both modes from 0.1 to 10 GHz."""
+    """Sdd11 over the band and the least differential-mode mu from 0.1 to 10 GHz."""
     band_freq = band.frequency.f
     sdd11 = 20 * np.log10(np.abs(band.s[:, 0, 0]))
     s11_worst, _ = worst(*in_range(band_freq, sdd11, *BAND), "max")
     wide_freq = wide.frequency.f
-    mu_min, mu_freq = worst(*in_range(wide_freq, mu_factor(mode_two_port(wide, "d")), 0.1e9, 10e9), "min")
-    mu_cm, mu_cm_freq = worst(*in_range(wide_freq, mu_factor(mode_two_port(wide, "c")), 0.1e9, 10e9), "min")
+    mu = mu_factor(mode_two_port(wide, "d"))
+    mu_min, mu_freq = worst(*in_range(wide_freq, mu, 0.1e9, 10e9), "min")
 
     # from 1 GHz up, since the least mu from 0.1 GHz sits at 0.1 GHz, where abs(S22) is near 1
-    mu_rf, _ = worst(*in_range(wide_freq, mu_factor(mode_two_port(wide, "d")), 1e9, 10e9), "min")
-    mu_cm_rf, mu_cm_rf_freq = worst(*in_range(wide_freq, mu_factor(mode_two_port(wide, "c")), 1e9, 10e9), "min")
+    mu_rf, _ = worst(*in_range(wide_freq, mu, 1e9, 10e9), "min")
     return {
         "s11_db": s11_worst,
         "mu_min": mu_min,
         "mu_min_ghz": mu_freq / 1e9,
+        "mu_min_rf": mu_rf,
+    }
+
+
+def common_mode_figures(wide):
+    """Least common-mode mu and largest abs(Scc11) from 0.1 to 10 GHz.
+
+    A bench that ties vss and vss_cm to node 0 leaves the common mode no ground return to judge,
+    so only the package bench prints these.
+    """
+    wide_freq = wide.frequency.f
+    common = mode_two_port(wide, "c")
+    mu = mu_factor(common)
+    mu_cm, mu_cm_freq = worst(*in_range(wide_freq, mu, 0.1e9, 10e9), "min")
+    mu_cm_rf, mu_cm_rf_freq = worst(*in_range(wide_freq, mu, 1e9, 10e9), "min")
+    scc11, scc11_freq = worst(*in_range(wide_freq, np.abs(common.s[:, 0, 0]), 0.1e9, 10e9), "max")
+    return {
         "mu_cm_min": mu_cm,
         "mu_cm_min_ghz": mu_cm_freq / 1e9,
-        "mu_min_rf": mu_rf,
         "mu_cm_min_rf": mu_cm_rf,
         "mu_cm_min_rf_ghz": mu_cm_rf_freq / 1e9,
+        "scc11_max": scc11,
+        "scc11_max_ghz": scc11_freq / 1e9,
     }
+
+
+def mode_transmission(band):
+    """Sdd21 and Scc21 at F0 in dB."""
+    band_freq = band.frequency.f
+    sdd21 = 20 * math.log10(abs(at_frequency(band_freq, band.s[:, 1, 0], F0)))
+    scc21 = 20 * math.log10(abs(at_frequency(band_freq, band.s[:, 3, 2], F0)))
+    return sdd21, scc21
 
 
 def diff_sparam(folder):
@@ -429,9 +458,10 @@ def diff_sparam(folder):
         report(name, value)
 
     # band transmission and mode conversion, for information
+    sdd21, scc21 = mode_transmission(band)
+    report("sdd21_db", sdd21)
+    report("scc21_db", scc21)
     band_freq = band.frequency.f
-    report("sdd21_db", 20 * math.log10(abs(at_frequency(band_freq, band.s[:, 1, 0], F0))))
-    report("scc21_db", 20 * math.log10(abs(at_frequency(band_freq, band.s[:, 3, 2], F0))))
     conversion = np.concatenate([np.abs(band.s[:, :2, 2:]), np.abs(band.s[:, 2:, :2])], axis=1).max(axis=(1, 2))
     conversion_db = 20 * np.log10(np.maximum(conversion, 10 ** (CONVERSION_FLOOR_DB / 20)))
     report("conversion_db", worst(*in_range(band_freq, conversion_db, *BAND), "max")[0])
@@ -471,7 +501,14 @@ def diff_package(folder):
 
     # output ports and their sources on the chip's ground, input ports on the board's
     returns = {"p_out": "v(chip_s)", "n_out": "v(chip_s)"}
-    figures = mixed_mode_figures(mixed_runs(folder, "band", returns), mixed_runs(folder, "wide", returns))
+    band = mixed_runs(folder, "band", returns)
+    wide = mixed_runs(folder, "wide", returns)
+    figures = mixed_mode_figures(band, wide)
+    figures.update(common_mode_figures(wide))
+
+    # common-mode rejection at the carrier
+    figures["sdd21_db"], figures["scc21_db"] = mode_transmission(band)
+    figures["cm_rejection_db"] = figures["sdd21_db"] - figures["scc21_db"]
 
     # gain against the copy without ground return inductance
     # The change is printed unsigned and rounded to 1 udB, because the row holds its size.
@@ -513,9 +550,33 @@ def diff_step(folder):
     late = float(deviation[time >= step_at + RING_DELAY_S].max())
     if peak == 0:
         raise MeasureError("no common-mode response")
+
+    # ringing, without the slow settling
+    # The tanks' feed resistor passes the common mode to the outputs at low frequency, so a step
+    # leaves a first-order tail there that fades with the mixers' IF networks (about 20 ns) and
+    # holds no ringing. The ringing is what stays after a moving mean.
+    grid, residual = ringing(time, common, step_at)
+    ring = float(np.abs(residual[grid >= step_at + RING_DELAY_S]).max())
     report("cm_peak_mv", peak * 1e3)
     report("cm_late_mv", late * 1e3)
-    report("ring_ratio", late / peak)
+    report("settle_ratio", late / peak)
+    report("ring_mv", ring * 1e3)
+    report("ring_ratio", ring / peak)
+
+
+def ringing(time, values, start, width=RING_SMOOTH_S, step=5e-12):
+    """values from start less their centred moving mean over width, on a uniform grid.
+
+    The grid ends half a width before the record, where the mean is still whole.
+    """
+    if time[-1] - start < 2 * width:
+        raise MeasureError("record too short after the step for the moving mean")
+    grid = np.arange(start, time[-1] + step / 2, step)
+    sampled = np.interp(grid, time, values)
+    taps = int(round(width / step)) | 1
+    mean = np.convolve(sampled, np.ones(taps) / taps, mode="valid")
+    half = taps // 2
+    return grid[half:-half], sampled[half:-half] - mean
 
 
 def rise_time(time, values):

@@ -485,10 +485,17 @@ def test_balanced_four_port_gives_its_differential_and_common_mode(tmp_path, cap
     printed = figures(capsys, "diff_sparam", folder)
     assert printed["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-4)
     assert printed["mu_min"] == pytest.approx(3.0, abs=1e-4)
-    assert printed["mu_cm_min"] == pytest.approx(1.0, abs=1e-4)
+    assert measure.common_mode_figures(measure.mixed_runs(folder, "wide"))["mu_cm_min"] == pytest.approx(1.0, abs=1e-4)
     assert printed["sdd21_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-4)
     assert printed["scc21_db"] == pytest.approx(20 * math.log10(2 / 3), abs=1e-4)
     assert printed["conversion_db"] == measure.CONVERSION_FLOOR_DB
+
+
+def test_ideal_ground_bench_prints_no_common_mode_figures(tmp_path, capsys):
+    # with vss and vss_cm on node 0 the bench has no ground return for the common mode to judge
+    printed = figures(capsys, "diff_sparam", run_case("diff_four_port.spice", tmp_path))
+    assert not [name for name in printed if name.startswith(("mu_cm", "scc11", "cm_"))]
+    assert {"s11_db", "mu_min", "mu_min_rf", "sdd21_db", "scc21_db", "conversion_db"} <= set(printed)
 
 
 def test_four_port_run_that_drives_the_wrong_port_fails(tmp_path, capsys):
@@ -596,6 +603,67 @@ def test_diff_package_prints_gain_and_its_change(tmp_path, capsys):
     assert printed["gain_change_db"] == pytest.approx(20 * math.log10(1.1), abs=1e-4)
 
 
+def test_diff_package_prints_the_common_mode_and_its_rejection(tmp_path, capsys):
+    # The common mode sees 25 ohm in series with twice the 0.5 nH wire. Its largest reflection is
+    # at the top of the wide sweep, and the rejection is read on the band sweep at 2.44 GHz.
+    printed = figures(capsys, "diff_package", package_record(tmp_path))
+    top = 25 + 2j * math.pi * 10e9 * 0.5e-9
+    carrier = 25 + 2j * math.pi * 2.44e9 * 0.5e-9
+    assert printed["scc11_max"] == pytest.approx(abs(top / (top + 50)), abs=1e-4)
+    assert printed["scc11_max_ghz"] == pytest.approx(10.0, rel=1e-6)
+    assert printed["mu_cm_min"] == pytest.approx(1.0, abs=1e-4)
+    assert printed["sdd21_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-4)
+    assert printed["scc21_db"] == pytest.approx(20 * math.log10(abs(50 / (carrier + 50))), abs=1e-4)
+
+    # Sdd21 minus Scc21, about -4.39 dB, since this common mode passes more than the difference
+    rejection = 20 * math.log10(0.4) - 20 * math.log10(abs(50 / (carrier + 50)))
+    assert rejection == pytest.approx(-4.39, abs=0.01)
+    assert printed["cm_rejection_db"] == pytest.approx(rejection, abs=1e-4)
+
+
+def mixed_record(scc11):
+    """Mixed-mode network whose common-mode reflection takes the values given, one a point."""
+    freq = np.linspace(0.1e9, 10e9, len(scc11))
+    s = np.zeros((len(scc11), 4, 4), dtype=complex)
+    s[:, 0, 0] = s[:, 1, 1] = 0.1
+    s[:, 1, 0] = s[:, 0, 1] = 0.5
+    s[:, 2, 2] = s[:, 3, 3] = scc11
+    s[:, 3, 2] = s[:, 2, 3] = 0.5
+    frequency = measure.skrf.Frequency.from_f(freq, unit="hz")
+    return measure.skrf.Network(frequency=frequency, s=s, z0=[100, 100, 25, 25]), freq
+
+
+@pytest.mark.parametrize("values", [[0.3, -1.2, 0.9j], [0.9j, -1.2, 0.3], [-1.2, 0.3, 0.9j], [0.3, 0.9j, -1.2]])
+def test_common_mode_reflection_picks_the_largest_magnitude_and_its_frequency(values):
+    # a negative or imaginary reflection counts by its magnitude
+    network, freq = mixed_record(values)
+    result = measure.common_mode_figures(network)
+    assert result["scc11_max"] == pytest.approx(1.2, abs=1e-12)
+    assert result["scc11_max_ghz"] == pytest.approx(freq[values.index(-1.2)] / 1e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["wide_p_in.txt", "band_n_out.txt"])
+def test_diff_package_fails_a_garbled_port_run(tmp_path, capsys, name):
+    folder = package_record(tmp_path)
+    lines = (folder / name).read_text().splitlines()
+    lines[2] = lines[2].replace("e", "x", 1)
+    (folder / name).write_text("\n".join(lines) + "\n")
+    assert measure.main(["diff_package", "--dir", str(folder)]) == 1
+    out = capsys.readouterr().out
+    assert "scc11_max" not in out and "cm_rejection_db" not in out
+
+
+def test_diff_package_without_the_carrier_in_the_band_fails(tmp_path, capsys):
+    # a band sweep that misses 2.44 GHz leaves no point for the rejection
+    folder = package_record(tmp_path)
+    for port in measure.PORTS:
+        path = folder / f"band_{port}.txt"
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(line for line in lines if "2.44" not in line.split()[0]) + "\n")
+    assert measure.main(["diff_package", "--dir", str(folder)]) == 1
+    assert "cm_rejection_db" not in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("ref_n", [0.0, 1.0, -0.5])
 def test_diff_package_fails_a_drive_slip_in_the_reference_copy(tmp_path, capsys, ref_n):
     assert measure.main(["diff_package", "--dir", str(package_record(tmp_path, ref_n))]) == 1
@@ -607,17 +675,23 @@ def test_diff_package_without_one_file_fails(tmp_path, capsys, name):
     folder = package_record(tmp_path)
     (folder / name).unlink()
     assert measure.main(["diff_package", "--dir", str(folder)]) == 1
-    assert "mu_cm_min" not in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "mu_cm_min" not in out and "scc11_max" not in out
 
 
 # common-mode step in the package
 
-def step_record(folder, negative_share=1.0, current=5e-3):
-    """10 mV step at 2 ns, then a 1 GHz cosine at the outputs that decays with 5 ns."""
+def step_record(folder, negative_share=1.0, current=5e-3, tail=0.0, ring=4e-3, ring_decay=5e-9):
+    """10 mV step at 2 ns, then a 1 GHz cosine at the outputs that decays with ring_decay.
+
+    tail adds a first-order settling of that many volts at the outputs, which fades with 20 ns.
+    """
     time = np.linspace(0, 45e-9, 45001)
     source = np.where(time >= 2e-9, 10e-3, 0.0)
     after = np.maximum(time - 2e-9, 0.0)
-    common = np.where(time >= 2e-9, 4e-3 * np.cos(2 * math.pi * 1e9 * after) * np.exp(-after / 5e-9), 0.0)
+    response = ring * np.cos(2 * math.pi * 1e9 * after) * np.exp(-after / ring_decay)
+    response += tail * (1 - np.exp(-after / 0.1e-9)) * np.exp(-after / 20e-9)
+    common = np.where(time >= 2e-9, response, 0.0)
     rows = "\n".join(
         f" {t:.12e} {s:.9e} {negative_share * s:.9e} {c:.9e} {c:.9e} 0 {-current:.9e}"
         for t, s, c in zip(time, source, common)
@@ -629,7 +703,31 @@ def step_record(folder, negative_share=1.0, current=5e-3):
 def test_step_ringing_reads_its_decay_after_20_ns(tmp_path, capsys):
     printed = figures(capsys, "diff_step", step_record(tmp_path))
     assert printed["cm_peak_mv"] == pytest.approx(4.0, rel=1e-4)
-    assert printed["ring_ratio"] == pytest.approx(math.exp(-4), rel=1e-3)
+    assert printed["settle_ratio"] == pytest.approx(math.exp(-4), rel=1e-3)
+    assert printed["ring_ratio"] == pytest.approx(math.exp(-4), rel=1e-2)
+
+
+def test_step_splits_a_slow_tail_from_the_ringing(tmp_path, capsys):
+    # -30 mV tail of 20 ns under a 4 mV ring of 10 ns: the ring's share after 20 ns is
+    # 4 exp(-2) over the tail's peak, and the tail's own share exp(-1)
+    printed = figures(capsys, "diff_step", step_record(tmp_path, tail=-30e-3, ring_decay=10e-9))
+    peak = printed["cm_peak_mv"]
+    assert peak == pytest.approx(30 + 4, rel=0.05)
+    assert printed["ring_mv"] == pytest.approx(4 * math.exp(-2), rel=0.02)
+    assert printed["ring_ratio"] == pytest.approx(4 * math.exp(-2) / peak, rel=0.02)
+    assert printed["settle_ratio"] == pytest.approx((30 * math.exp(-1) + 4 * math.exp(-2)) / peak, rel=0.05)
+
+
+@pytest.mark.parametrize("ring, tail", [(4e-3, -1e-3), (1e-3, -4e-3)])
+def test_step_ringing_follows_the_ring_and_not_the_tail(tmp_path, capsys, ring, tail):
+    # a sustained ring reads its own amplitude whatever the tail beside it
+    printed = figures(capsys, "diff_step", step_record(tmp_path, tail=tail, ring=ring, ring_decay=1.0))
+    assert printed["ring_mv"] == pytest.approx(ring * 1e3, rel=0.02)
+
+
+def test_step_without_room_for_the_moving_mean_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.ringing(np.linspace(0, 5e-9, 101), np.zeros(101), 2e-9)
 
 
 @pytest.mark.parametrize("share, current", [(0.0, 5e-3), (-1.0, 5e-3), (0.5, 5e-3), (1.0, 1e-7)])

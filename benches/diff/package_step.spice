@@ -10,26 +10,23 @@ lialna_diff in a package, common-mode step on both inputs
 * operating point failed at ff_cold and fell back to a transient one.
 .options pivrel=0.1
 
-* wire inductance, set by a row's at
-.param lsupply=1n lground=0.25n lpin=0.25n
+* wire inductance and the vss_cm tie, set by a row's at, as in the package bench
+.param lsupply=1n lvss=0.25n lcm=0.25n tied=0
 
-* one or two pads on vss, set by a row's at
-* Two wires side by side couple by about 0.5, which leaves 0.19 nH for the pair. One pad is taken
-* as two uncoupled wires of twice the inductance, which is the same wire in parallel.
-.param vss_pads=2 kpin=0.5
-.param lvss={lpin*(3-vss_pads)} kvss={kpin*(vss_pads-1)}
-
-* input bondwires, one 10% long, as in the package bench
-.param lbond_p=1n lbond_n=1.1n
+* input bondwires, one 20% long, as in the package bench
+.param lbond_p=1n lbond_n=1.2n
 
 * low-loss wires, 0.15 ohm a nH
 * ind_q10's loss, fixed at 2.44 GHz, would damp the ringing that this bench looks for.
 .param low_loss=0.15e9
 
-* input bondwire of Q 10 and pad, as the package fixture
-.subckt input_pad board pad chip l=1n
+* input bondwire of Q 10 and pad
+* This is the integrator's pad as the pin table requires it. Of its 200 fF, 150 fF return to the
+* shield on vss_cm and 50 fF, the ESD device, to vss.
+.subckt input_pad board pad vss vss_cm l=1n
 xbond board pad ind_q10 l={l}
-cpad pad chip 200f
+cshield pad vss_cm 150f
+cesd pad vss 50f
 .ends input_pad
 
 * supply, enable and LO levels, LO on the chip's ground
@@ -46,14 +43,19 @@ xport_p src_p p_in port
 xport_n src_n n_in port
 
 * macro with its pads and bondwires, a mixer on each output
-xpad_p p_in pad_p chip input_pad l={lbond_p}
-xpad_n n_in pad_n chip input_pad l={lbond_n}
+xpad_p p_in pad_p chip common input_pad l={lbond_p}
+xpad_n n_in pad_n chip common input_pad l={lbond_n}
 xdut pad_p pad_n mix_p mix_n en vdd chip common lialna_diff
 xsupply vdd_board vdd bondwire l={lsupply} r={low_loss*lsupply}
-xground chip 0 bondwire_pair l={lvss} r={low_loss*lvss} k={kvss}
-xground_cm common 0 bondwire l={lground} r={low_loss*lground}
+xground chip 0 bondwire l={lvss} r={low_loss*lvss}
 xmixer_p mix_p lo_on lo_off chip mixer_load
 xmixer_n mix_n lo_on lo_off chip mixer_load
+
+* vss_cm on its own wire, or tied to vss
+* A tied pin's wire is opened by 1 Gohm in series, and the pin joins vss through 1 uohm, the
+* bondwires' floor.
+xground_cm common 0 bondwire l={lcm} r={tied ? 1e9 : low_loss*lcm}
+rtie common chip {tied ? 1e-6 : 1e9}
 
 .control
 set wr_vecnames
