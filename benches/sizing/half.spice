@@ -1,4 +1,4 @@
-lialna_diff half stage in differential mode
+lialna_diff pair in differential mode
 .include ../../ip/lialna_diff.spice
 .include ../common/package.spice
 .include ../common/port.spice
@@ -7,11 +7,9 @@ lialna_diff half stage in differential mode
 * KLU gives wrong .noise results
 .options sparse
 
-* The common node is held at ground, so each half sees the differential mode alone. The p half
-* is driven from one 50 ohm port and the n half rests on its own terminations, which makes
-* every figure below that of the differential pair referred to 100 ohm. Note that vbias and vcas
-* here carry the p half's signal, which cancels in the pair, so the gain reads about 0.07 dB under
-* the differential gain deck.
+* Both halves are driven in antiphase, so the pair runs in the differential mode and the feed
+* resistor, vbias and vcas carry no signal. Gain and noise are referred to the 100 ohm
+* differential source, and the S-parameters are differential-mode.
 
 * gain and noise copy, into the mixer loads
 vsupply vdd 0 {vdd}
@@ -19,70 +17,83 @@ venable en_drive 0 {vdd}
 renable en_drive en 1k
 vlo_on lo_on 0 {vdd}
 vlo_off lo_off 0 0
-vsrc src 0 dc 0 ac 1
-vrest rest 0 dc 0 ac 0
-xport src p1 port
-xport_rest rest p1_rest port
-xpackage p1 pad 0 package
-xpackage_rest p1_rest pad_rest 0 package
-xdut pad pad_rest mix mix_rest en vdd 0 0 lialna_diff
-xmixer mix lo_on lo_off 0 mixer_load
-xmixer_rest mix_rest lo_on lo_off 0 mixer_load
+vsrc_p src_p 0 dc 0 ac 1
+vsrc_n src_n 0 dc 0 ac 1 180
+xport_p src_p p_in port
+xport_n src_n n_in port
+xpackage_p p_in pad_p 0 package
+xpackage_n n_in pad_n 0 package
+xdut pad_p pad_n mix_p mix_n en vdd 0 0 lialna_diff
+xmixer_p mix_p lo_on lo_off 0 mixer_load
+xmixer_n mix_n lo_on lo_off 0 mixer_load
 
-* S-parameter copy, 50 ohm at every port
+* S-parameter copy, 50 ohm at every port, outputs at the macro
 vsupply_sp vdd_sp 0 {vdd}
 renable_sp en_drive en_sp 1k
-vsrc1 src1 0 dc 0 ac 1
-vsrc2 src2 0 dc 0 ac 0
-xport1 src1 sp1 port
-xport2 src2 sp2 port
-xport1_rest rest sp1_rest port
-xport2_rest rest sp2_rest port
-xpackage1 sp1 pad_sp 0 package
-xpackage1_rest sp1_rest pad_sp_rest 0 package
-xsparam pad_sp pad_sp_rest sp2 sp2_rest en_sp vdd_sp 0 0 lialna_diff
+vsrc_in_p src_in_p 0 dc 0 ac 1
+vsrc_in_n src_in_n 0 dc 0 ac 1 180
+vsrc_out_p src_out_p 0 dc 0 ac 0
+vsrc_out_n src_out_n 0 dc 0 ac 0 180
+xport_in_p src_in_p sp_in_p port
+xport_in_n src_in_n sp_in_n port
+xport_out_p src_out_p sp_out_p port
+xport_out_n src_out_n sp_out_n port
+xpackage_in_p sp_in_p pad_sp_p 0 package
+xpackage_in_n sp_in_n pad_sp_n 0 package
+xsparam pad_sp_p pad_sp_n sp_out_p sp_out_n en_sp vdd_sp 0 0 lialna_diff
 
 .control
 set numdgt=5
 let boltzmann = 1.380649e-23
 let t0 = 290
-let z0 = 50
+let z_diff = 100
 
-* operating point, both halves and the bias
+* operating point and the feed's headroom
 op
 let supply_ma = -i(vsupply)*1e3
 let power_mw = supply_ma*v(vdd)
 let m1_drain = v(xdut.xcore.mid_p)
-print supply_ma power_mw m1_drain
+let feed_drop_v = v(vdd) - v(xdut.feed)
+let m2_vds = v(xdut.drain_p) - v(xdut.xcore.mid_p)
+print supply_ma power_mw m1_drain feed_drop_v m2_vds
 
-* gain into one mixer load and S11 over the band
+* gain from the differential available voltage
 ac lin 9 2.40e9 2.48e9
-let gain = mag(v(mix))/(mag(v(src))/2)
-let gain_db = 20*log10(gain[4])
-let reflection = 2*v(sp1)/v(src1) - 1
-let s11_db = vecmax(20*log10(mag(reflection)))
-let s21_db = 20*log10(mag(2*v(sp2)[4]/v(src1)[4]))
-print gain_db s11_db s21_db
+let transfer = mag((v(mix_p) - v(mix_n))/(v(src_p) - v(src_n)))
+let gain_db = 20*log10(2*transfer[4])
+print gain_db
 
-* noise figure over the band, referred to a 290 K source
-noise v(mix) vsrc lin 9 2.40e9 2.48e9
+* output noise referred to the differential source through the transfer
+* .noise refers its input noise to vsrc_p alone, so only the output noise is used.
+noise v(mix_p, mix_n) vsrc_p lin 9 2.40e9 2.48e9
 setplot noise1
-let nf_db = vecmax(10*log10(1 + inoise_spectrum^2/(4*boltzmann*t0*z0)))
+let nf_db = vecmax(10*log10(1 + (onoise_spectrum/ac1.transfer)^2/(4*boltzmann*t0*z_diff)))
 print nf_db
-setplot ac1
 
-* stability factor mu from 0.1 to 10 GHz, one port driven at a time
+* Sdd11 over the band and Sdd21 at 2.44 GHz
+ac lin 17 2.40e9 2.48e9
+let drive = v(src_in_p) - v(src_in_n)
+let sdd11 = 2*(v(sp_in_p) - v(sp_in_n))/drive - 1
+let s11_db = vecmax(20*log10(mag(sdd11)))
+let s21_db = 20*log10(mag(2*(v(sp_out_p)[8] - v(sp_out_n)[8])/drive[8]))
+print s11_db s21_db
+
+* differential mu from 0.1 to 10 GHz, inputs then outputs driven in antiphase
 ac dec 100 0.1e9 10e9
-let s11 = 2*v(sp1)/v(src1) - 1
-let s21 = 2*v(sp2)/v(src1)
-alter @vsrc1[acmag] = 0
-alter @vsrc2[acmag] = 1
+let drive_in = v(src_in_p) - v(src_in_n)
+let sdd11 = 2*(v(sp_in_p) - v(sp_in_n))/drive_in - 1
+let sdd21 = 2*(v(sp_out_p) - v(sp_out_n))/drive_in
+alter @vsrc_in_p[acmag] = 0
+alter @vsrc_in_n[acmag] = 0
+alter @vsrc_out_p[acmag] = 1
+alter @vsrc_out_n[acmag] = 1
 ac dec 100 0.1e9 10e9
-let s12 = 2*v(sp1)/v(src2)
-let s22 = 2*v(sp2)/v(src2) - 1
-let delta = ac2.s11*s22 - s12*ac2.s21
-let s11_conj = real(ac2.s11) - j(imag(ac2.s11))
-let mu = (1 - mag(ac2.s11)^2)/(mag(s22 - delta*s11_conj) + mag(s12*ac2.s21))
+let drive_out = v(src_out_p) - v(src_out_n)
+let sdd12 = 2*(v(sp_in_p) - v(sp_in_n))/drive_out
+let sdd22 = 2*(v(sp_out_p) - v(sp_out_n))/drive_out - 1
+let delta = ac3.sdd11*sdd22 - sdd12*ac3.sdd21
+let sdd11_conj = real(ac3.sdd11) - j(imag(ac3.sdd11))
+let mu = (1 - mag(ac3.sdd11)^2)/(mag(sdd22 - delta*sdd11_conj) + mag(sdd12*ac3.sdd21))
 let mu_min = vecmin(mu)
 print mu_min
 .endc
