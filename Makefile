@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = sparam gain noise startup startup_modes whole package
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim check test model model-params layout picture plots signoff sizing blocks parasitics half diff-crossings diff-plan clean
+.PHONY: deps sim check test model model-params layout picture plots signoff sizing blocks parasitics half diff-crossings diff-plan ground-sweep clean
 
 # install the Python packages that the post scripts and tests import
 deps:
@@ -112,6 +112,40 @@ diff-crossings: deps
 			signoff sim $(DIFF_BLOCKS) $$bench --corner $$corner --samples 0 --at temp=-40 --at vdd=1.62 || exit 1; \
 		done; \
 	done
+
+# ground wire limits of both versions with 1 nH of supply wire, outside CI
+# signoff sim exits 1 when a row misses, which the sweep sets out to find, so make carries on
+# past it. Each sweep keeps a run folder of its own, emptied first, and the limit script fails
+# when a corner or a wire of the sweep left no records. The lialna_diff sweeps set every
+# parameter that its rows' at lists name, so that the sweep alone sets the cases.
+GROUND_WIRES = 0,0.1n,0.2n,0.25n,0.3n,0.35n,0.4n,0.45n,0.5n,0.6n,0.7n,0.75n,1n,1.5n,2n,3n
+GROUND_CORNERS = tt,ss_cold,ff_cold
+DIFF_GROUND_CORNERS = tt,ss_hot,ss_cold,ff_cold
+GROUND_SIM = signoff sim -j 3 --samples 0 --at lsupply=1n
+GROUND_LIMITS = $(PYTHON) benches/ground_sweep.py --wires $(GROUND_WIRES)
+GROUND_RUNS = build/signoff/lialna.sim.ground
+DIFF_GROUND_RUNS = build/signoff/lialna_diff.sim.ground
+DIFF_GROUND_ROWS = --mu package_stability --mu package_cm_stability --gain package_gain
+
+ground-sweep: deps layout model
+	rm -rf $(GROUND_RUNS)_vss
+	-$(GROUND_SIM) signoff/lialna.toml package --corner $(GROUND_CORNERS) --out $(GROUND_RUNS)_vss --at lvss=$(GROUND_WIRES)
+	$(GROUND_LIMITS) $(GROUND_RUNS)_vss/spec/values.csv --corners $(GROUND_CORNERS) --pin vss --sweep lvss
+	rm -rf $(GROUND_RUNS)_vss_deg
+	-$(GROUND_SIM) signoff/lialna.toml package --corner $(GROUND_CORNERS) --out $(GROUND_RUNS)_vss_deg --at lvss_deg=$(GROUND_WIRES)
+	$(GROUND_LIMITS) $(GROUND_RUNS)_vss_deg/spec/values.csv --corners $(GROUND_CORNERS) --pin vss_deg --sweep lvss_deg
+	rm -rf $(GROUND_RUNS)_both
+	-$(GROUND_SIM) signoff/lialna.toml package --corner $(GROUND_CORNERS) --out $(GROUND_RUNS)_both --at lground=$(GROUND_WIRES)
+	$(GROUND_LIMITS) $(GROUND_RUNS)_both/spec/values.csv --corners $(GROUND_CORNERS) --pin "vss and vss_deg" --sweep lground
+	rm -rf $(DIFF_GROUND_RUNS)_vss
+	-$(GROUND_SIM) signoff/lialna_diff.toml package --corner $(DIFF_GROUND_CORNERS) --out $(DIFF_GROUND_RUNS)_vss --at tied=0 --at lcm=0.25n --at lvss=$(GROUND_WIRES)
+	$(GROUND_LIMITS) $(DIFF_GROUND_RUNS)_vss/spec/values.csv --corners $(DIFF_GROUND_CORNERS) --pin "lialna_diff vss" --sweep lvss $(DIFF_GROUND_ROWS)
+	rm -rf $(DIFF_GROUND_RUNS)_cm
+	-$(GROUND_SIM) signoff/lialna_diff.toml package --corner $(DIFF_GROUND_CORNERS) --out $(DIFF_GROUND_RUNS)_cm --at tied=0 --at lvss=0.25n --at lcm=$(GROUND_WIRES)
+	$(GROUND_LIMITS) $(DIFF_GROUND_RUNS)_cm/spec/values.csv --corners $(DIFF_GROUND_CORNERS) --pin "lialna_diff vss_cm" --sweep lcm $(DIFF_GROUND_ROWS)
+	rm -rf $(DIFF_GROUND_RUNS)_tied
+	-$(GROUND_SIM) signoff/lialna_diff.toml package --corner $(DIFF_GROUND_CORNERS) --out $(DIFF_GROUND_RUNS)_tied --at tied=1 --at lcm=0.25n --at lvss=$(GROUND_WIRES)
+	$(GROUND_LIMITS) $(DIFF_GROUND_RUNS)_tied/spec/values.csv --corners $(DIFF_GROUND_CORNERS) --pin "lialna_diff vss_cm tied to vss" --sweep lvss $(DIFF_GROUND_ROWS)
 
 # planned finger rows of lna_core_diff with their diffusion lengths
 diff-plan:

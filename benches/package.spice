@@ -6,7 +6,11 @@ lialna in a package, with a bondwire on each supply and ground pin
 .include common/bondwire.spice
 
 * wire inductance, set by a row's at
+* lground sets both ground wires, and lvss (pin vss) or lvss_deg (pin vss_deg) one alone.
+* signoff writes an at as a .param both before and after this deck, and runs of this deck show
+* that an at of lground still reaches the two defaults below.
 .param lsupply=1n lground=0.25n
+.param lvss={lground} lvss_deg={lground}
 
 * wire loss, ohm a henry
 * The S-parameter copy takes 0.15 ohm a nH, a 25 um gold wire near 1 GHz. ind_q10's loss is
@@ -20,8 +24,8 @@ lialna in a package, with a bondwire on each supply and ground pin
 xpackage board pad chip package
 xdut pad out en vdd chip deg_ground lialna
 xsupply vdd_board vdd bondwire l={lsupply} r={loss*lsupply}
-xground chip 0 bondwire l={lground} r={loss*lground}
-xground_deg deg_ground 0 bondwire l={lground} r={loss*lground}
+xground chip 0 bondwire l={lvss} r={loss*lvss}
+xground_deg deg_ground 0 bondwire l={lvss_deg} r={loss*lvss_deg}
 .ends packaged
 
 * S-parameter copy: port 1 on the board's ground, port 2 on the chip's
