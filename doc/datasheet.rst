@@ -65,10 +65,15 @@ Pins
      - 1.62 to 1.98 V.
    * - vss
      - ground
-     - Ground of the core, the tank, the pad and the mixer.
+     - Ground of the core, the tank, the pad and the mixer. Bond it with at most 0.3 nH.
    * - vss_deg
      - ground
-     - Return of Ldeg. Bond it to the board on a wire of its own, apart from vss.
+     - Return of Ldeg. Bond it to the board on a wire of its own, apart from vss, with at most
+       0.5 nH.
+
+The limits are the longest swept wires of the lialna part of ``make ground-sweep`` at which mu
+stays above 1 and the gain at least 12 dB at tt, ss_cold and ff_cold, on the extracted core and
+tank with 1 nH on vdd and 0.25 nH on the other ground pin.
 
 Operating conditions
 --------------------
@@ -815,9 +820,11 @@ Differential version
 lialna_diff holds the rows of lialna with differential ports. Two half stages of 56 fingers
 share one bias, each half drives its own tank and mixer, and the two Ldeg coils join at vss_cm.
 That node is a virtual ground for the signal, so the inductance of its bondwire acts on the
-common mode only. The damped supply bypass returns to vss_cm, and the bias bypass to vdd. You
-bond vss_cm to the board on its own pin, and vss preferably with two pads. The pair draws
-5.92 mA at typical.
+common mode only. Both tanks and their Lout coils hang from the core's feed node, which 80 ohm
+feeds from vdd. The halves' signal currents cancel at feed, so only the common mode sees that
+resistance, which damps the loop that a ground wire closes from the outputs back to the inputs.
+The Cdc plates and the lg leads lie over an li1 shield on vss_cm, the damped supply bypass
+returns to vss_cm and the bias bypass to vdd. The pair draws 5.86 mA at typical.
 
 ================  =========  ============================================================
 Pin               Type       Function
@@ -827,55 +834,81 @@ rf_out_p,         output     differential RF output, each half DC-blocked by its
 rf_out_n                     the mixer
 en                input      enable, high at vdd
 vdd               supply     1.62 to 1.98 V
-vss               ground     core, tanks, pads and mixers, two pads recommended
-vss_cm            ground     common node of the Ldeg coils, its own pin
+vss               ground     core, tanks, the pads' ESD devices and mixers, at most 1.5 nH
+vss_cm            ground     common node of the Ldeg coils and the input shields, its own
+                             pin with at most 1.5 nH, or joined to vss on one wire of at
+                             most 1 nH
 ================  =========  ============================================================
+
+You must shield each input pad on vss_cm, so that at least 150 fF of its capacitance returns
+there, and keep its ESD device to at most 50 fF on vss, for example with a diode in a p-well
+isolated by deep nwell on vss_cm and a clamp from vss_cm to vss. A pad that returns its
+capacitance to vss lets the vss wire drive the inputs, and the common mode then turns
+negative-resistance with 1 nH on vss. The wire limits are the longest swept wires of
+``make ground-sweep`` at which the mu of both modes stays above 1 and the gain at least 12 dB
+at the four corners, with 1 nH on vdd and 0.25 nH on the other ground pin.
 
 =====  ================  =====  ============================================================
 Coil   Value             Q      Between
 =====  ================  =====  ============================================================
 Lg     11.1 nH, two      10     rf_in_p and lg_p, rf_in_n and lg_n
 Ldeg   0.56 nH, two      10     deg_p and vss_cm, deg_n and vss_cm
-Lout   4.8 nH, two       10     vdd and drain_p, vdd and drain_n
+Lout   4.8 nH, two       10     feed and drain_p, feed and drain_n
 =====  ================  =====  ============================================================
 
 The figures below come from ``signoff run signoff/lialna_diff.toml`` (signoff 1.6c) in the same
 CI run, which ends in SIGNOFF OPEN with the model's two rows open. lna_core_diff is not drawn
 yet, so every figure is from its schematic, which carries junction areas, the diffusion lengths
-of the planned finger rows and wire loads estimated from lna_core's extraction. It has no gate
-or source resistance and no wiring resistance. Gain is referred to the differential available
-voltage of the 100 ohm source, noise figure to that source at 290 K, and S11 and mu are those of
-the mixed-mode network.
+of the planned finger rows, wire loads estimated from lna_core's extraction and the input
+shield estimated from Magic's coefficients. It has no gate or source resistance and no wiring
+resistance. Gain is referred to the differential available voltage of the 100 ohm source, noise
+figure to that source at 290 K, and S11 and mu are those of the mixed-mode network.
 
 ==========================================  ========  ========  ========  ========  ==================
 Figure                                      tt        ss_hot    ss_cold   ff_cold   Limit
 ==========================================  ========  ========  ========  ========  ==================
-Gain at 2.44 GHz (dB)                       15.58     15.43     15.12     15.57     at least 12
-Noise figure, worst in band (dB)            2.30      3.08      1.97      1.76      at most 5
-Sdd11, worst in band (dB)                   -16.7     -15.5     -15.7     -17.9     at most -7
+Gain at 2.44 GHz (dB)                       15.46     15.32     15.02     15.45     at least 12
+Noise figure, worst in band (dB)            2.32      3.10      1.98      1.77      at most 5
+Sdd11, worst in band (dB)                   -16.8     -15.5     -15.8     -18.1     at most -7
 Differential-mode mu, least                 1.0002    1.0002    1.0002    1.0001    above 1
-Common-mode mu, least (project row)         1.0002    1.0002    1.0002    1.0001    above 1
-Sdd21 at 2.44 GHz, 50 ohm loads (dB)        9.41      8.95      8.93      9.55
-Tone gain after enable (dB)                 15.56     15.41     15.10     15.56     at least 12
-Supply current (mA)                         5.92      5.88      4.31      6.31
-Start-up (us)                               1.01      1.26      1.35      0.79      at most 5
+Sdd21 at 2.44 GHz, 50 ohm loads (dB)        9.29      8.84      8.83      9.42
+Tone gain after enable (dB)                 15.44     15.30     15.00     15.44     at least 12
+Supply current (mA)                         5.86      5.83      4.27      6.25
+Start-up (us)                               1.01      1.26      1.35      0.80      at most 5
 Standby at 125 C and 1.98 V (uA)            0.0039    0.0025    0.0025    0.0095    at most 1
 ==========================================  ========  ========  ========  ========  ==================
 
-Power at typical is 10.66 mW against the 12 mW limit. Over the corners the gain moves by 0.45 dB,
-and with 10 mismatch samples at typical it stays between 15.35 and 15.74 dB. The IIP3 and model
+Power at typical is 10.55 mW against the 12 mW limit. Over the corners the gain moves by 0.44 dB,
+and with 10 mismatch samples at typical it stays between 15.26 and 15.61 dB. The IIP3 and model
 rows are open, because the differential model, two half models joined at vss_cm, comes with
-the repaired model and the drawn core.
+the repaired model and the drawn core. The feed resistor drops 0.30 to 0.48 V over the corners
+and crossings, which leaves M2 at least 0.60 V.
 
-The package testbench (benches/diff/package.spice) bonds vdd with 0.5, 1 or 2 nH, vss_cm with 0,
-0.25 or 1 nH and vss with one or two pads of 0.25 nH (two coupled by 0.5), and makes one input
-bondwire 10% longer than the other. At every corner and every combination, Sdd11 is at most
--15.4 dB, mu of both modes at least 1.0001, the gain at least 14.68 dB, and the gain moves by at
-most 0.45 dB from 0 to 1 nH on vss_cm. A 10 mV common-mode step on both inputs leaves at most
-6.2% of its peak at the outputs after 20 ns. From 1 GHz up, the common mode's mu is 1.0013 with
-one vss pad and 1.023 with two (ff_cold), and it falls below 1 at about 0.27 nH on vss. Because the halves do not reject the common mode (Scc21 is
-within 0.15 dB of Sdd21), keep the common-mode return short, and do not connect vss_cm to vss on
-the die.
+The package testbench (benches/diff/package.spice) bonds every pin with its own wire, gives the
+pads 150 fF to vss_cm and 50 fF to vss, and makes one input bondwire 20% longer than the other.
+With 1 nH of supply wire, 0.25 to 1 nH on vss and 0.25 to 1 nH on vss_cm, with 0.5 or 3 nH of
+supply wire, and with vss_cm tied to vss on one wire of 0.5 or 1 nH, at every corner:
+
+=================================================  ========  ======================================
+Figure in the package                              tt        Worst
+=================================================  ========  ======================================
+Sdd11, worst in band (dB)                          -16.7     -15.3 (ss_cold)
+Differential-mode mu, least                        1.0002    1.0001 (ff_cold)
+Common-mode mu, least from 0.1 GHz                 1.0032    1.0019 (ff_cold, tied on 1 nH)
+Common-mode mu, least from 1 GHz                   1.049     1.0185 (ss_hot)
+Largest abs(Scc11), 0.1 to 10 GHz                  0.9965    0.9970 (ss_hot)
+Gain at 2.44 GHz (dB)                              15.34     14.57 (ss_cold, 3 nH of supply)
+Gain change against no ground inductance (dB)      0.09      0.41 (ff_cold, 1 nH on vss_cm)
+Sdd21 over Scc21 at 2.44 GHz (dB)                  3.4       0.1 (ff_cold, tied on 1 nH)
+=================================================  ========  ======================================
+
+The tt column is at 1 nH of supply wire and 0.25 nH on vss and vss_cm. The halves reject the
+common mode by 5.9 to 13.0 dB at tt where a ground pin carries 1 nH of its own, but by only 1.5
+to 1.9 dB with the pins tied. A 10 mV common-mode step on both inputs leaves no ringing after
+20 ns (at most 0.02% of its peak once a 2 ns moving mean is taken off), but the outputs settle
+with the mixers' IF networks over about 20 ns and hold 24 to 50% of the peak after 20 ns,
+because the feed resistor passes a low-frequency common mode to the drains. A balanced mixer
+rejects it.
 
 Limitations
 -----------
@@ -887,9 +920,9 @@ Limitations
 - The specification's testbenches return every node to an ideal ground. Inductance in the ground
   return adds to Ldeg and moves the match ("Low Noise Amplifier", section "The Issue of Package
   Parasitics"). The package testbench holds mu, S11 and gain with the bondwires given above; other
-  packages need their own run. The differential version (section Differential version) moves by
-  at most 0.45 dB of gain with 1 nH on its common node, but it is simulated on its schematic and
-  is not drawn yet.
+  packages need their own run. The differential version (section Differential version) holds
+  1.5 nH on vss and on vss_cm, and 1 nH with the two tied, but it is simulated on its schematic
+  and is not drawn yet.
 - The least mu over 0.1 to 10 GHz is set at 0.1 GHz, where S22 is close to 1, so the stability
   row prints 1.0001 to 1.0002 whatever happens at RF. The least mu over 1 to 10 GHz (1.035 at
   ff_cold, 1.013 in the package) is the more useful figure.

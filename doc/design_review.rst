@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reading the specification, the architecture and
 the locked limits, working concrete cases by hand from the kit's model files. A second review
 of the plan added two cases, a review of the as-built circuit before layout added T1 to T5, and
-a review of the drawn core, the model and the package added U1 to U7, V1 to V5 and W1 to W5, and a review
-of the differential version's common-mode fix added X1.
+a review of the drawn core, the model and the package added U1 to U7, V1 to V5 and W1 to W5, a review
+of the differential version's common-mode fix added X1, a review of the differential version,
+the model and the drawn core's details added Y1 to Y12, and a review of the plan's changes that
+followed added Z1 to Z5. Y3 to Y11, Z4 and Z5 are not closed yet and stand on signoff/pending.
 Each finding is listed below with the fix and the test or run that covers it now. Figures quoted
 here are from ``signoff run signoff/lialna.toml`` on the extracted core, from
 ``signoff run signoff/lna_core.toml`` for the drawn core alone, and from
@@ -223,6 +225,59 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, from
        are recommended.
      - package rows at one and two vss pads; mu from 1 GHz printed by the package testbench
        (1.0013 with one pad, 1.023 with two, ff_cold)
+   * - Y1
+     - lialna_diff's common mode turned negative-resistance once vss carried more than about
+       0.27 nH: two 1 nH vss wires (0.5 nH) gave common-mode mu -0.20 and abs(Scc11) 1.028 at
+       tt, and vss_cm tied to vss through 1 nH gave -0.44.
+     - serious
+     - The pads' capacitance and the lg loads return to vss_cm (an li1 shield under the Cdc
+       plates and the lg leads, a shielded pad that the pin table requires), and an 80 ohm feed
+       resistor between vdd and both tanks, which the differential mode does not see, damps the
+       tied case. The Cdc units became cap_mim_m3_2 to keep lg's load at 76 fF.
+     - package rows of the ground, supply and tied cases at every corner (common-mode mu at
+       least 1.0019, abs(Scc11) at most 0.9970); the rejection printed by the package testbench
+   * - Y2
+     - The ideal-ground sparam testbench ties vss and vss_cm to one node, so its common-mode mu
+       repeats the differential figure.
+     - moderate
+     - The common mode is judged only in the package testbench, where each ground pin has its
+       wire. The sparam testbench no longer prints the common-mode figures, and its row left.
+     - package rows package_cm_stability and package_cm_reflection, with _supply and _tied
+   * - Y12
+     - lialna's ground limit was given in prose only.
+     - minor
+     - ``make ground-sweep`` sweeps each ground pin of both versions at tt and the worst corners,
+       outside CI, and the pin tables give each pin's largest wire (lialna 0.3 nH on vss and
+       0.5 nH on vss_deg, lialna_diff 1.5 nH on vss and on vss_cm, 1 nH tied).
+     - the recorded sweep in the sizing notes, section Ground sweep of both versions
+   * - Z1
+     - The Cdc shield is a p+ tap, which is the substrate and so vss; wired to cm it would short
+       vss_cm to vss, and a pad's ESD diode also returns to the substrate.
+     - serious
+     - The schematic returns to cm only what a metal shield can move: the Cdc plates and the lg
+       lead over an li1 sheet on cm, with the vss tap ring outside it (76 fF to cm, and 185 fF
+       from the sheet to vss). The gate's poly loads stay on vss, which the trials showed
+       enough. The pin table requires the pad's shield on vss_cm and at most 50 fF of ESD
+       capacitance on vss.
+     - package rows of lialna_diff on the schematic; on the extracted core once lna_core_diff is
+       drawn (signoff/pending, lna_core_diff_layout)
+   * - Z2
+     - A resistance in the tanks' shared feed gives at most about 1.8 dB of common-mode
+       rejection, so it cannot reach a 6 dB goal, and it sends more of the drains' common-mode
+       current into Ctank and the mixers.
+     - serious
+     - The rejection is printed as a figure without a row. A tail resistor under cm gave up to
+       2 dB more but did not hold the tied case and needs the replica to copy its drop, so it was
+       not built. The tied cases reject 0.1 to 1.9 dB, the cases with their own wires 2.6 to
+       13.0 dB.
+     - cm_rejection_db printed by the package testbench at every case
+   * - Z3
+     - The package cases contradicted each other (one bondwire 10% or 20% long, 2 or 3 nH of
+       supply wire), and a full cross product with the tied cases would waste runs.
+     - minor
+     - One list: one bondwire 20% long, 0.5, 1 and 3 nH of supply, three groups of rows (ground,
+       supply and tied cases), 18 cases a corner.
+     - the package rows
    * - W4
      - The differential noise and gain referral is off by a factor of two.
      - serious

@@ -197,6 +197,57 @@ pad of 0.25 nH and 0.70 at 0.3 nH. The supply bypass now also returns to vss_cm,
 common mode's supply current closes on the die. The least common-mode mu is 1.0001 over every
 package case with one or two vss pads.
 
+Common mode unstable with an ordinary vss wire
+----------------------------------------------
+
+The fix above held vss only up to about 0.27 nH. With 1 nH of supply wire, 0.25 nH on vss_cm
+and low-loss wires, the common-mode mu at tt on the schematic was -0.19 near 1.72 GHz with
+0.5 nH on vss and -0.84 near 1.68 GHz with 1 nH (abs(Scc11) 1.46), and 0.78 and -0.44 with
+vss_cm tied to vss on one 0.5 or 1 nH wire. The vss wire carried both the outputs'
+common-mode return (Ctank, Cout and the mixers) and the input network's parasitics (the pads and
+the Cdc plates over their tap shield), so it fed the outputs back to the inputs. Returning the
+pads (at least 150 of their 200 fF) and the lg loads to vss_cm broke that loop for every case
+with a wire of its own on vss_cm. The gate's poly loads did not need to move. With vss_cm and
+vss on one wire that loop is the ground itself, and an 80 ohm feed resistor between vdd and
+both tanks, which the differential mode does not see, now damps it. An ideal 50 ohm feed still
+left mu at 0.98 at ff_cold. A 10 ohm tail resistor under the common node raised the
+common-mode rejection by 1 to 2 dB where vss_cm had its own wire, but alone it left the tied
+case at mu 0.04 (tt, 1 nH), and without the replica copying its drop the supply current fell
+from 5.9 to 4.0 mA, so it was not kept. The Cdc units became the upper MIM, because their met3 plates
+over the li1 shield would have loaded lg with 135 fF instead of 76 fF and cost 0.6 dB of gain
+after the retune.
+
+Half testbench off the differential mode
+----------------------------------------
+
+The half testbench drove the p half alone. Once the tanks hung from the feed resistor, the p
+half's signal current flowed through it, and the testbench read 12.4 dB of gain and 3.1 dB of
+noise figure at tt, where the differential decks read 15.46 dB and 2.32 dB. It now drives both
+halves in antiphase and reads the differences, and agrees with those decks within 0.001 dB.
+
+Step settling read as ringing
+-----------------------------
+
+With the feed resistor, the common-mode step row read 0.32 to 0.38 at tt against its 0.1 limit,
+with every wire at zero too. The record held no ringing. The step lifts both gates for the
+time of Rfeed with Cdc (about 0.2 us), the pair's extra current drops the feed by about 40 mV,
+and the outputs pass that drop through Cout to the mixers, where it fades with their IF
+networks over about 20 ns. The row now reads the ringing as what stays after a 2 ns moving
+mean, which keeps resonances from about 0.5 GHz up, and the settling is printed as
+settle_ratio (0.24 to 0.50).
+
+Operating point of the package testbench
+----------------------------------------
+
+Since the feed resistor, ngspice's first Newton solve fails in most runs of the differential
+package testbench, whose three copies of the macro hang on bondwires with a 1 uohm floor, and
+gmin or source stepping completes it. In four of its 72 runs source stepping also failed
+and the transient operating point took over, which the sign-off run notes. The solution is
+still the working one, because the testbench fails any run in which a copy's supply current is
+below the 2 mA floor. More Newton iterations, more stepping, a smaller gmin, a shunt
+conductance on every node and the default pivrel each moved the fallback to other cases, and
+with the feed replaced by an ideal resistor it still occurred, so it is left as it is.
+
 Package copies that disagreed
 -----------------------------
 

@@ -613,11 +613,14 @@ Differential version
 
 lialna_diff holds two half stages on one lna_bias. By symmetry, its differential-mode figures
 equal those of one half driven from 50 ohm with the common node at AC ground, so the half was
-sized on the half testbench (``benches/sizing/half.spice``, ``make half``), which drives one
-half of the macro in differential mode. That testbench reads about 0.07 dB under the
-differential gain deck, because it drives one half alone and the shared vbias and vcas lines
-then carry its signal, which cancels in the pair. Every figure below is on the schematic, which
-carries junction areas, the planned diffusion lengths and the estimated wire loads.
+sized on the half testbench (``benches/sizing/half.spice``, ``make half``), which then drove
+the p half alone. Since the tanks hang from the core's feed resistor (section Common mode in a
+package), the testbench drives both halves in antiphase, because the signal current of a half
+driven alone would flow through that resistor. At tt it gives the gain, noise figure, Sdd11 and Sdd21
+of the differential decks to within 0.001 dB and the same mu (``signoff sim
+signoff/lialna_diff.toml BENCH --corner tt --samples 0`` for gain, noise and sparam). Every
+figure below is on the schematic, which carries junction areas, the planned diffusion lengths
+and the estimated wire loads.
 
 Half stage
 ~~~~~~~~~~
@@ -635,8 +638,10 @@ Fingers  Lg (nH)  Current (mA)   Power (mW)  Gain (dB)  S11 (dB)  NF (dB)
 64       10       6.66           11.99       15.98      -15.3     2.19
 =======  =======  =============  ==========  =========  ========  ========
 
-64 fingers (2.8 mA a half) would leave the pair 0.01 mW under the 12 mW limit, so the half has
-56 fingers and 2.5 mA, which keeps the pair under the 11 mW budget. The halves' input
+The two tables of this section were run on the single-half testbench before the feed resistor
+and the input shield were added. 64 fingers (2.8 mA a half) would leave the pair 0.01 mW under
+the 12 mW limit, so the half has 56 fingers, which keeps the pair under the 11 mW budget. A half
+now carries 2.33 mA at tt (2.36 mA before the feed resistor). The halves' input
 capacitance is about 200 fF of Cgg, so Lg is 11.1 nH, 1.6 times lialna's. lialna's
 gate-source padding does not carry over: with 4 Cdc units at Ldeg 0.56 nH, each step of Cex
 lowers the best Lg but costs more in effective fT than the shorter coil saves.
@@ -659,20 +664,24 @@ figure, so the half has four. Rfeed is 30 kohm, which gives 0.06 dB less noise f
 Lout between 4.8 and 4.9 nH (15.47 dB, against 15.27 dB at 4.0 nH), and Lout is 4.8 nH, since
 each half's drain is smaller than lialna's.
 
-The figures of the chosen half, from ``make half`` at the four corners, are below. The pair's
-power is at the corner's own supply.
+The figures of the chosen half, from ``make half`` at the four corners, are below. The
+testbench has ideal grounds, the pair's power is at the corner's own supply, and the feed drop
+is v(vdd) - v(feed).
 
-=========  ===========  =========  ========  ========  ========  ===============
-Corner     Power (mW)   Gain (dB)  S11 (dB)  NF (dB)   mu        M1 drain (V)
-=========  ===========  =========  ========  ========  ========  ===============
-tt         10.65        15.50      -17.0     2.31      1.0002    0.444
-ss_hot     9.53         15.37      -15.7     3.09      1.0002    0.506
-ss_cold    6.98         15.06      -15.7     1.97      1.0002    0.355
-ff_cold    12.50        15.50      -18.4     1.76      1.0001    0.405
-=========  ===========  =========  ========  ========  ========  ===============
+=========  ==========  =========  ========  ========  ======  ============  =========  ==========
+Corner     Power (mW)  Gain (dB)  S11 (dB)  NF (dB)   mu      M1 drain (V)  Feed drop  M2 Vds (V)
+                                                                            (V)
+=========  ==========  =========  ========  ========  ======  ============  =========  ==========
+tt         10.54       15.46      -16.8     2.32      1.0002  0.429         0.375      0.979
+ss_hot     9.45        15.32      -15.5     3.10      1.0002  0.488         0.445      0.671
+ss_cold    6.92        15.02      -15.8     1.98      1.0002  0.344         0.303      0.961
+ff_cold    12.37       15.45      -18.1     1.77      1.0001  0.393         0.335      1.234
+=========  ==========  =========  ========  ========  ======  ============  =========  ==========
 
-With 10 mismatch samples at tt, the half testbench gave 15.29 to 15.68 dB of gain, 2.29 to
-2.34 dB of noise figure and a supply current of 5.63 to 6.11 mA (2.6% sigma over mean).
+With 10 mismatch samples at tt (``signoff sim benches/blocks/diff.toml half --corner tt
+--samples 10``), the half testbench gave 15.25 to 15.61 dB of gain, 2.30 to 2.35 dB of noise
+figure, -17.0 to -16.4 dB of S11 and a supply current of 5.58 to 6.05 mA (2.6% sigma over
+mean). The feed drop ranged from 0.355 to 0.388 V and M2's Vds from 0.960 to 1.001 V.
 
 Finger plan and wire loads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -706,20 +715,39 @@ rows keep every sa and sb and give up the shared centroid.
 
 The wire loads (ip/lna_core_diff_wires.spice) are read from lna_core's extraction
 (``signoff extract signoff/lna_core.toml lna_core``). The capacitances of gate, deg, mid and
-drain are scaled by 56/96 for a half. lg keeps 14.4 fF for each Cdc bottom plate over its
-shield and a 19.5 fF lead, 77 fF a half. vbias, vcas and vdd keep the single-ended values once,
+drain are scaled by 56/96 for a half. vbias, vcas and vdd keep the single-ended values once,
 because one bias and one bypass serve both halves. Without the wire loads, the first cut read
-15.66 dB of gain and -5.4 dB of S11 at tt, and with them 15.33 dB and -13.3 dB.
+15.66 dB of gain and -5.4 dB of S11 at tt, and with them 15.33 dB and -13.3 dB. lg first kept
+14.4 fF for each Cdc bottom plate over its tap shield and a 19.5 fF lead, 77 fF a half to vss.
+Since the common-mode fix, the Cdc units are cap_mim_m3_2 and the lg lead runs in met4, both
+over an li1 sheet on cm. From the Magic tech file's met4-over-li1 values (11.67 aF/um2 and
+39.71 aF/um of edge) each 30 um plate loads lg with 15.7 fF and the lead with 13 fF, 76 fF a
+half to cm, and the sheet's 4,400 um2 put 185 fF from cm to vss. The same plates in met3 over
+li1 (20.79 aF/um2) would load lg with 135 fF. With that load the best retune found gave
+-12.3 dB of S11 and 14.95 dB of gain at tt (Lg 9.5 nH, Ldeg 0.56 nH), or -13.1 dB and
+14.67 dB with Ldeg at 0.65 nH, against -16.8 dB and 15.46 dB with the upper MIM at the old
+Lg of 11.1 nH.
 
 Common mode in a package
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The package testbench of the differential version (benches/diff/package.spice) gives vdd a wire
-of 0.5, 1 or 2 nH, the common node's pin vss_cm a wire of 0, 0.25 or 1 nH, and vss one or two
-pads with wires of 0.25 nH. One input bondwire is 1.1 nH against 1.0 nH, because in a symmetric netlist no common
-mode reaches the difference. The differential mode was stable at every case from the start.
-The common mode, which a pseudo-differential pair does not reject (Scc21 is within 0.15 dB of
-Sdd21 on the sparam testbench), was not. The table gives the least common-mode mu over lsupply
+The package testbench of the differential version (benches/diff/package.spice) bonds every
+supply and ground pin to the board. Its rows run three groups of cases at every corner: 1 nH of
+supply wire with 0.25, 0.5 or 1 nH on vss and 0.25 or 1 nH on vss_cm (the ground cases),
+0.5 or 3 nH of supply wire with the same vss wires and 1 nH on vss_cm (the supply cases), and
+vss_cm tied to vss on the die with 0.5 or 1 nH on the one wire and 0.5, 1 or 3 nH of supply
+wire (the tied cases). One input bondwire is 1.2 nH against 1.0 nH, because in a symmetric
+netlist no common mode reaches the difference. Each input pad has 150 fF to vss_cm (its shield)
+and 50 fF to vss (its ESD device). The S-parameter copy takes wires of 0.15 ohm a nH, the gain
+copies wires of Q 10. The differential mode was stable at every case from the start. The
+common mode, which a pseudo-differential pair does not reject, was not.
+
+First fix: the bypasses
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The first fix was made on the testbench of that time, which bonded vdd with 0.5, 1 or 2 nH,
+vss_cm with 0, 0.25 or 1 nH and vss with one or two pads of 0.25 nH, returned the pads to vss
+and made one input bondwire 1.1 nH long. The table gives the least common-mode mu over lsupply
 0.5, 1 and 2 nH at tt (and at ff_cold where named), from ``signoff sim
 signoff/lialna_diff.toml package`` on copies of the core with one vss wire of 0.25 nH, or with
 an uncoupled vss wire of the inductance named.
@@ -751,56 +779,225 @@ stayed at 15.576 dB through every candidate. No undamped bypass is needed where 
 signal currents cancel, so the whole 40 pF sits behind 15 ohm (seven 107 ohm units).
 
 A review of the first fix (candidate 9, which rested on two vss pads) showed that it held only
-up to about 0.24 nH on vss. The package rows therefore run with one vss pad of 0.25 nH and with
-two, whose wires are held coupled by 0.5 (0.19 nH together). Over all 72 cases the least mu of
-both modes from 0.1 GHz is 1.0001, and from 1 GHz the common mode's is 1.0013 with one pad and
-1.023 with two (ff_cold, no wire on vss_cm, 0.5 nH of supply). The edge lies between 0.25 and
-0.275 nH on vss, so two pads are recommended.
+up to about 0.24 nH on vss. The package rows then ran with one vss pad of 0.25 nH and with
+two, whose wires were held coupled by 0.5 (0.19 nH together). Over those 72 cases the least mu
+of both modes from 0.1 GHz was 1.0001, and from 1 GHz the common mode's was 1.0013 with one pad and
+1.023 with two (ff_cold, no wire on vss_cm, 0.5 nH of supply). The edge lay between 0.25 and
+0.275 nH on vss.
+
+Second fix: ordinary ground wires
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+An ordinary pair of 1 nH vss wires (0.5 nH) was already past that edge. The trials below ran
+at tt with 1 nH of supply wire, 0.25 nH on vss_cm and low-loss wires, on copies of the
+schematic in the present testbench (``signoff sim signoff/lialna_diff.toml package``). Each row
+names the candidate that it starts from. The feed resistor sits between vdd and the
+node from which both Lout coils and both tanks hang, and its trial values are ideal resistors.
+
+==  ==========================================  ================  ================  ================  ================
+#   Candidate                                   vss 0.5 nH        vss 1 nH          tied, 0.5 nH      tied, 1 nH
+==  ==========================================  ================  ================  ================  ================
+1   First fix, pads and lg loads on vss         -0.19 (1.72 GHz)  -0.84 (1.68 GHz)  0.78 (1.55 GHz)   -0.44 (1.58 GHz)
+2   1, pads on vss_cm                           1.0002            -0.26 (1.60 GHz)  0.78              -0.44
+3   2, lg and gate loads on cm                  1.0002            1.0002            0.78              -0.44
+4   3, 20 ohm feed                              1.0012            1.0012            1.0011            -0.06 (1.40 GHz)
+5   3, 40 ohm feed                              1.0020            1.0021            1.0019            1.0017, 0.41 at ff_cold
+6   3, 60 ohm feed, gate loads back on vss      not run           1.0028            1.0020 ff_cold    1.0018 ff_cold
+7   6, lg loads also on vss                     not run           0.97 (2.21 GHz)   not run           not run
+8   6, 100 of the pads' 200 fF on vss           not run           1.0027 (note)     not run           not run
+9   6 with a 10 ohm tail under cm, no feed      not run           1.0002            not run           0.04 (1.58 GHz)
+10  Fix, Lout to vdd, tanks on the feed         not run           not run           not run           -0.58 (1.58 GHz)
+11  Fix, Lout on the feed, Rload to vdd         not run           not run           not run           0.96 ff_cold
+==  ==========================================  ================  ================  ================  ================
+
+Figures are the least common-mode mu from 0.1 GHz, with the frequency where it is below 1.
+Candidate 8 held with 1 nH of supply wire but fell to 0.985 near 5.3 GHz with 0.5 nH, and
+candidate 11 fell to 0.96 near 1.33 GHz at ff_cold. The fix is the 80 ohm feed of the kit's
+resistors with the loads of candidate 6. The
+vss wire carries the outputs' common-mode return (Ctank, Cout and the mixers close on vss) and
+also the input network's parasitics, so its bounce drives the inputs in phase with the outputs.
+Moving the pads' capacitance and the lg loads (the Cdc plates and the lead) to vss_cm breaks that
+path (candidates 2 and 3), while the gate's poly loads may stay on vss (6 against 7). At least
+150 of the pads' 200 fF must return to vss_cm (8). With vss_cm tied to vss the same wire is both
+returns, and only a common-mode loss holds it. A resistor in the tanks' shared feed gives one
+that the differential mode does not see, because the halves' signal currents cancel there. An
+ideal 50 ohm left mu at 0.98 near 1.45 GHz at ff_cold with 0.5 nH of supply wire, 60 ohm held
+it (1.051 from 1 GHz), and the feed is 80 ohm at tt of the kit's res_high_po (eight strings of
+two Rbias units), so that the units' low corner and -40 C still leave about 68 ohm. A tail
+resistor under cm (9) raised the rejection by up to 2 dB where vss_cm has its own wire but did
+not hold the tied case, and its drop, which the replica would have to copy, cut the supply
+current from 5.9 to 4.0 mA. The feed must carry the coils: with Lout on vdd the loop is
+undamped (10 and 11).
+
+Everything that the fix moves lives in lna_core_diff, so the next drawing carries it: the feed
+resistor (port feed, from which the top level hangs both coils and tanks), the li1 sheet on cm
+under the Cdc plates and the lg leads, with the vss tap ring outside it, and the Cdc units as
+cap_mim_m3_2 (section Finger plan and wire loads). The pads are not part of the macro. Their
+shield on vss_cm and an ESD device of at most 50 fF to vss are a requirement on the integrator,
+which the pin table states.
+
+The figures of the fix, on the schematic, are below. Those of the first fix come from the same
+testbench and cases on the core before the change, with each pad's 200 fF on vss (``signoff
+sim signoff/lialna_diff.toml package`` at the four corners, on a copy of the earlier commit),
+and those of the fix from ``signoff run signoff/lialna_diff.toml``. The worst values are over
+the four corners, with the corner named.
+
+=================================  ========================  ========================  ===================  ===================
+Case                               Common-mode mu, first     Common-mode mu, fix       abs(Scc11), fix      Rejection, fix
+                                   fix, tt (worst)           tt (worst)                tt (worst)           tt (least, dB)
+=================================  ========================  ========================  ===================  ===================
+vss 0.25, vss_cm 0.25 nH           1.0002 (1.0001 ff_cold)   1.0032 (1.0022 ff_cold)   0.9965 (0.9969)      3.40 (2.60)
+vss 0.5, vss_cm 0.25 nH            -0.19 (-0.19 tt)          1.0032 (1.0022 ff_cold)   0.9965 (0.9969)      3.54 (2.66)
+vss 1, vss_cm 0.25 nH              -0.84 (-0.85 ff_cold)     1.0032 (1.0022 ff_cold)   0.9965 (0.9969)      6.62 (5.70)
+vss 0.25, vss_cm 1 nH              1.0002 (1.0001 ff_cold)   1.0033 (1.0023 ff_cold)   0.9959 (0.9964)      7.05 (6.37)
+vss 0.5, vss_cm 1 nH               0.48 (0.42 ss_hot)        1.0033 (1.0023 ff_cold)   0.9959 (0.9964)      7.83 (7.10)
+vss 1, vss_cm 1 nH                 -0.73 (-0.76 ff_cold)     1.0033 (1.0023 ff_cold)   0.9959 (0.9964)      11.89 (10.84)
+supply 0.5, vss 0.25 nH            1.0002 (1.0001 ff_cold)   1.0033 (1.0023 ff_cold)   0.9958 (0.9964)      5.93 (4.99)
+supply 0.5, vss 0.5 nH             -0.04 (-0.09 ff_cold)     1.0033 (1.0023 ff_cold)   0.9958 (0.9964)      6.36 (5.39)
+supply 0.5, vss 1 nH               -0.71 (-0.75 ff_cold)     1.0033 (1.0023 ff_cold)   0.9958 (0.9964)      10.20 (9.08)
+supply 3, vss 0.25 nH              1.0002 (1.0002 ff_cold)   1.0033 (1.0023 ff_cold)   0.9961 (0.9966)      9.30 (8.80)
+supply 3, vss 0.5 nH               1.0002 (1.0002 ff_cold)   1.0033 (1.0023 ff_cold)   0.9961 (0.9966)      10.15 (9.57)
+supply 3, vss 1 nH                 -0.58 (-0.58 ff_cold)     1.0033 (1.0023 ff_cold)   0.9961 (0.9966)      13.02 (12.24)
+tied 0.5, supply 0.5 nH            0.21 (0.14 ss_hot)        1.0030 (1.0021 ff_cold)   0.9962 (0.9967)      1.46 (0.23)
+tied 1, supply 0.5 nH              -0.47 (-0.51 ff_cold)     1.0028 (1.0019 ff_cold)   0.9957 (0.9963)      1.51 (0.09)
+tied 0.5, supply 1 nH              0.78 (0.54 ss_hot)        1.0030 (1.0021 ff_cold)   0.9962 (0.9967)      1.52 (0.44)
+tied 1, supply 1 nH                -0.44 (-0.46 ff_cold)     1.0028 (1.0019 ff_cold)   0.9957 (0.9963)      1.54 (0.30)
+tied 0.5, supply 3 nH              1.0002 (1.0002 ff_cold)   1.0031 (1.0021 ff_cold)   0.9964 (0.9969)      1.82 (0.90)
+tied 1, supply 3 nH                0.92 (0.75 ss_hot)        1.0029 (1.0020 ff_cold)   0.9960 (0.9965)      1.90 (0.89)
+=================================  ========================  ========================  ===================  ===================
+
+The supply cases have 1 nH on vss_cm, and the ground and tied cases 1 nH of supply wire unless
+named. The worst abs(Scc11) is at ss_hot in every case, and the least rejection at ff_cold. From
+1 GHz up the fix's common-mode mu is at least 1.0185 (ss_hot, 0.5 nH of supply, 0.5 nH on vss,
+1 nH on vss_cm). At tt the rejection (Sdd21 over Scc21 at 2.44 GHz) is 5.9 to 13.0 dB in the
+cases with 1 nH on vss or vss_cm, 3.4 to 3.5 dB with the shorter wires and 1.5 to 1.9 dB with
+tied pins (0.1 dB at ff_cold), against a goal of 6 dB. The feed resistor gives at most about 1.8 dB of rejection by itself, so 6 dB in
+every case would need an input-side rejection, such as a tail resistor whose drop the replica
+copies, which is not built.
+
+The fix costs the following at tt on the schematic, against the first fix (``signoff run
+signoff/lialna_diff.toml`` of each): 0.12 dB of gain (15.46 against 15.58 dB), 0.02 dB of noise
+figure (2.32 against 2.30 dB, 3.10 against 3.08 dB at ss_hot), -16.8 against -16.7 dB of Sdd11,
+and 10.55 against 10.66 mW, since M2's lower drain voltage takes 1% off the current. The feed
+drops 0.375 V at tt and 0.445 V at ss_hot, where M2 keeps 0.671 V, and 0.475 V at the
+ff_hot_low crossing, where M2 keeps 0.603 V (section Crossings of the differential version).
 
 Ground sweep of both versions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table compares the two versions at tt with 1 nH of supply wire. For lialna,
-``signoff sim signoff/lialna.toml package --at lground=...`` sets both the chip's ground wire
-and the vss_deg wire, on the extracted core. For lialna_diff, lground is the vss_cm wire alone,
-vss keeps two pads, and the core is the schematic, so the two columns show the trend of each
-version and not a like-for-like comparison.
+``make ground-sweep`` finds the longest bondwire that each ground pin of either version
+tolerates. It sweeps one pin's wire over 0, 0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7,
+0.75, 1, 1.5, 2 and 3 nH, with 1 nH of supply wire and 0.25 nH on the other ground pin. For each
+pin and corner, benches/ground_sweep.py then prints the largest swept inductance at which mu from
+0.1 to 10 GHz stays above 1 and the gain is at least 12 dB, and the figure that fails at the next
+inductance. Each sweep keeps a run folder of its own (build/signoff/lialna.sim.ground_vss, for
+example).
 
-===========  ============  ============  ==============  ==============  ================
-Ground wire  lialna S11     lialna gain   lialna_diff     lialna_diff     lialna_diff gain
-(nH)         (dB)          (dB)          Sdd11 (dB)      gain (dB)       change (dB)
-===========  ============  ============  ==============  ==============  ================
-0            -14.17        14.81         -16.87          15.56           0
-0.25         -11.11        13.77         -16.85          15.46           0.107
-0.5          -10.45        12.43         -16.84          15.35           0.212
-1            -10.48        10.13         -16.80          15.15           0.413
-===========  ============  ============  ==============  ==============  ================
+For lialna, the package testbench takes lvss for the wire of vss, lvss_deg for that of vss_deg
+and lground for both, and the target sweeps each of the three. It runs ``signoff sim
+signoff/lialna.toml package`` at tt, ss_cold and ff_cold on the extracted core and tank
+(capacitance only). As in the package rows, mu comes from the S-parameter copy with low-loss wires
+(0.15 ohm a nH) and the gain from the gain copy with wires of Q 10, which is the pessimistic side
+of each figure. The table below was printed by the lialna part of ``make ground-sweep``.
 
-lialna also falls to mu 0.995 at 0.5 nH and 0.971 at 1 nH (near 0.78 GHz), where the
-differential version holds both modes at every case. Most of the differential gain change is
-not common mode leaking into the difference. The gain copies take wires of Q 10, whose 2.44 GHz
-loss the testbench also applies at DC, so 1 nH on vss_cm puts 1.53 ohm under the sources and
-lowers the pair's current. With low-loss wires in the gain copies (0.15 ohm a nH), the change
-from 0 to 1 nH is 0.042 dB at tt and 0.047 dB at ff_cold, against 0.413 and 0.453 dB.
+=================  ========  ===============  ==========  ====================
+Wire swept         Corner    Largest passing  Next swept  Failing figure there
+=================  ========  ===============  ==========  ====================
+vss                tt        0.35 nH          0.4 nH      mu 0.9967
+vss                ss_cold   0.4 nH           0.45 nH     mu 0.9941
+vss                ff_cold   0.3 nH           0.35 nH     mu 0.9980
+vss_deg            tt        0.6 nH           0.7 nH      gain 11.96 dB
+vss_deg            ss_cold   0.5 nH           0.6 nH      gain 11.71 dB
+vss_deg            ff_cold   0.7 nH           0.75 nH     gain 11.83 dB
+Both               tt        0.4 nH           0.45 nH     mu 0.9981
+Both               ss_cold   0.4 nH           0.45 nH     gain 11.98 dB
+Both               ff_cold   0.35 nH          0.4 nH      mu 0.9968
+=================  ========  ===============  ==========  ====================
+
+The largest inductance of vss is 0.35 nH at tt and 0.3 nH at ff_cold, its worst corner, so the
+package rows' 0.25 nH leaves it 0.05 nH of margin. vss_deg holds 0.6 nH at tt and 0.5 nH at
+ss_cold, and both wires together 0.4 nH at tt and 0.35 nH at ff_cold. The same runs give the
+least mu at ff_cold and the gain at ss_cold below.
+
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+Wire       vss         vss         vss_deg     vss_deg     Both        Both
+(nH)       mu          gain (dB)   mu          gain (dB)   mu          gain (dB)
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+0          1.0001      13.13       1.0001      14.07       1.0001      14.10
+0.1        1.0001      13.14       1.0001      13.64       1.0001      13.74
+0.2        1.0001      13.07       1.0001      13.22       1.0001      13.27
+0.25       1.0001      13.02       1.0001      13.02       1.0001      13.02
+0.3        1.0001      12.96       1.0001      12.82       1.0001      12.76
+0.35       0.9980      12.89       1.0001      12.63       1.0001      12.50
+0.4        0.9890      12.82       1.0001      12.44       0.9968      12.24
+0.45       0.9730      12.75       1.0001      12.25       0.9921      11.98
+0.5        0.9451      12.68       1.0001      12.07       0.9867      11.73
+0.6        0.7712      12.54       1.0001      11.71       0.9751      11.25
+0.7        -0.3233     12.40       1.0001      11.37       0.9636      10.79
+0.75       -0.6214     12.34       1.0001      11.20       0.9585      10.58
+1          -0.8993     12.05       1.0001      10.41       0.9417      9.58
+1.5        -0.9609     11.62       1.0001      8.99        0.9471      7.94
+2          -0.9737     11.34       1.0001      7.76        0.9649      6.63
+3          -0.9807     11.00       1.0001      5.68        0.9851      4.56
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+
+vss is limited by mu, which dips below 1 between 0.76 and 0.84 GHz, near the resonance of the
+ground and supply wires with the bypass (section Package). vss_deg is limited by gain, because
+its wire adds to Ldeg and costs about 0.4 dB for each 0.1 nH, while mu holds at every swept
+inductance. With a wire on vss_deg as long as that of vss, mu holds 0.05 nH further than with vss
+alone. S11 is -8.6 dB or better at every point that passes.
+
+For lialna_diff, the same target runs ``signoff sim signoff/lialna_diff.toml package`` at tt,
+ss_hot, ss_cold and ff_cold on its schematic. It sweeps lvss with lcm at 0.25 nH, lcm with lvss
+at 0.25 nH, and lvss with vss_cm tied to vss on the die (tied at 1), where both pins return
+through the one wire. There a point passes when the mu of both modes stays above 1 and the
+differential gain is at least 12 dB. The table below was printed by the lialna_diff part of
+``make ground-sweep``, on the schematic with the estimated wire loads and the pads of the
+package testbench (150 fF to vss_cm, 50 fF to vss).
+
+==========================  ========  ===============  ==========  =============================
+Wire swept                  Corner    Largest passing  Next swept  Failing figure there
+==========================  ========  ===============  ==========  =============================
+vss                         tt        1.5 nH           2 nH        common-mode mu -0.50
+vss                         ss_hot    1.5 nH           2 nH        common-mode mu -0.34
+vss                         ss_cold   1.5 nH           2 nH        common-mode mu -0.33
+vss                         ff_cold   1.5 nH           2 nH        common-mode mu -0.61
+vss_cm                      tt        1.5 nH           2 nH        common-mode mu 0.995
+vss_cm                      ss_hot    1.5 nH           2 nH        common-mode mu 0.986
+vss_cm                      ss_cold   1.5 nH           2 nH        common-mode mu 0.994
+vss_cm                      ff_cold   2 nH             3 nH        common-mode mu 0.972
+vss_cm tied to vss          tt        1 nH             1.5 nH      common-mode mu 0.68
+vss_cm tied to vss          ss_hot    1.5 nH           2 nH        common-mode mu 0.65
+vss_cm tied to vss          ss_cold   1.5 nH           2 nH        common-mode mu 0.24
+vss_cm tied to vss          ff_cold   1 nH             1.5 nH      common-mode mu -0.29
+==========================  ========  ===============  ==========  =============================
+
+Every limit of lialna_diff is set by the common mode. The differential mu and the gain hold at
+every swept point (the gain is 13.9 dB or more up to 3 nH on any pin). The largest inductance is
+1.5 nH on vss and on vss_cm with the other pin at 0.25 nH, and 1 nH for the one wire of tied
+pins, against 0.3 nH on vss and 0.5 nH on vss_deg for lialna.
 
 Crossings of the differential version
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make diff-crossings`` runs the half testbench and the differential gain and start-up decks
-at the crossings of benches/blocks/diff.toml, the same corners as lialna's. The standby column
-is at 125 C and 1.98 V.
+at the crossings of benches/blocks/diff.toml, the same corners as lialna's, on the schematic with
+ideal grounds. The standby column is at 125 C and 1.98 V. The half testbench and the gain deck
+gave the same gain at every crossing to within 0.001 dB, so the table gives it once.
 
-===================================  ============  ==========  ==========  ========  ========  ===========  ==========
-Corner                               Current (mA)  Half gain   Gain (dB)   S11 (dB)  NF (dB)   Start-up     Standby
-                                                   (dB)                                        (us)         (uA)
-===================================  ============  ==========  ==========  ========  ========  ===========  ==========
-ss_cold                              4.31          15.06       15.12       -15.7     1.97      1.35         0.0025
-ff_hot_low                           8.36          15.51       15.59       -18.3     2.81      0.72         0.0095
-ss_passives_low                      7.25          15.04       15.11       -17.3     2.29      0.72         0.0024
-ss_passives_low, -40 C and 1.62 V    6.00          14.83       14.90       -17.8     1.87      0.75
-ff_passives_high                     5.12          15.64       15.71       -15.5     2.32      1.34         0.0099
-ff_passives_high, -40 C and 1.62 V   4.21          15.30       15.37       -15.0     1.91      1.38
-===================================  ============  ==========  ==========  ========  ========  ===========  ==========
+===================================  ============  ==========  ========  ========  =========  ==========  ===========  ==========
+Corner                               Current (mA)  Gain (dB)   S11 (dB)  NF (dB)   Feed drop  M2 Vds (V)  Start-up     Standby
+                                                                                   (V)                    (us)         (uA)
+===================================  ============  ==========  ========  ========  =========  ==========  ===========  ==========
+ss_cold                              4.27          15.02       -15.8     1.98      0.303      0.961       1.35         0.0025
+ff_hot_low                           8.24          15.46       -17.9     2.82      0.475      0.603       0.73         0.0095
+ss_passives_low                      7.19          15.02       -16.9     2.30      0.393      0.938       0.72         0.0024
+ss_passives_low, -40 C and 1.62 V    5.95          14.82       -17.4     1.87      0.318      0.923       0.75
+ff_passives_high                     5.05          15.55       -15.6     2.33      0.368      0.995       1.34         0.0099
+ff_passives_high, -40 C and 1.62 V   4.16          15.21       -15.0     1.92      0.296      0.973       1.37
+===================================  ============  ==========  ========  ========  =========  ==========  ===========  ==========
 
 Every crossing holds every row. mu is 1.0001 to 1.0002 throughout, and the lowest M1 drain is
-0.350 V at ff_passives_high, -40 C and 1.62 V.
+0.338 V at ff_passives_high, -40 C and 1.62 V. The feed costs the most headroom at ff_hot_low,
+where it drops 0.475 V and M2 is left with 0.603 V. At -40 C and 1.62 V the feed
+drops 0.30 to 0.32 V and M2 keeps at least 0.92 V.

@@ -24,17 +24,22 @@ that the macro stays stable with supply and ground bondwires.
 The differential version, lialna_diff, holds the same rows with differential ports. Two half
 stages of 56 fingers share one bias, and their degeneration coils join at vss_cm, a virtual
 ground for the signal that returns to the board through a pin of its own. Ground inductance then
-acts on the common mode only. Each half drives its own tank and mixer. The bias bypass returns
-to vdd and the damped supply bypass to vss_cm, so that the common mode stays stable in a
-package.
+acts on the common mode only. Each half drives its own tank and mixer. Both tanks and their
+coils hang from a node feed, which the core feeds from vdd through 80 ohm. The halves' signal
+currents cancel there, so only the common mode sees that resistance, and it damps the loop that
+a ground wire closes from the outputs to the inputs. The Cdc plates and the lg leads sit over an
+li1 shield on vss_cm, and the input pads must be shielded on vss_cm too, so that the input
+network's parasitics return to the sources' node and not to vss. The bias bypass returns to vdd
+and the damped supply bypass to vss_cm.
 
 ```
- rf_in_p -- bondwire -- Lg 11.1 nH -- Cdc --+ M1p gate     vdd -- Lout 4.8 nH || Rload || Ctank -- M2p drain -- Cout -- rf_out_p
+ rf_in_p -- bondwire -- Lg 11.1 nH -- Cdc --+ M1p gate     feed -- Lout 4.8 nH || Rload || Ctank -- M2p drain -- Cout -- rf_out_p
                                             | M1p source -- Ldeg 0.56 nH --+
                                                                             vss_cm (own pin)
                                             | M1n source -- Ldeg 0.56 nH --+
- rf_in_n -- bondwire -- Lg 11.1 nH -- Cdc --+ M1n gate     vdd -- Lout 4.8 nH || Rload || Ctank -- M2n drain -- Cout -- rf_out_n
+ rf_in_n -- bondwire -- Lg 11.1 nH -- Cdc --+ M1n gate     feed -- Lout 4.8 nH || Rload || Ctank -- M2n drain -- Cout -- rf_out_n
                        lna_bias (shared): vbias through Rfeed to each gate, vcas to both cascodes
+                       vdd -- 80 ohm -- feed (in the core)
 ```
 
 ## Results
@@ -88,44 +93,52 @@ impedance (2.33 to 2.57 GHz over the corners) and its planted open drain ledge, 
 
 Every figure in this table comes from `signoff run signoff/lialna_diff.toml` in the same CI run,
 which ends in SIGNOFF OPEN with only the model's two rows open. lna_core_diff is not drawn yet,
-so every row is on the schematic, which carries junction areas, the planned diffusion lengths
-and wire loads estimated from lna_core's extraction. Gain and noise are referred to the 100 ohm
-differential source, S-parameters are mixed-mode, and the package rows hold at every
-combination of 0.5, 1 and 2 nH of supply wire, 0, 0.25 and 1 nH on vss_cm, and one or two
-vss pads with 0.25 nH wires (two coupled by 0.5), with one input bondwire 10% long.
+so every row is on the schematic, which carries junction areas, the planned diffusion lengths,
+wire loads estimated from lna_core's extraction and the input shield estimated from Magic's
+coefficients. Gain and noise are referred to the 100 ohm differential source, and S-parameters
+are mixed-mode. The package rows run three groups of cases at every corner: 1 nH of supply wire
+with 0.25, 0.5 or 1 nH on vss and 0.25 or 1 nH on vss_cm, 0.5 or 3 nH of supply wire with the
+same vss wires and 1 nH on vss_cm, and vss_cm tied to vss on the die with 0.5 or 1 nH on the one
+wire and 0.5, 1 or 3 nH of supply wire. One input bondwire is 20% long, and each pad returns
+150 fF to vss_cm and 50 fF to vss.
 
 | Row | Limit | Typical (tt) | Worst | Bench |
 |---|---|---|---|---|
-| Differential gain at 2.44 GHz into the mixer loads | at least 12 dB | 15.58 dB | 15.12 dB (ss_cold) | gain |
-| Gain spread over the corners | at most 3 dB | | 0.45 dB | gain |
-| Gain with mismatch, 10 samples | at least 12 dB | | 15.35 dB (tt, sample 10) | gain |
-| Noise figure, 2.40 to 2.48 GHz | at most 5.0 dB (stretch 3.5 dB) | 2.30 dB | 3.08 dB (ss_hot) | noise |
-| Sdd11, 2.40 to 2.48 GHz | at most -7 dB (stretch -10 dB) | -16.7 dB | -15.5 dB (ss_hot) | sparam |
+| Differential gain at 2.44 GHz into the mixer loads | at least 12 dB | 15.46 dB | 15.02 dB (ss_cold) | gain |
+| Gain spread over the corners | at most 3 dB | | 0.44 dB | gain |
+| Gain with mismatch, 10 samples | at least 12 dB | | 15.26 dB (tt, sample 10) | gain |
+| Noise figure, 2.40 to 2.48 GHz | at most 5.0 dB (stretch 3.5 dB) | 2.32 dB | 3.10 dB (ss_hot) | noise |
+| Sdd11, 2.40 to 2.48 GHz | at most -7 dB (stretch -10 dB) | -16.8 dB | -15.5 dB (ss_hot) | sparam |
 | Differential-mode mu, 0.1 to 10 GHz | above 1 | 1.0002 | 1.0001 (ff_cold) | sparam |
-| Common-mode mu, 0.1 to 10 GHz (project row) | above 1 | 1.0002 | 1.0001 (ff_cold) | sparam |
-| Sdd21 at 2.44 GHz, 50 ohm loads (project figure) | | 9.41 dB | | sparam |
+| Sdd21 at 2.44 GHz, 50 ohm loads (project figure) | | 9.29 dB | | sparam |
 | IIP3 and model gain | at least -12 dBm, within 0.5 dB | not measured | | model, open |
-| Power, enabled | at most 12 mW | 10.66 mW | | whole |
+| Power, enabled | at most 12 mW | 10.55 mW | | whole |
 | Standby at 125 C and 1.98 V | at most 1 uA | 0.0039 uA | 0.0095 uA (ff_cold) | startup |
-| Tone gain after enable, -40 dBm | at least 12 dB | 15.56 dB | 15.10 dB (ss_cold) | whole |
+| Tone gain after enable, -40 dBm | at least 12 dB | 15.44 dB | 15.00 dB (ss_cold) | whole |
 | Start-up, enable to 5% of final current | at most 5 us | 1.01 us | 1.35 us (ss_cold) | startup |
 | Start-up with mismatch, tt and ss_cold | at most 5 us | 1.03 us | 1.36 us (ss_cold) | startup |
-| Current after a supply ramp and after an enable pulse (project rows) | at least 2 mA | 5.92 mA | 4.31 mA (ss_cold) | startup_modes |
-| Settling after the enable pulse (project row) | at most 5 us | 1.02 us | 1.36 us (ss_cold) | startup_modes |
-| Sdd11 in the package (project row) | at most -7 dB | -16.9 dB | -15.4 dB (ss_cold) | package |
-| Differential and common-mode mu in the package (project rows) | above 1 | 1.0002 | 1.0001 (ff_cold) | package |
-| Gain in the package (project row) | at least 12 dB | 15.56 dB | 14.68 dB (ss_cold, 1 nH on vss_cm) | package |
-| Gain change from 0 to 1 nH on vss_cm (project row) | at most 0.5 dB | 0.41 dB | 0.45 dB (ff_cold) | package |
-| Common-mode step, ringing after 20 ns over its peak (project row) | at most 0.1 | 0.036 | 0.062 (ss_hot, 1 nH on vss_cm, one vss pad) | package_step |
+| Current after a supply ramp and after an enable pulse (project rows) | at least 2 mA | 5.86 mA | 4.27 mA (ss_cold) | startup_modes |
+| Settling after the enable pulse (project row) | at most 5 us | 1.02 us | 1.35 us (ss_cold) | startup_modes |
+| Sdd11 in the package (project rows) | at most -7 dB | -16.7 dB | -15.3 dB (ss_cold, 1 nH on vss_cm) | package |
+| Differential mu in the package (project rows) | above 1 | 1.0002 | 1.0001 (ff_cold) | package |
+| Common-mode mu in the package, 0.1 to 10 GHz (project rows) | above 1 | 1.0032 | 1.0019 (ff_cold, tied on 1 nH) | package |
+| Largest abs(Scc11) in the package, 0.1 to 10 GHz (project rows) | below 1 | 0.9965 | 0.9970 (ss_hot) | package |
+| Gain in the package (project rows) | at least 12 dB | 15.34 dB | 14.57 dB (ss_cold, 3 nH of supply wire) | package |
+| Gain change against no ground inductance (project row) | at most 0.5 dB | 0.09 dB | 0.41 dB (ff_cold, 1 nH on vss_cm) | package |
+| Common-mode ringing 20 ns after a step, over the peak (project rows) | at most 0.1 | 0.0001 | 0.0002 | package_step |
+| Sdd21 over Scc21 at 2.44 GHz (project figure) | | 3.4 dB | 0.1 dB (ff_cold, tied on 1 nH) | package |
 
-The package figures at typical are at 1 nH of supply wire, two vss pads and no wire on vss_cm,
-except the gain change, which is at 1 nH on vss_cm. The common mode holds with one vss pad of
-0.25 nH, but its mu from 1 GHz is then 1.0013 at ff_cold against 1.023 with two pads, so two
-pads are recommended. Most of that change comes from the testbench's Q 10 wires,
-which keep their 2.44 GHz loss at DC and so lower the bias current through 1.53 ohm under the
-sources. With low-loss wires the change is 0.04 to 0.05 dB. Against the ground wire, lialna
-falls from 14.81 to 10.13 dB of gain between 0 and 1 nH, and lialna_diff from 15.56 to 15.15 dB
-(sizing notes, section Differential version).
+The package figures at typical are at 1 nH of supply wire and 0.25 nH on vss and on vss_cm. From
+1 GHz up the common mode's mu is at least 1.0185 (ss_hot). Most of the gain change comes from
+the testbench's Q 10 wires, which keep their 2.44 GHz loss at DC and so lower the bias current
+through 1.53 ohm under the sources. After a common-mode step the outputs settle with the mixers'
+IF networks over about 20 ns, with 24 to 50% of the peak left after 20 ns (printed as
+settle_ratio), because the feed resistor passes the common mode to the drains at low
+frequency. The ringing rows read what stays after a 2 ns moving mean. At tt the common-mode
+rejection is 5.9 to 13.0 dB in the cases with 1 nH on vss or vss_cm, 3.4 to 3.5 dB with the
+shorter wires and 1.5 to 1.9 dB with tied pins (0.1 dB at ff_cold), against a goal of 6 dB. The fix costs 0.12 dB of gain, 0.02 dB of noise figure and up to 0.475 V
+of headroom (ff_hot_low), and M2 keeps at least 0.60 V at every corner and crossing (sizing
+notes, section Common mode in a package).
 
 ### What each run includes
 
@@ -154,8 +167,10 @@ second-order inversion in the model bench that leaves out the drain transfer fai
 IIP3 agreement, overlapped bias columns in the core's layout script and an open drain ledge in
 the tank's fail LVS, and the n half of lialna_diff wired to the p half's drain fails the
 differential gain. The open items on signoff/pending are the differential version's model rows
-and its drawn core, and the 'tool:' row for the diffusion lengths. The datasheet (doc/datasheet.rst) gives every
-figure at each corner with its curves.
+and its drawn core, the findings of the last design review that those parts and the drawn cores'
+details still have to close (review_Y3 to review_Y11, review_Z4 and review_Z5), and the 'tool:'
+row for the diffusion lengths. The datasheet (doc/datasheet.rst) gives every figure at each
+corner with its curves.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
@@ -169,8 +184,12 @@ The picture is generated from the GDS by `make picture` (doc/layout_png.py).
 | rf_out | output | RF output to the mixer, DC-blocked by Cout |
 | en | input | enable, high at vdd; low pulls every bias node to a rail |
 | vdd | supply | 1.62 to 1.98 V |
-| vss | ground | ground of the core, the tank, the pad and the mixer |
-| vss_deg | ground | return of Ldeg, bonded to the board on its own |
+| vss | ground | ground of the core, the tank, the pad and the mixer, bonded with at most 0.3 nH |
+| vss_deg | ground | return of Ldeg, bonded to the board on its own with at most 0.5 nH |
+
+The limits are the longest swept wires of the lialna part of `make ground-sweep` at which mu stays
+above 1 and the gain at least 12 dB at tt, ss_cold and ff_cold, on the extracted core and tank with
+1 nH on vdd and 0.25 nH on the other ground pin.
 
 lialna_diff has the same en and vdd, and these ports:
 
@@ -178,8 +197,15 @@ lialna_diff has the same en and vdd, and these ports:
 |---|---|---|
 | rf_in_p, rf_in_n | input | differential RF input, 100 ohm, from the pads through the bondwires; DC-blocked on chip |
 | rf_out_p, rf_out_n | output | differential RF output to the mixer, each half DC-blocked by its Cout |
-| vss | ground | ground of the core, the tanks, the pads and the mixers; two pads recommended |
-| vss_cm | ground | common node of the two Ldeg coils, bonded to the board on its own |
+| vss | ground | ground of the core, the tanks, the pads' ESD devices and the mixers, bonded with at most 1.5 nH |
+| vss_cm | ground | common node of the two Ldeg coils and the input shields, bonded to the board on its own with at most 1.5 nH, or joined to vss with at most 1 nH on the one wire |
+
+Each input pad must be shielded on vss_cm, so that at least 150 fF of its capacitance returns
+there, and its ESD device may put at most 50 fF on vss. That device returns to vss_cm, for
+example as a diode in a p-well isolated by deep nwell, with a clamp from vss_cm to vss for the
+discharge path. The limits are the longest swept wires of the lialna_diff part of
+`make ground-sweep` at which the mu of both modes stays above 1 and the gain at least 12 dB at
+the four corners, on the schematic with 1 nH on vdd and 0.25 nH on the other ground pin.
 
 ## Blocks
 
@@ -192,9 +218,9 @@ lialna_diff has the same en and vdd, and these ports:
 | lna_tank | ip/lna_tank.spice | Rload, Ctank, Cout (drawn by layout/tank.py) |
 | ind_q10 | ip/ind_q10.spice | lumped inductor with series loss for Q of 10 at 2.44 GHz |
 | lialna_diff | ip/lialna_diff.spice | differential top level: core, two of each inductor, two tanks |
-| lna_core_diff | ip/lna_core_diff.spice | two half stages, one lna_bias, grounded gates between the halves, bias and supply bypass (to be drawn) |
-| lna_half | ip/lna_half.spice | M1 and M2 of a half (56 fingers of 3 um), Cdc, Rfeed |
-| lna_core_diff_wires | ip/lna_core_diff_wires.spice | wire loads estimated from lna_core's extraction, until lna_core_diff is drawn |
+| lna_core_diff | ip/lna_core_diff.spice | two half stages, one lna_bias, grounded gates between the halves, bias and supply bypass, the tanks' 80 ohm feed resistor (to be drawn) |
+| lna_half | ip/lna_half.spice | M1 and M2 of a half (56 fingers of 3 um), Cdc (cap_mim_m3_2), Rfeed |
+| lna_core_diff_wires | ip/lna_core_diff_wires.spice | wire loads estimated from lna_core's extraction and the input's li1 shield on cm, until lna_core_diff is drawn |
 
 The devices of lna_stage and lna_bias carry the sa, sb and sd of their drawn diffusion, which
 `$PYTHON_EXE layout/diffusion.py` prints from the layout scripts. The devices of lna_half and
