@@ -72,20 +72,14 @@ def test_recorded_sweep_gives_its_limits(capsys):
 
 # which figure sets the limit
 
-def test_mu_sets_the_limit_when_it_fails_first(tmp_path):
-    path = write_values(tmp_path / "values.csv",
-                        [("0.2n", 1.0002, 13.1), ("0.4n", 0.98, 12.6), ("0.6n", 0.9, 11.8)])
-    limit = only_limit(path)
+@pytest.mark.parametrize("records, row", [
+    ([("0.2n", 1.0002, 13.1), ("0.4n", 0.98, 12.6), ("0.6n", 0.9, 11.8)], "package_stability"),
+    ([("0.2n", 1.0002, 12.4), ("0.4n", 1.0002, 11.9), ("0.6n", 0.9, 11.2)], "package_gain"),
+])
+def test_the_figure_that_fails_first_sets_the_limit(tmp_path, records, row):
+    limit = only_limit(write_values(tmp_path / "values.csv", records))
     assert (limit.largest, limit.beyond) == (pytest.approx(0.2e-9), pytest.approx(0.4e-9))
-    assert failing_rows(limit) == ["package_stability"]
-
-
-def test_gain_sets_the_limit_when_it_fails_first(tmp_path):
-    path = write_values(tmp_path / "values.csv",
-                        [("0.2n", 1.0002, 12.4), ("0.4n", 1.0002, 11.9), ("0.6n", 0.9, 11.2)])
-    limit = only_limit(path)
-    assert (limit.largest, limit.beyond) == (pytest.approx(0.2e-9), pytest.approx(0.4e-9))
-    assert failing_rows(limit) == ["package_gain"]
+    assert failing_rows(limit) == [row]
 
 
 def test_both_figures_are_named_where_both_fail(tmp_path):
