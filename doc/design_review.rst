@@ -132,8 +132,8 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, from
        core.
      - minor
      - Breakpoint pairs every 40 ps, which keep the tone gain within 0.01 dB of the 5 ps run.
-     - whole bench at every corner; a whole CI run takes 16 min 27 s on 8 cores, most of it in
-       the model and whole benches
+     - whole bench at every corner; a whole CI run on a clean clone took 10 min 6 s on 8 cores,
+       most of it in the model and whole benches
    * - U1
      - Magic writes no sa, sb or sd, so every extracted finger runs at the model's reference
        stress. The replica and K fingers sat in short islands and M1's in 23 um rows, and with
