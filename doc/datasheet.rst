@@ -15,7 +15,7 @@ The drawn parts are the core, lna_core, which contains the input and cascode dev
 and the supply bypass, and the output tank, lna_tank. The three coils are lumped models and are
 not drawn, so you place them at chip level as described in Integration below.
 Ldeg returns through a ground pin of its own (vss_deg), and the core's supply bypass is damped,
-so the macro stays stable with the supply and ground bondwires of a package.
+so the macro stays stable with the supply and ground bondwires of the Pins table.
 
 Block diagram
 -------------
@@ -65,7 +65,8 @@ Pins
      - 1.62 to 1.98 V.
    * - vss
      - ground
-     - Ground of the core, the tank, the pad and the mixer. Bond it with at most 0.3 nH.
+     - Ground of the core, the tank, the pad and the mixer. Bond it with at most 0.25 nH, or
+       0.3 nH when vss_deg has 0.25 nH.
    * - vss_deg
      - ground
      - Return of Ldeg. Bond it to the board on a wire of its own, apart from vss, with at most
@@ -73,7 +74,9 @@ Pins
 
 The limits are the longest swept wires of the lialna part of ``make ground-sweep`` at which mu
 stays above 1 and the gain at least 12 dB at tt, ss_cold and ff_cold, on the extracted core and
-tank with 1 nH on vdd and 0.25 nH on the other ground pin.
+tank with 1 nH on vdd and 0.25 nH on the other ground pin. The limits do not hold together:
+0.3 nH on vss fails with 0.5 nH on vss_deg (gain below 12 dB at ss_cold) and with a vss_deg wire
+shorter than 0.25 nH (mu below 1).
 
 Operating conditions
 --------------------
@@ -416,8 +419,9 @@ project's own. A stretch limit is printed by the sign-off run and gates nothing.
      - schematic with diffusion lengths
 
 The standby row replaces each corner's supply and temperature with 1.98 V and 125 C, where
-leakage is highest, so ss_hot and ss_cold give the same figure. The supply current is the
-operating point of the gain bench.
+leakage is highest, so ss_hot and ss_cold give the same figure. It is read 2 to 3.5 us after the
+supply ramp, before the leakage has settled, so the settled standby current is higher than these
+figures. The supply current is the operating point of the gain bench.
 
 The gain spread over the four corners is 0.38 dB against the specification's limit of at most
 3 dB (the goal gain_spread_db of the sign-off run).
@@ -835,9 +839,10 @@ rf_out_n                     the mixer
 en                input      enable, high at vdd
 vdd               supply     1.62 to 1.98 V
 vss               ground     core, tanks, the pads' ESD devices and mixers, at most 1.5 nH
+                             with 0.25 nH on vss_cm; fails beside a shorter vss_cm wire
 vss_cm            ground     common node of the Ldeg coils and the input shields, its own
-                             pin with at most 1.5 nH, or joined to vss on one wire of at
-                             most 1 nH
+                             pin with at most 1.5 nH with 0.25 nH on vss, or joined to vss
+                             on one wire of at most 1 nH
 ================  =========  ============================================================
 
 You must shield each input pad on vss_cm, so that at least 150 fF of its capacitance returns
@@ -846,7 +851,10 @@ isolated by deep nwell on vss_cm and a clamp from vss_cm to vss. A pad that retu
 capacitance to vss lets the vss wire drive the inputs, and the common mode then turns
 negative-resistance with 1 nH on vss. The wire limits are the longest swept wires of
 ``make ground-sweep`` at which the mu of both modes stays above 1 and the gain at least 12 dB
-at the four corners, with 1 nH on vdd and 0.25 nH on the other ground pin.
+at the four corners, with 1 nH on vdd and 0.25 nH on the other ground pin, and each holds only
+there, where it was swept. 1.5 nH on vss beside a shorter vss_cm wire, a down-bond for example,
+fails: the common mode turns negative-resistance, and an inductive common-mode return at the
+board, such as a balun's centre tap, makes it oscillate.
 
 =====  ================  =====  ============================================================
 Coil   Value             Q      Between
@@ -878,8 +886,10 @@ Start-up (us)                               1.01      1.26      1.35      0.80  
 Standby at 125 C and 1.98 V (uA)            0.0039    0.0025    0.0025    0.0095    at most 1
 ==========================================  ========  ========  ========  ========  ==================
 
-Power at typical is 10.55 mW against the 12 mW limit. Over the corners the gain moves by 0.44 dB,
-and with 10 mismatch samples at typical it stays between 15.26 and 15.61 dB. The IIP3 and model
+Standby is read as for lialna, 2 to 3.5 us after the supply ramp, before the leakage has
+settled, so the settled standby current is higher than these figures. Power at typical is
+10.55 mW against the 12 mW limit. Over the corners the gain moves by 0.44 dB, and with 10
+mismatch samples at typical it stays between 15.26 and 15.61 dB. The IIP3 and model
 rows are open, because the differential model, two half models joined at vss_cm, comes with
 the repaired model and the drawn core. The feed resistor drops 0.30 to 0.48 V over the corners
 and crossings, which leaves M2 at least 0.60 V.
@@ -921,8 +931,11 @@ Limitations
   return adds to Ldeg and moves the match ("Low Noise Amplifier", section "The Issue of Package
   Parasitics"). The package testbench holds mu, S11 and gain with the bondwires given above; other
   packages need their own run. The differential version (section Differential version) holds
-  1.5 nH on vss and on vss_cm, and 1 nH with the two tied, but it is simulated on its schematic
-  and is not drawn yet.
+  1.5 nH on vss and on vss_cm, each with 0.25 nH on the other ground pin, where it was swept,
+  and 1 nH with the two tied, but it is simulated on its schematic and is not drawn yet. 1.5 nH
+  on vss beside a shorter vss_cm wire (a down-bond, for example) fails: the common mode turns
+  negative-resistance, and an inductive common-mode return at the board, such as a balun's
+  centre tap, makes it oscillate.
 - The least mu over 0.1 to 10 GHz is set at 0.1 GHz, where S22 is close to 1, so the stability
   row prints 1.0001 to 1.0002 whatever happens at RF. The least mu over 1 to 10 GHz (1.035 at
   ff_cold, 1.013 in the package) is the more useful figure.

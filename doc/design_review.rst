@@ -6,8 +6,9 @@ the locked limits, working concrete cases by hand from the kit's model files. A 
 of the plan added two cases, a review of the as-built circuit before layout added T1 to T5, and
 a review of the drawn core, the model and the package added U1 to U7, V1 to V5 and W1 to W5, a review
 of the differential version's common-mode fix added X1, a review of the differential version,
-the model and the drawn core's details added Y1 to Y12, and a review of the plan's changes that
-followed added Z1 to Z5. Y3 to Y11, Z4 and Z5 are not closed yet and stand on signoff/pending.
+the model and the drawn core's details added Y1 to Y12, a review of the plan's changes that
+followed added Z1 to Z5, and a review of the documents added AA1. Y3 to Y11, Z4 and Z5 are not
+closed yet and stand on signoff/pending.
 Each finding is listed below with the fix and the test or run that covers it now. Figures quoted
 here are from ``signoff run signoff/lialna.toml`` on the extracted core, from
 ``signoff run signoff/lna_core.toml`` for the drawn core alone, and from
@@ -56,7 +57,7 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, from
      - serious
      - The standby row runs at 125 C and 1.98 V at every corner; vcas and vbias are pulled to
        vss with en low.
-     - standby row (8.4 nA worst)
+     - standby row (8.4 nA worst, read before the leakage has settled)
    * - R5
      - mu at 0.1 GHz is about 1/abs(S22), so mu_min prints near 1.00 whatever happens above
        1 GHz.
@@ -247,8 +248,9 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, from
      - lialna's ground limit was given in prose only.
      - minor
      - ``make ground-sweep`` sweeps each ground pin of both versions at tt and the worst corners,
-       outside CI, and the pin tables give each pin's largest wire (lialna 0.3 nH on vss and
-       0.5 nH on vss_deg, lialna_diff 1.5 nH on vss and on vss_cm, 1 nH tied).
+       outside CI, and the pin tables give each pin's largest wire with 0.25 nH on the other
+       ground pin (lialna 0.3 nH on vss and 0.5 nH on vss_deg, lialna_diff 1.5 nH on vss and on
+       vss_cm, 1 nH tied), and the pairs of wires that fail.
      - the recorded sweep in the sizing notes, section Ground sweep of both versions
    * - Z1
      - The Cdc shield is a p+ tap, which is the substrate and so vss; wired to cm it would short
@@ -278,6 +280,13 @@ here are from ``signoff run signoff/lialna.toml`` on the extracted core, from
      - One list: one bondwire 20% long, 0.5, 1 and 3 nH of supply, three groups of rows (ground,
        supply and tied cases), 18 cases a corner.
      - the package rows
+   * - AA1
+     - Ground limits, swept beside 0.25 nH, failed together or beside a short return; standby
+       was read before leakage settled.
+     - moderate
+     - The pin tables state each limit's condition and the failing pairs; standby states when
+       it is read.
+     - no test
    * - W4
      - The differential noise and gain referral is off by a factor of two.
      - serious

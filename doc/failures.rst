@@ -17,7 +17,8 @@ Low-Vt mirror leakage
 
 A pfet_01v8_lvt mirror leaked 283 nA a device with en low at ff, 125 C and 1.98 V, which gave
 0.58 uA of standby current. The mirror uses pfet_01v8 at L 2 um, which has enough headroom once
-M1's drain no longer sits at vbias. Standby is now 14 nA at that case.
+M1's drain no longer sits at vbias. Standby is now 14 nA at that case. Both standby figures are
+the startup testbench's, read 2 to 3.5 us after the supply ramp, before the leakage has settled.
 
 Slow start-up at ss_cold
 ------------------------
@@ -34,7 +35,8 @@ Bleed switch leakage
 
 The bleed that feeds the start-up's kick node is switched off with en low. A minimum-length
 switch leaked 217 nA at ff, 125 C and 1.98 V, against 13 nA for the rest of the macro. The
-switch is now L 1 um, and standby is back to 13 nA at that case.
+switch is now L 1 um, and standby is back to 13 nA at that case, read like the figures of the
+mirror's note.
 
 Post-script warning read as a figure
 ------------------------------------

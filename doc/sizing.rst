@@ -309,6 +309,9 @@ The macro's gain and start-up benches give the rows below. Standby is judged at 
 the condition of its row in the specification, which ``signoff sim`` adds to each plain startup
 run. The -40 C runs replace that condition with their own, so they print the leakage at -40 C
 (1.9e-5 and 8.8e-6 uA), and their standby at 125 C and 1.98 V is the one in the 27 C row.
+Standby is the startup testbench's mean supply current with en low. It is read 2 to 3.5 us after
+the supply ramp, before the leakage has settled, so the settled standby current is higher than
+these figures; the same holds for every standby figure in these notes.
 
 =================  ==============  =========  ==============  ============  ===============
 Corner             Supply and      Gain (dB)  Supply current  Start-up      Standby at 125
@@ -916,8 +919,11 @@ Both               ff_cold   0.35 nH          0.4 nH      mu 0.9968
 
 The largest inductance of vss is 0.35 nH at tt and 0.3 nH at ff_cold, its worst corner, so the
 package rows' 0.25 nH leaves it 0.05 nH of margin. vss_deg holds 0.6 nH at tt and 0.5 nH at
-ss_cold, and both wires together 0.4 nH at tt and 0.35 nH at ff_cold. The same runs give the
-least mu at ff_cold and the gain at ss_cold below.
+ss_cold, and both wires together 0.4 nH at tt and 0.35 nH at ff_cold. Each limit holds with
+0.25 nH on the other ground pin, where it was swept, and they do not hold together: 0.3 nH on vss
+fails with 0.5 nH on vss_deg (gain below 12 dB at ss_cold) and with a vss_deg wire shorter than
+0.25 nH (mu below 1). The pin tables therefore give vss 0.25 nH, or 0.3 nH when vss_deg has
+0.25 nH. The same runs give the least mu at ff_cold and the gain at ss_cold below.
 
 =========  ==========  ==========  ==========  ==========  ==========  ==========
 Wire       vss         vss         vss_deg     vss_deg     Both        Both
@@ -975,15 +981,20 @@ vss_cm tied to vss          ff_cold   1 nH             1.5 nH      common-mode m
 Every limit of lialna_diff is set by the common mode. The differential mu and the gain hold at
 every swept point (the gain is 13.9 dB or more up to 3 nH on any pin). The largest inductance is
 1.5 nH on vss and on vss_cm with the other pin at 0.25 nH, and 1 nH for the one wire of tied
-pins, against 0.3 nH on vss and 0.5 nH on vss_deg for lialna.
+pins, against 0.3 nH on vss and 0.5 nH on vss_deg for lialna, each with 0.25 nH on the other
+ground pin. The limits hold only where they were swept: 1.5 nH on vss beside a shorter vss_cm
+wire, a down-bond for example, fails. The common mode turns negative-resistance there, and an
+inductive common-mode return at the board, such as a balun's centre tap, makes it oscillate.
 
 Crossings of the differential version
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make diff-crossings`` runs the half testbench and the differential gain and start-up decks
 at the crossings of benches/blocks/diff.toml, the same corners as lialna's, on the schematic with
-ideal grounds. The standby column is at 125 C and 1.98 V. The half testbench and the gain deck
-gave the same gain at every crossing to within 0.001 dB, so the table gives it once.
+ideal grounds. The standby column is at 125 C and 1.98 V, read 2 to 3.5 us after the supply
+ramp, before the leakage has settled, so the settled standby current is higher. The half
+testbench and the gain deck gave the same gain at every crossing to within 0.001 dB, so the
+table gives it once.
 
 ===================================  ============  ==========  ========  ========  =========  ==========  ===========  ==========
 Corner                               Current (mA)  Gain (dB)   S11 (dB)  NF (dB)   Feed drop  M2 Vds (V)  Start-up     Standby

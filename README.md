@@ -19,7 +19,7 @@ temperature.
 ```
 
 Ldeg returns through a ground pin of its own, vss_deg, and the core's supply bypass is damped, so
-that the macro stays stable with supply and ground bondwires.
+that the macro stays stable with the supply and ground bondwires of the Ports table.
 
 The differential version, lialna_diff, holds the same rows with differential ports. Two half
 stages of 56 fingers share one bias, and their degeneration coils join at vss_cm, a virtual
@@ -81,6 +81,10 @@ and the mismatch rows use fixed-seed samples (10, or 30 for the supply spread).
 | S11 in the package (project row) | at most -7 dB | -11.2 dB | -10.7 dB (ff_cold, 0.5 nH) | package | extracted core and tank, bondwires |
 | Gain in the package (project row) | at least 12 dB | 13.75 dB | 13.02 dB (ss_cold, 1 nH) | package | extracted core and tank, bondwires |
 
+The standby figures are the startup testbench's mean supply current with en low at 125 C and
+1.98 V. It is read 2 to 3.5 us after the supply ramp, before the leakage has settled, so the
+settled standby current is higher than these figures.
+
 The package rows hold at every corner with 0.5, 1 and 2 nH of supply wire; their typical figures
 are at 1 nH. The core alone, `signoff run signoff/lna_core.toml`, passes DRC in the kit's KLayout
 deck and in Magic, LVS with netgen, extraction, a gain row on the drawn core, and its planted
@@ -127,6 +131,9 @@ wire and 0.5, 1 or 3 nH of supply wire. One input bondwire is 20% long, and each
 | Gain change against no ground inductance (project row) | at most 0.5 dB | 0.09 dB | 0.41 dB (ff_cold, 1 nH on vss_cm) | package |
 | Common-mode ringing 20 ns after a step, over the peak (project rows) | at most 0.1 | 0.0001 | 0.0002 | package_step |
 | Sdd21 over Scc21 at 2.44 GHz (project figure) | | 3.4 dB | 0.1 dB (ff_cold, tied on 1 nH) | package |
+
+Standby is read as lialna's, 2 to 3.5 us after the supply ramp, before the leakage has settled,
+so the settled standby current is higher than its figures.
 
 The package figures at typical are at 1 nH of supply wire and 0.25 nH on vss and on vss_cm. From
 1 GHz up the common mode's mu is at least 1.0185 (ss_hot). Most of the gain change comes from
@@ -184,12 +191,14 @@ The picture is generated from the GDS by `make picture` (doc/layout_png.py).
 | rf_out | output | RF output to the mixer, DC-blocked by Cout |
 | en | input | enable, high at vdd; low pulls every bias node to a rail |
 | vdd | supply | 1.62 to 1.98 V |
-| vss | ground | ground of the core, the tank, the pad and the mixer, bonded with at most 0.3 nH |
+| vss | ground | ground of the core, the tank, the pad and the mixer, bonded with at most 0.25 nH, or 0.3 nH when vss_deg has 0.25 nH |
 | vss_deg | ground | return of Ldeg, bonded to the board on its own with at most 0.5 nH |
 
 The limits are the longest swept wires of the lialna part of `make ground-sweep` at which mu stays
 above 1 and the gain at least 12 dB at tt, ss_cold and ff_cold, on the extracted core and tank with
-1 nH on vdd and 0.25 nH on the other ground pin.
+1 nH on vdd and 0.25 nH on the other ground pin. The limits do not hold together: 0.3 nH on vss
+fails with 0.5 nH on vss_deg (gain below 12 dB at ss_cold) and with a vss_deg wire shorter than
+0.25 nH (mu below 1).
 
 lialna_diff has the same en and vdd, and these ports:
 
@@ -197,15 +206,18 @@ lialna_diff has the same en and vdd, and these ports:
 |---|---|---|
 | rf_in_p, rf_in_n | input | differential RF input, 100 ohm, from the pads through the bondwires; DC-blocked on chip |
 | rf_out_p, rf_out_n | output | differential RF output to the mixer, each half DC-blocked by its Cout |
-| vss | ground | ground of the core, the tanks, the pads' ESD devices and the mixers, bonded with at most 1.5 nH |
-| vss_cm | ground | common node of the two Ldeg coils and the input shields, bonded to the board on its own with at most 1.5 nH, or joined to vss with at most 1 nH on the one wire |
+| vss | ground | ground of the core, the tanks, the pads' ESD devices and the mixers, bonded with at most 1.5 nH when vss_cm has 0.25 nH; it fails beside a shorter vss_cm wire |
+| vss_cm | ground | common node of the two Ldeg coils and the input shields, bonded to the board on its own with at most 1.5 nH when vss has 0.25 nH, or joined to vss with at most 1 nH on the one wire |
 
 Each input pad must be shielded on vss_cm, so that at least 150 fF of its capacitance returns
 there, and its ESD device may put at most 50 fF on vss. That device returns to vss_cm, for
 example as a diode in a p-well isolated by deep nwell, with a clamp from vss_cm to vss for the
 discharge path. The limits are the longest swept wires of the lialna_diff part of
 `make ground-sweep` at which the mu of both modes stays above 1 and the gain at least 12 dB at
-the four corners, on the schematic with 1 nH on vdd and 0.25 nH on the other ground pin.
+the four corners, on the schematic with 1 nH on vdd and 0.25 nH on the other ground pin, and
+each holds only there, where it was swept. 1.5 nH on vss beside a shorter vss_cm wire, a
+down-bond for example, fails: the common mode turns negative-resistance, and an inductive
+common-mode return at the board, such as a balun's centre tap, makes it oscillate.
 
 ## Blocks
 
