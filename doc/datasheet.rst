@@ -933,9 +933,8 @@ Limitations
   packages need their own run. The differential version (section Differential version) holds
   1.5 nH on vss and on vss_cm, each with 0.25 nH on the other ground pin, where it was swept,
   and 1 nH with the two tied, but it is simulated on its schematic and is not drawn yet. 1.5 nH
-  on vss beside a shorter vss_cm wire (a down-bond, for example) fails: the common mode turns
-  negative-resistance, and an inductive common-mode return at the board, such as a balun's
-  centre tap, makes it oscillate.
+  on vss beside a shorter vss_cm wire (a down-bond, for example) fails, and its common mode can
+  oscillate, as that section says.
 - The least mu over 0.1 to 10 GHz is set at 0.1 GHz, where S22 is close to 1, so the stability
   row prints 1.0001 to 1.0002 whatever happens at RF. The least mu over 1 to 10 GHz (1.035 at
   ff_cold, 1.013 in the package) is the more useful figure.

@@ -991,10 +991,9 @@ Crossings of the differential version
 
 ``make diff-crossings`` runs the half testbench and the differential gain and start-up decks
 at the crossings of benches/blocks/diff.toml, the same corners as lialna's, on the schematic with
-ideal grounds. The standby column is at 125 C and 1.98 V, read 2 to 3.5 us after the supply
-ramp, before the leakage has settled, so the settled standby current is higher. The half
-testbench and the gain deck gave the same gain at every crossing to within 0.001 dB, so the
-table gives it once.
+ideal grounds. The standby column is at 125 C and 1.98 V, read before the leakage has settled
+like every standby figure in these notes. The half testbench and the gain deck gave the same
+gain at every crossing to within 0.001 dB, so the table gives it once.
 
 ===================================  ============  ==========  ========  ========  =========  ==========  ===========  ==========
 Corner                               Current (mA)  Gain (dB)   S11 (dB)  NF (dB)   Feed drop  M2 Vds (V)  Start-up     Standby
